@@ -5,7 +5,7 @@ XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON    ?= python3
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists logic test harvest clean
+.PHONY: all netlists logic logic-bench test harvest clean
 
 all: netlists logic
 
@@ -17,6 +17,47 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/xschem $< > build/xschem/$*.log 2>&1
 	@grep -q '^\*\*\.subckt $* ' $@ || (echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1)
 	@! grep -Eq '\bnet[0-9]+\b' $@ || (echo "$@ has an unconnected pin (netN)"; exit 1)
+
+# LOGIC
+KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+RTL     := rtl/harvest_ctrl.sv
+
+logic: build/logic/harvest_cosim.so build/logic/harvest_ctrl.spice
+
+build/logic/harvest_cosim.so: benches/cosim/harvest_cosim.v $(RTL)
+	@mkdir -p build/logic
+	rm -rf build/logic/harvest_cosim_obj_dir
+	cd build/logic && ngspice vlnggen -- --top-module harvest_cosim \
+	    $(CURDIR)/benches/cosim/harvest_cosim.v $(CURDIR)/$(RTL) > vlnggen.log 2>&1
+	@test -f $@ || (cat build/logic/vlnggen.log; exit 1)
+
+build/logic/tt.lib:
+	@mkdir -p build/logic
+	cp $(KIT_LIB)/sky130_fd_sc_hd__tt_025C_1v80.lib $@
+
+build/logic/harvest_ctrl_gates.v: logic/synth.ys $(RTL) build/logic/tt.lib
+	cd logic && TMPDIR=/tmp yosys -q -l ../build/logic/synth.log synth.ys
+
+build/logic/harvest_ctrl_gates.cdl: logic/write_cdl.tcl build/logic/harvest_ctrl_gates.v
+	cd logic && openroad -exit -no_init write_cdl.tcl > ../build/logic/cdl.log 2>&1
+
+build/logic/harvest_ctrl.spice: build/logic/harvest_ctrl_gates.cdl scripts/cdl_to_spice.py
+	$(PYTHON) scripts/cdl_to_spice.py $< $@ harvest_ctrl
+
+# LOGIC BENCH ON THE MODEL
+MODEL := model/haivolt_model.sv
+
+build/tests/tb_sequence.vvp: tests/logic/tb_sequence.sv $(RTL) $(MODEL)
+	@mkdir -p build/tests
+	iverilog -g2012 -o $@ $(RTL) $(MODEL) $<
+
+build/tests/tb_reset.vvp: tests/logic/tb_reset.sv $(RTL)
+	@mkdir -p build/tests
+	iverilog -g2012 -o $@ $(RTL) $<
+
+logic-bench: build/tests/tb_sequence.vvp build/tests/tb_reset.vvp
+	vvp -n build/tests/tb_sequence.vvp
+	vvp -n build/tests/tb_reset.vvp
 
 clean:
 	rm -rf build
