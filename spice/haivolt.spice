@@ -1,0 +1,54 @@
+* Haivolt macro top
+
+.include ../build/logic/harvest_ctrl.spice
+
+* ANALOG CORE WITH ITS LOGIC INTERFACE
+* Every logic signal crosses between the sequencer and an analog block through a kit buffer
+* on VDD, so both ends see real drive and real load.
+.subckt haivolt_analog VP VN LA LB VOUT VDD VSS VREF flip_req discharge rect_en sample pol cond full
+
+* bias
+xbias VOUT VSS ib_flip ib_rect ib_pol ib_mon bias
+
+* power path
+xswitch VP VN LA LB VOUT VDD VSS on_p on_n flip_switch
+xend VP VN LA LB VOUT VDD VSS ib_flip flip_req_buf discharge_buf pol on_p on_n flip_end
+xrect VP VN VOUT VDD VSS ib_rect rect_en_buf cond_cell rectifier
+
+* sensing
+xpol VP VN VOUT VDD VSS ib_pol pol_cell polarity
+xmon VOUT VDD VSS VREF ib_mon sample_buf full_cell vout_monitor
+
+* sequencer to analog
+xbuf_flip flip_req VSS VSS VDD VDD flip_req_buf sky130_fd_sc_hd__buf_2
+xbuf_discharge discharge VSS VSS VDD VDD discharge_buf sky130_fd_sc_hd__buf_2
+xbuf_rect rect_en VSS VSS VDD VDD rect_en_buf sky130_fd_sc_hd__buf_2
+xbuf_sample sample VSS VSS VDD VDD sample_buf sky130_fd_sc_hd__buf_2
+
+* analog to sequencer
+xbuf_pol pol_cell VSS VSS VDD VDD pol sky130_fd_sc_hd__buf_2
+xbuf_cond cond_cell VSS VSS VDD VDD cond sky130_fd_sc_hd__buf_2
+xbuf_full full_cell VSS VSS VDD VDD full sky130_fd_sc_hd__buf_2
+
+* wire estimates
+cw_flip flip_req_buf VSS 30f
+cw_discharge discharge_buf VSS 30f
+cw_rect rect_en_buf VSS 30f
+cw_sample sample_buf VSS 20f
+cw_pol pol VSS 40f
+cw_cond cond VSS 20f
+cw_full full VSS 20f
+.ends
+
+* MACRO
+.subckt haivolt VP VN LA LB VOUT VDD VSS VREF CLK RST_N TEST_MODE
++ TEST_PERIOD8 TEST_PERIOD7 TEST_PERIOD6 TEST_PERIOD5 TEST_PERIOD4 TEST_PERIOD3 TEST_PERIOD2
++ TEST_PERIOD1 TEST_PERIOD0 QUARTER6 QUARTER5 QUARTER4 QUARTER3 QUARTER2 QUARTER1 QUARTER0
+
+xanalog VP VN LA LB VOUT VDD VSS VREF flip_req discharge rect_en sample pol cond full haivolt_analog
+
+xlogic VDD VSS CLK RST_N pol cond full TEST_MODE
++ TEST_PERIOD8 TEST_PERIOD7 TEST_PERIOD6 TEST_PERIOD5 TEST_PERIOD4 TEST_PERIOD3 TEST_PERIOD2
++ TEST_PERIOD1 TEST_PERIOD0 flip_req discharge rect_en sample
++ QUARTER6 QUARTER5 QUARTER4 QUARTER3 QUARTER2 QUARTER1 QUARTER0 harvest_ctrl
+.ends
