@@ -2,7 +2,8 @@ current_design harvest_ctrl
 
 set clock_period 30517.578
 create_clock -name clk -period $clock_period [get_ports clk]
-set_clock_uncertainty 1.0 [get_clocks clk]
+set_clock_uncertainty -setup 1.0 [get_clocks clk]
+set_clock_uncertainty -hold 0.05 [get_clocks clk]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 

@@ -12,7 +12,7 @@ PORTS = ("VPWR VGND clk rst_n pol cond full test_mode "
 def convert(text, name):
     """Return the subcircuit text; fail on anything that is not the expected CDL."""
     joined = re.sub(r"\n\+", " ", text)
-    lines = [line for line in joined.splitlines() if line.strip() and not line.startswith("*")]
+    lines = [" ".join(line.split()) for line in joined.splitlines() if line.strip() and not line.startswith("*")]
     if not lines or not lines[0].upper().startswith(".SUBCKT") or not lines[-1].upper().startswith(".ENDS"):
         raise ValueError("not a single CDL subcircuit")
     header = lines[0].split()

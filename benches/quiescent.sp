@@ -1,0 +1,40 @@
+* quiescent current of the whole macro, synthesised logic, no vibration
+.include $ROOT/spice/haivolt.spice
+
+* still piezo, pads and inductor
+cpiezo VP VN 23n
+cpad_vp VP 0 2p
+cpad_vn VN 0 2p
+cpad_la LA 0 2p
+cpad_lb LB 0 2p
+linductor LA lmid 220u
+rinductor lmid LB 4.89
+
+* supplies, reference, clock and reset
+vout VOUT 0 {vcell}
+vdd VDD 0 {vdd}
+vbench bench_vdd 0 {vdd}
+vref_source vref_ideal 0 1.2
+rref vref_ideal VREF 10k
+vclock clock_source 0 pulse(0 {vdd} 0 10n 10n 15.2488u 30.5176u)
+xclock clock_source 0 0 bench_vdd bench_vdd CLK sky130_fd_sc_hd__buf_2
+vreset reset_source 0 pwl(0 0 100u 0 100.01u {vdd})
+xreset reset_source 0 0 bench_vdd bench_vdd RST_N sky130_fd_sc_hd__buf_2
+
+xmacro VP VN LA LB VOUT VDD 0 VREF CLK RST_N 0 0 0 0 0 0 0 0 0 0 q6 q5 q4 q3 q2 q1 q0 haivolt
+
+* Two whole monitor sampling periods of 32 clocks, well after the reset discharge.
+.tran 1u 2.6m
+.control
+save time i(vout) i(vdd)
+run
+meas tran iout_avg avg i(vout) from=0.6m to=2.553125m
+meas tran idd_avg avg i(vdd) from=0.6m to=2.553125m
+let total = -(iout_avg + idd_avg) * 1e6
+let vout_part = -iout_avg * 1e6
+let vdd_part = -idd_avg * 1e6
+echo "total_ua = $&total"
+echo "vout_ua = $&vout_part"
+echo "vdd_ua = $&vdd_part"
+.endc
+.end

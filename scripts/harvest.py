@@ -1,0 +1,198 @@
+#!/usr/bin/env python3
+"""Harvest bench: the whole macro from rest into a 3.3 V cell, then the gate-level logic's supply power."""
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+FREQUENCY = 133.0
+CAPACITANCE = 23e-9
+AMPLITUDE = 1.0
+VCELL = 3.3
+CLOCK = 32768.0
+PERIODS = 9
+WINDOW_PERIODS = 4
+LOGIC_START = 1e-3
+LOGIC_STOP = 4e-3
+
+
+# MEASUREMENT
+def read_columns(path, names):
+    """Read an ngspice wrdata file (time, value pairs) into a dict of arrays keyed by names."""
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise ValueError(f"{path}:{number}: not a number row: {line.strip()[:60]}") from None
+    if len(rows) < 2:
+        raise ValueError(f"{path}: fewer than two samples")
+    table = np.array(rows)
+    if table.shape[1] != 2 * len(names):
+        raise ValueError(f"{path}: {table.shape[1]} columns for {len(names)} signals")
+    time = table[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise ValueError(f"{path}: time goes backwards")
+    return {"time": time, **{name: table[:, 2 * index + 1] for index, name in enumerate(names)}}
+
+
+def average(time, values, start, stop):
+    """Time average of a sampled signal over [start, stop], by the trapezoid rule on uneven steps."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"window {start:g} to {stop:g} s lies outside the run {time[0]:g} to {time[-1]:g} s")
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    samples = np.interp(grid, time, values)
+    return np.trapezoid(samples, grid) / (stop - start)
+
+
+def powers(cell_current, cell_voltage, analog_vdd_current, logic_vdd_current, vdd):
+    """Gross, control and net power in W from average currents in A (ngspice's sign: into the + node)."""
+    gross = cell_current * cell_voltage
+    control = -(analog_vdd_current + logic_vdd_current) * vdd
+    return gross, control, gross - control
+
+
+def count_edges(values, threshold):
+    """Rising crossings of threshold."""
+    above = values > threshold
+    return int(np.count_nonzero(above[1:] & ~above[:-1]))
+
+
+# DECKS
+def kit_subcircuits(deck_text, netlist_text):
+    """The kit cells that a deck uses and the netlist does not already define."""
+    defined = set(re.findall(r"(?im)^\.subckt\s+(\S+)", netlist_text))
+    wanted = set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", deck_text)) - {name.lower() for name in defined} - defined
+    text = KIT_CELLS.read_text()
+    found = []
+    for name in sorted(wanted):
+        match = re.search(rf"(?ims)^\.subckt {name}\b.*?^\.ends", text)
+        if not match:
+            raise ValueError(f"kit cell {name} not found")
+        found.append(match.group(0))
+    return "\n".join(found)
+
+
+def cosim_deck(header, netlist, vdd, stop):
+    period = 1.0 / CLOCK
+    current = AMPLITUDE * CAPACITANCE * 2 * math.pi * FREQUENCY
+    cosim = (ROOT / "benches/include/harvest_ctrl_cosim.spice").read_text().replace("$ROOT", str(ROOT))
+    body = f"""
+.include {ROOT}/spice/haivolt.spice
+
+* piezo, pads and inductor
+ipiezo VN VP sin(0 {current:.6e} {FREQUENCY} 0 0 90)
+cpiezo VP VN {CAPACITANCE}
+cpad_vp VP 0 2p
+cpad_vn VN 0 2p
+cpad_la LA 0 2p
+cpad_lb LB 0 2p
+linductor LA lmid 220u
+rinductor lmid LB 4.89
+
+* cell, supplies and reference
+vcell VOUT 0 {VCELL}
+vdd VDD 0 {vdd}
+vbench bench_vdd 0 {vdd}
+vref_source vref_ideal 0 1.2
+rref vref_ideal VREF 10k
+
+* clock and reset through kit buffers
+vclock clock_source 0 pulse(0 {vdd} 0 10n 10n {period / 2 - 10e-9:.6e} {period:.6e})
+xclock clock_source 0 0 bench_vdd bench_vdd CLK sky130_fd_sc_hd__buf_2
+vreset reset_source 0 pwl(0 0 50u 0 50.01u {vdd})
+xreset reset_source 0 0 bench_vdd bench_vdd RST_N sky130_fd_sc_hd__buf_2
+
+xanalog VP VN LA LB VOUT VDD 0 VREF flip_req discharge rect_en sample pol cond full haivolt_analog
+xlogic VDD 0 CLK RST_N pol cond full 0 0 0 0 0 0 0 0 0 0
++ flip_req discharge rect_en sample q6 q5 q4 q3 q2 q1 q0 harvest_ctrl_cosim
+
+.tran 1u {stop:.6e}
+.control
+save time v(VP) v(VN) i(vcell) i(vdd) v(flip_req) v(rect_en) v(cond) v(discharge)
+run
+wrdata harvest.data v(VP)-v(VN) i(vcell) i(vdd) v(flip_req) v(rect_en) v(cond)
+.endc
+"""
+    cells = kit_subcircuits(body + cosim + (ROOT / "spice/haivolt.spice").read_text(), netlist)
+    return f"* harvest, whole macro co-simulated\n.include {header}\n.include {netlist}\n{cells}\n{cosim}\n{body}\n.end\n"
+
+
+def logic_deck(header, vdd):
+    period = 1.0 / CLOCK
+    vibration = 1.0 / FREQUENCY
+    gates = ROOT / "build/logic/harvest_ctrl.spice"
+    body = f"""
+.include {gates}
+vdd VDD 0 {vdd}
+vbench bench_vdd 0 {vdd}
+vclock clock_source 0 pulse(0 {vdd} 0 10n 10n {period / 2 - 10e-9:.6e} {period:.6e})
+xclock clock_source 0 0 bench_vdd bench_vdd clk sky130_fd_sc_hd__buf_2
+vreset rst_n 0 pwl(0 0 50u 0 50.01u {vdd})
+vpol pol 0 pulse(0 {vdd} 200u 10n 10n {vibration / 2:.6e} {vibration:.6e})
+vcond cond 0 pulse(0 {vdd} 300u 10n 10n 1m {vibration / 2:.6e})
+xlogic VDD 0 clk rst_n pol cond 0 0 0 0 0 0 0 0 0 0 0
++ flip_req discharge rect_en sample q6 q5 q4 q3 q2 q1 q0 harvest_ctrl
+.tran 1u {LOGIC_STOP}
+.control
+save time i(vdd)
+run
+wrdata logic.data i(vdd)
+.endc
+"""
+    cells = kit_subcircuits(body + gates.read_text(), "")
+    return f"* harvest, logic supply power\n.include {header}\n{cells}\n{body}\n.end\n"
+
+
+def simulate(folder, name, text):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", deck.name, "-o", f"{name}.log"], cwd=folder)
+    log = (folder / f"{name}.log").read_text(errors="replace")
+    errors = [line for line in log.splitlines() if re.match(r"\s*(error|.*simulation interrupted)", line, re.I)]
+    if done.returncode or errors:
+        raise RuntimeError(f"{name}: ngspice failed: {'; '.join(errors[:3]) or done.returncode}")
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    stop = PERIODS / FREQUENCY
+    start = stop - WINDOW_PERIODS / FREQUENCY
+
+    simulate(folder, "harvest", cosim_deck(header, netlist, vdd, stop))
+    simulate(folder, "logic", logic_deck(header, vdd))
+
+    run = read_columns(folder / "harvest.data", ["vpiezo", "icell", "ivdd", "flip_req", "rect_en", "cond"])
+    logic = read_columns(folder / "logic.data", ["ivdd"])
+    cell_current = average(run["time"], run["icell"], start, stop)
+    analog_vdd = average(run["time"], run["ivdd"], start, stop)
+    logic_vdd = average(logic["time"], logic["ivdd"], LOGIC_START, LOGIC_STOP)
+    gross, control, net = powers(cell_current, VCELL, analog_vdd, logic_vdd, vdd)
+
+    window = run["time"] >= start
+    print(f"net_power_uw = {net * 1e6:.4f}")
+    print(f"gross_power_uw = {gross * 1e6:.4f}")
+    print(f"control_power_uw = {control * 1e6:.4f}")
+    print(f"flips_in_window = {count_edges(run['flip_req'][window], vdd / 2)}")
+    print(f"piezo_peak_v = {np.max(np.abs(run['vpiezo'])):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (OSError, ValueError, RuntimeError, KeyError) as error:
+        print(f"harvest bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
