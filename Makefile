@@ -44,6 +44,19 @@ build/logic/harvest_ctrl_gates.cdl: logic/write_cdl.tcl build/logic/harvest_ctrl
 build/logic/harvest_ctrl.spice: build/logic/harvest_ctrl_gates.cdl scripts/cdl_to_spice.py
 	$(PYTHON) scripts/cdl_to_spice.py $< $@ harvest_ctrl
 
+# TESTS
+# The measurement tests, then the whole sign-off; signoff/pending lists what is not met yet.
+test: all
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/haivolt.toml; status=$$?; \
+	echo "--- signoff/pending ---"; cat signoff/pending; exit $$status
+
+# MAIN JOB
+# The harvest bench at the typical corner, with a plot of its waveforms.
+harvest: all
+	signoff sim signoff/haivolt.toml harvest --corner tt
+	$(PYTHON) scripts/plot_harvest.py build/signoff/haivolt.sim.harvest/spec/harvest/tt/harvest.data doc/harvest_tt.png
+
 # LOGIC BENCH ON THE MODEL
 MODEL := model/haivolt_model.sv
 

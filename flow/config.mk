@@ -15,3 +15,6 @@ export CORE_UTILIZATION = 35
 export PLACE_DENSITY    = 0.6
 export SYNTH_ARGS       = -noabc
 export OR_SEED          = 1
+
+# Pins on the left and right edges met the core ring on met3, so pins sit on the top and bottom.
+export PLACE_PINS_ARGS  = -exclude left:* -exclude right:*

@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan was reviewed before circuit design against the specification alone, and a second set of
+cases was raised later from the plan and the specification. Each fault that held is listed below
+with the case that shows it, the fix, and the test or run that would fail if it came back.
+Severity is *blocking* (a row of the specification cannot be met), *margin* (a row is met with less
+margin or a device is stressed) or *minor*.
+
+Where a run is named, the logic bench is ``tests/logic/tb_sequence.sv`` on the real-number model
+(bench ``logic``, rows ``logic_bench`` and the two quarter-code rows), and the transistor benches are
+the decks in ``benches/`` under ``signoff/haivolt.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - FLIP_REQ lasts 30.5 us and a flip 7.07 us. A latch set by the level of FLIP_REQ flips four or
+       five times per request and nothing reaches the cell.
+     - blocking
+     - The rising edge of FLIP_REQ sets the flip latch and stores POL. The detector clears it, and
+       the fall of FLIP_REQ clears it in every case.
+     - Bench ``flip`` drives FLIP_REQ as one whole clock period through kit cells and prints
+       ``flips``, the count of switch closures in that period.
+   * - R2
+     - A zero-current detector referenced to VSS never fires when both pins float at low
+       amplitude, so the inductor shorts the piezo for good.
+     - blocking
+     - The detector senses across the switch (VP against LA, VN against LB), with an input stage
+       valid for both inputs anywhere in 0 to 1 V, after about 1 us of blanking.
+     - Bench ``flip`` prints ``low_efficiency_pct``, a flip from 0.8 V. The 0.8 V start-up is in the
+       logic bench at four phases into 3.3 and 3.6 V.
+   * - R3
+     - A charged open piezo swings between Vcell - 2 Voc and Vcell with no zero crossing, so the
+       period is never found and the macro is locked out after FULL.
+     - blocking
+     - DISCHARGE shorts the piezo through the inductor for four clocks at reset, on entering FULL,
+       after a lost period and after eight flips without conduction. A count that spans a discharge
+       or saturates is never loaded.
+     - Logic bench: "charged piezo at reset", "stopped and restarted vibration".
+   * - R4
+     - At ff_hot the cell is 3.6 V, on the rising FULL threshold, so the harvest bench never flips.
+     - blocking
+     - The harvest bench holds the cell at 3.3 V at every corner.
+     - ``scripts/harvest.py`` fixes the cell at 3.3 V whatever the corner.
+   * - R5
+     - Holding the rectifier off while FULL leaves the piezo open for a whole half period, and a pin
+       reaches eta Vcell + 2 Voc = 5.5 V.
+     - margin
+     - The rectifier is enabled at rest and disabled only from FLIP_REQ to the end of the quarter
+       period. FULL stops flipping, discharges once and keeps the rectifier enabled.
+     - Logic bench: "FULL during build-up" checks the highest pin against VOUT + 1.0 V and that
+       harvesting resumes once FULL clears.
+   * - R6
+     - The first flip after reset starts from the open peak, so a build-up from it reaches at most
+       64% of a 3.0 V cell.
+     - blocking
+     - Bench ``buildup`` forces the true period in test mode, lets the sequence pump the piezo up to
+       conduction and measures the flip that follows the first conduction.
+     - Bench ``buildup``, row ``buildup_ratio``.
+   * - R7
+     - No offset budget for the comparators.
+     - margin
+     - Budgets: monitor comparator 3 mV sigma, divider legs of at least 300 um2, detector 5 mV at
+       3 sigma.
+     - Bench ``hysteresis`` with 30 mismatch samples at every corner.
+   * - R8
+     - Current left in the inductor when the switches open kicks LA or LB below the pins' -0.3 V.
+     - margin
+     - The detector trips early by its own delay, and the flip bench reports the extremes of LA and
+       LB.
+     - Bench ``flip`` prints ``la_min_v``, ``la_max_v``, ``lb_min_v`` and ``lb_max_v``.
+   * - R9
+     - Net power without the logic's supply power overstates the harvest by up to 4 uW at ff_hot.
+     - margin
+     - The harvest bench simulates the synthesised logic as kit cells at the same corner and
+       subtracts its supply power.
+     - ``scripts/harvest.py`` prints ``control_power_uw`` and subtracts it.
+   * - R10
+     - A forced period much longer than the true one lets a pin reach eta Vcell + 2 Voc in test
+       mode.
+     - minor
+     - None in the circuit. Test mode is for a still piezo or a forced period within 10% of the
+       true one.
+     - Documented restriction.
+   * - R11
+     - The period register loads intervals that hold the logic's own flips, which measure 3/4 of the
+       period or the pump timer, and 0.8 V start-up fails.
+     - blocking
+     - Only open-swing intervals, or intervals bounded by two flips that both followed a COND fall,
+       are loaded.
+     - Logic bench: every period the register loads is checked against the vibration's, at every
+       scenario.
+   * - S1
+     - A discharge ending at a current zero leaves the open piezo swinging from about 0 V to 2 Voc,
+       with no POL edge, and the lost-period retry repeats the same phase.
+     - blocking
+     - The lost-period limit alternates between 511 and 450 clocks, which moves the phase of the
+       retry. The first flip is timed to the middle of the low half of the open swing, so an offset
+       swing is still flipped at its peak, and edges from the ring that ends a discharge are
+       ignored.
+     - Logic bench: "discharge ending at a current zero" at eight phases, 0.8 V and 257.5 clocks.
+   * - S2
+     - A reset during a flip clears FLIP_REQ, and the switches open with over 30 mA in the inductor.
+     - margin
+     - DISCHARGE is set asynchronously by reset, so the switches stay closed while the current
+       decays, and its four clocks count from reset release.
+     - Logic bench: "reset during a flip" checks DISCHARGE at once and for four clocks, and the
+       Icarus reset test checks the reset values.
