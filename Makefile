@@ -7,7 +7,7 @@ NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlists logic logic-bench test harvest clean
 
-all: netlists logic
+all: netlists logic build/tests/tb_model_power.vvp
 
 # SCHEMATICS
 netlists: $(NETLISTS)
@@ -67,6 +67,10 @@ build/tests/tb_sequence.vvp: tests/logic/tb_sequence.sv $(RTL) $(MODEL)
 build/tests/tb_reset.vvp: tests/logic/tb_reset.sv $(RTL)
 	@mkdir -p build/tests
 	iverilog -g2012 -o $@ $(RTL) $<
+
+build/tests/tb_model_power.vvp: model/tb_model_power.sv $(RTL) $(MODEL)
+	@mkdir -p build/tests
+	iverilog -g2012 -o $@ $(RTL) $(MODEL) $<
 
 logic-bench: build/tests/tb_sequence.vvp build/tests/tb_reset.vvp
 	vvp -n build/tests/tb_sequence.vvp

@@ -89,6 +89,7 @@ def cosim_deck(header, netlist, vdd, stop):
     current = AMPLITUDE * CAPACITANCE * 2 * math.pi * FREQUENCY
     cosim = (ROOT / "benches/include/harvest_ctrl_cosim.spice").read_text().replace("$ROOT", str(ROOT))
     body = f"""
+.param vdd={vdd}
 .include {ROOT}/spice/haivolt.spice
 
 * piezo, pads and inductor
