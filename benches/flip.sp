@@ -1,0 +1,75 @@
+Flip bench: one flip from the cell voltage and one from 0.8 V
+
+.param gw=20 gl=0.5
+
+* SUPPLIES
+VOUT vout 0 {vcell}
+VDD vdd 0 {vdd}
+
+* LOGIC INPUTS
+VREQ request_source 0 PWL(0 0 2u 0 2.01u {vdd} 32.53u {vdd} 32.54u 0)
+VPOL pol_source 0 PWL(0 {vdd} 1 {vdd})
+VDIS discharge_source 0 PWL(0 0 1 0)
+XREQ request_source 0 0 vdd vdd flip_req sky130_fd_sc_hd__buf_2
+XPOL pol_source 0 0 vdd vdd pol sky130_fd_sc_hd__buf_2
+XDIS discharge_source 0 0 vdd vdd discharge sky130_fd_sc_hd__buf_2
+
+* FLIP FROM THE CELL VOLTAGE
+XSW vp vn la lb vout vdd 0 on_p on_n flip_switch
+XFE vp vn la lb vout vdd 0 ib flip_req discharge pol on_p on_n flip_end
+IB ib 0 25n
+* stand-in for the rectifier's GP/GN pair
+XGP vp vn 0 0 sky130_fd_pr__nfet_g5v0d10v5 W={gw} L={gl} nf=1 ad={gw*0.29} as={gw*0.29} pd={2*(gw+0.29)} ps={2*(gw+0.29)}
+XGN vn vp 0 0 sky130_fd_pr__nfet_g5v0d10v5 W={gw} L={gl} nf=1 ad={gw*0.29} as={gw*0.29} pd={2*(gw+0.29)} ps={2*(gw+0.29)}
+IPZ vp vn 0
+CPZ vp vn 23n
+CPVP vp 0 2p
+CPVN vn 0 2p
+CPLA la 0 2p
+CPLB lb 0 2p
+LF la coil 220u
+RF coil lb 4.89
+
+* FLIP FROM 0.8 V
+XSWL vpl vnl lal lbl vout vdd 0 on_pl on_nl flip_switch
+XFEL vpl vnl lal lbl vout vdd 0 ibl flip_req discharge pol on_pl on_nl flip_end
+IBL ibl 0 25n
+XGPL vpl vnl 0 0 sky130_fd_pr__nfet_g5v0d10v5 W={gw} L={gl} nf=1 ad={gw*0.29} as={gw*0.29} pd={2*(gw+0.29)} ps={2*(gw+0.29)}
+XGNL vnl vpl 0 0 sky130_fd_pr__nfet_g5v0d10v5 W={gw} L={gl} nf=1 ad={gw*0.29} as={gw*0.29} pd={2*(gw+0.29)} ps={2*(gw+0.29)}
+IPZL vpl vnl 0
+CPZL vpl vnl 23n
+CPVPL vpl 0 2p
+CPVNL vnl 0 2p
+CPLAL lal 0 2p
+CPLBL lbl 0 2p
+LFL lal coill 220u
+RFL coill lbl 4.89
+
+.ic v(vp)={vcell} v(vn)=0 v(vpl)=0.8 v(vnl)=0
+
+.csparam half_vdd={vdd/2}
+
+.control
+save vp vn la lb vpl vnl on_p on_n on_pl
+tran 0.5n 35u
+meas tran vp_before find v(vp) at=1.9u
+meas tran vn_before find v(vn) at=1.9u
+meas tran vp_after find v(vp) at=34.5u
+meas tran vn_after find v(vn) at=34.5u
+meas tran vpl_before find v(vpl) at=1.9u
+meas tran vnl_before find v(vnl) at=1.9u
+meas tran vpl_after find v(vpl) at=34.5u
+meas tran vnl_after find v(vnl) at=34.5u
+meas tran la_min_v min v(la)
+meas tran la_max_v max v(la)
+meas tran lb_min_v min v(lb)
+meas tran lb_max_v max v(lb)
+let efficiency_pct = 100*abs(vp_after - vn_after)/abs(vp_before - vn_before)
+let low_efficiency_pct = 100*abs(vpl_after - vnl_after)/abs(vpl_before - vnl_before)
+let on_high = v(on_p) gt half_vdd
+let points = length(on_high)
+let steps = on_high[1,points-1] - on_high[0,points-2]
+let flips = mean(steps gt 0)*length(steps)
+print efficiency_pct low_efficiency_pct flips
+.endc
+.end

@@ -1,0 +1,393 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 0 0 0 {name=p1 lab=VP}
+C {iopin.sym} -400 40 0 0 {name=p2 lab=VN}
+C {iopin.sym} -400 80 0 0 {name=p3 lab=LA}
+C {iopin.sym} -400 120 0 0 {name=p4 lab=LB}
+C {iopin.sym} -400 160 0 0 {name=p5 lab=VOUT}
+C {iopin.sym} -400 200 0 0 {name=p6 lab=VDD}
+C {iopin.sym} -400 240 0 0 {name=p7 lab=VSS}
+C {iopin.sym} -400 280 0 0 {name=p8 lab=IB}
+C {ipin.sym} -400 320 0 0 {name=p9 lab=FLIP_REQ}
+C {ipin.sym} -400 360 0 0 {name=p10 lab=DISCHARGE}
+C {ipin.sym} -400 400 0 0 {name=p11 lab=POL}
+C {opin.sym} -400 440 0 0 {name=p12 lab=ON_P}
+C {opin.sym} -400 480 0 0 {name=p13 lab=ON_N}
+C {sky130_stdcells/dlygate4sd3_1.sym} 0 0 0 0 {name=XCLK1 VPWR=VDD VGND=VSS VPB=VDD VNB=VSS}
+C {lab_pin.sym} -40 0 0 1 {name=l0_A sig_type=std_logic lab=FLIP_REQ}
+C {lab_pin.sym} 40 0 0 0 {name=l0_X sig_type=std_logic lab=request_delay1}
+T {clock comes 2 to 4 ns after the reset release, for recovery} 30 -70 0 0 0.2 0.2 {}
+C {sky130_stdcells/dlygate4sd3_1.sym} 400 0 0 0 {name=XCLK2 VPWR=VDD VGND=VSS VPB=VDD VNB=VSS}
+C {lab_pin.sym} 360 0 0 1 {name=l1_A sig_type=std_logic lab=request_delay1}
+C {lab_pin.sym} 440 0 0 0 {name=l1_X sig_type=std_logic lab=request_delay2}
+C {sky130_stdcells/dlygate4sd3_1.sym} 800 0 0 0 {name=XCLK3 VPWR=VDD VGND=VSS VPB=VDD VNB=VSS}
+C {lab_pin.sym} 760 0 0 1 {name=l2_A sig_type=std_logic lab=request_delay2}
+C {lab_pin.sym} 840 0 0 0 {name=l2_X sig_type=std_logic lab=request_delay3}
+C {sky130_stdcells/dlygate4sd3_1.sym} 1200 0 0 0 {name=XCLK4 VPWR=VDD VGND=VSS VPB=VDD VNB=VSS}
+C {lab_pin.sym} 1160 0 0 1 {name=l3_A sig_type=std_logic lab=request_delay3}
+C {lab_pin.sym} 1240 0 0 0 {name=l3_X sig_type=std_logic lab=request_clock}
+C {sky130_stdcells/o21a_1.sym} 1600 0 0 0 {name=XRST VPWR=VDD VGND=VSS VPB=VDD VNB=VSS}
+C {lab_pin.sym} 1520 -40 0 1 {name=l4_A1 sig_type=std_logic lab=clear_b}
+C {lab_pin.sym} 1520 0 0 1 {name=l4_A2 sig_type=std_logic lab=DISCHARGE}
+C {lab_pin.sym} 1520 40 0 1 {name=l4_B1 sig_type=std_logic lab=FLIP_REQ}
+C {lab_pin.sym} 1680 0 0 0 {name=l4_X sig_type=std_logic lab=latch_reset_b}
+T {held in reset while FLIP_REQ is low} 1630 -70 0 0 0.2 0.2 {}
+C {sky130_stdcells/dfrtp_1.sym} 2000 0 0 0 {name=XLAT VPWR=VDD VGND=VSS VPB=VDD VNB=VSS}
+C {lab_pin.sym} 1910 -20 0 1 {name=l5_CLK sig_type=std_logic lab=request_clock}
+C {lab_pin.sym} 1910 0 0 1 {name=l5_D sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1910 20 0 1 {name=l5_RESET_B sig_type=std_logic lab=latch_reset_b}
+C {lab_pin.sym} 2090 -20 0 0 {name=l5_Q sig_type=std_logic lab=latch}
+T {flip latch, set on the rising edge of FLIP_REQ} 2030 -70 0 0 0.2 0.2 {}
+C {sky130_stdcells/dfxtp_1.sym} 0 240 0 0 {name=XPOL VPWR=VDD VGND=VSS VPB=VDD VNB=VSS}
+C {lab_pin.sym} -90 230 0 1 {name=l6_CLK sig_type=std_logic lab=request_clock}
+C {lab_pin.sym} -90 250 0 1 {name=l6_D sig_type=std_logic lab=POL}
+C {lab_pin.sym} 90 230 0 0 {name=l6_Q sig_type=std_logic lab=pol_stored}
+T {polarity at the start of the flip} 30 170 0 0 0.2 0.2 {}
+C {sky130_stdcells/and2_1.sym} 400 240 0 0 {name=XSNP VPWR=VDD VGND=VSS VPB=VDD VNB=VSS}
+C {lab_pin.sym} 340 220 0 1 {name=l7_A sig_type=std_logic lab=latch}
+C {lab_pin.sym} 340 260 0 1 {name=l7_B sig_type=std_logic lab=pol_stored}
+C {lab_pin.sym} 460 240 0 0 {name=l7_X sig_type=std_logic lab=sense_p}
+T {watch SP when VP started high} 430 170 0 0 0.2 0.2 {}
+C {sky130_stdcells/and2b_1.sym} 800 240 0 0 {name=XSNN VPWR=VDD VGND=VSS VPB=VDD VNB=VSS}
+C {lab_pin.sym} 740 220 0 1 {name=l8_A_N sig_type=std_logic lab=pol_stored}
+C {lab_pin.sym} 740 260 0 1 {name=l8_B sig_type=std_logic lab=latch}
+C {lab_pin.sym} 860 240 0 0 {name=l8_X sig_type=std_logic lab=sense_n}
+T {watch SN when VN started high} 830 170 0 0 0.2 0.2 {}
+C {sky130_stdcells/or2_2.sym} 1200 240 0 0 {name=XONP VPWR=VDD VGND=VSS VPB=VDD VNB=VSS}
+C {lab_pin.sym} 1140 220 0 1 {name=l9_A sig_type=std_logic lab=latch}
+C {lab_pin.sym} 1140 260 0 1 {name=l9_B sig_type=std_logic lab=DISCHARGE}
+C {lab_pin.sym} 1260 240 0 0 {name=l9_X sig_type=std_logic lab=ON_P}
+T {drives the switch cell input} 1230 170 0 0 0.2 0.2 {}
+C {sky130_stdcells/or2_2.sym} 1600 240 0 0 {name=XONN VPWR=VDD VGND=VSS VPB=VDD VNB=VSS}
+C {lab_pin.sym} 1540 220 0 1 {name=l10_A sig_type=std_logic lab=latch}
+C {lab_pin.sym} 1540 260 0 1 {name=l10_B sig_type=std_logic lab=DISCHARGE}
+C {lab_pin.sym} 1660 240 0 0 {name=l10_X sig_type=std_logic lab=ON_N}
+T {drives the switch cell input} 1630 170 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 2000 240 0 0 {name=XCLB VPWR=VDD VGND=VSS VPB=VDD VNB=VSS}
+C {lab_pin.sym} 1960 240 0 1 {name=l11_A sig_type=std_logic lab=clear}
+C {lab_pin.sym} 2040 240 0 0 {name=l11_Y sig_type=std_logic lab=clear_b}
+C {sky130_stdcells/inv_1.sym} 0 480 0 0 {name=XSPI VPWR=VDD VGND=VSS VPB=VDD VNB=VSS}
+C {lab_pin.sym} -40 480 0 1 {name=l12_A sig_type=std_logic lab=sense_p}
+C {lab_pin.sym} 40 480 0 0 {name=l12_Y sig_type=std_logic lab=sense_p_inv}
+C {sky130_stdcells/inv_1.sym} 400 480 0 0 {name=XSNI VPWR=VDD VGND=VSS VPB=VDD VNB=VSS}
+C {lab_pin.sym} 360 480 0 1 {name=l13_A sig_type=std_logic lab=sense_n}
+C {lab_pin.sym} 440 480 0 0 {name=l13_Y sig_type=std_logic lab=sense_n_inv}
+C {sky130_stdcells/inv_1.sym} 800 480 0 0 {name=XLTI VPWR=VDD VGND=VSS VPB=VDD VNB=VSS}
+C {lab_pin.sym} 760 480 0 1 {name=l14_A sig_type=std_logic lab=latch}
+C {lab_pin.sym} 840 480 0 0 {name=l14_Y sig_type=std_logic lab=latch_inv}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 480 0 0 {name=MSPL1 W=2 L=0.5 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 1220 450 0 0 {name=l15_D sig_type=std_logic lab=sense_p_off}
+C {lab_pin.sym} 1180 480 0 1 {name=l15_G sig_type=std_logic lab=sense_p}
+C {lab_pin.sym} 1220 510 0 0 {name=l15_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 480 0 0 {name=l15_B sig_type=std_logic lab=VSS}
+T {overrides the load at VDD 1.62 V} 1230 410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 480 0 0 {name=MSPL2 W=2 L=0.5 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 1620 450 0 0 {name=l16_D sig_type=std_logic lab=sense_p_on}
+C {lab_pin.sym} 1580 480 0 1 {name=l16_G sig_type=std_logic lab=sense_p_inv}
+C {lab_pin.sym} 1620 510 0 0 {name=l16_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1620 480 0 0 {name=l16_B sig_type=std_logic lab=VSS}
+T {overrides the load at VDD 1.62 V} 1630 410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 480 0 0 {name=MSPL3 W=0.5 L=1 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 2020 510 0 0 {name=l17_D sig_type=std_logic lab=sense_p_off}
+C {lab_pin.sym} 1980 480 0 1 {name=l17_G sig_type=std_logic lab=sense_p_on}
+C {lab_pin.sym} 2020 450 0 0 {name=l17_S sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 2020 480 0 0 {name=l17_B sig_type=std_logic lab=VOUT}
+T {weak load} 2030 410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 720 0 0 {name=MSPL4 W=0.5 L=1 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 20 750 0 0 {name=l18_D sig_type=std_logic lab=sense_p_on}
+C {lab_pin.sym} -20 720 0 1 {name=l18_G sig_type=std_logic lab=sense_p_off}
+C {lab_pin.sym} 20 690 0 0 {name=l18_S sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 20 720 0 0 {name=l18_B sig_type=std_logic lab=VOUT}
+T {weak load} 30 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 720 0 0 {name=MSNL1 W=2 L=0.5 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 420 690 0 0 {name=l19_D sig_type=std_logic lab=sense_n_off}
+C {lab_pin.sym} 380 720 0 1 {name=l19_G sig_type=std_logic lab=sense_n}
+C {lab_pin.sym} 420 750 0 0 {name=l19_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 720 0 0 {name=l19_B sig_type=std_logic lab=VSS}
+T {overrides the load at VDD 1.62 V} 430 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 720 0 0 {name=MSNL2 W=2 L=0.5 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 820 690 0 0 {name=l20_D sig_type=std_logic lab=sense_n_on}
+C {lab_pin.sym} 780 720 0 1 {name=l20_G sig_type=std_logic lab=sense_n_inv}
+C {lab_pin.sym} 820 750 0 0 {name=l20_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 720 0 0 {name=l20_B sig_type=std_logic lab=VSS}
+T {overrides the load at VDD 1.62 V} 830 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 720 0 0 {name=MSNL3 W=0.5 L=1 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 1220 750 0 0 {name=l21_D sig_type=std_logic lab=sense_n_off}
+C {lab_pin.sym} 1180 720 0 1 {name=l21_G sig_type=std_logic lab=sense_n_on}
+C {lab_pin.sym} 1220 690 0 0 {name=l21_S sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 1220 720 0 0 {name=l21_B sig_type=std_logic lab=VOUT}
+T {weak load} 1230 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 720 0 0 {name=MSNL4 W=0.5 L=1 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 1620 750 0 0 {name=l22_D sig_type=std_logic lab=sense_n_on}
+C {lab_pin.sym} 1580 720 0 1 {name=l22_G sig_type=std_logic lab=sense_n_off}
+C {lab_pin.sym} 1620 690 0 0 {name=l22_S sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 1620 720 0 0 {name=l22_B sig_type=std_logic lab=VOUT}
+T {weak load} 1630 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 720 0 0 {name=MLTL1 W=2 L=0.5 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 2020 690 0 0 {name=l23_D sig_type=std_logic lab=latch_off}
+C {lab_pin.sym} 1980 720 0 1 {name=l23_G sig_type=std_logic lab=latch}
+C {lab_pin.sym} 2020 750 0 0 {name=l23_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2020 720 0 0 {name=l23_B sig_type=std_logic lab=VSS}
+T {overrides the load at VDD 1.62 V} 2030 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 960 0 0 {name=MLTL2 W=2 L=0.5 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 20 930 0 0 {name=l24_D sig_type=std_logic lab=latch_on}
+C {lab_pin.sym} -20 960 0 1 {name=l24_G sig_type=std_logic lab=latch_inv}
+C {lab_pin.sym} 20 990 0 0 {name=l24_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 960 0 0 {name=l24_B sig_type=std_logic lab=VSS}
+T {overrides the load at VDD 1.62 V} 30 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 960 0 0 {name=MLTL3 W=0.5 L=1 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 420 990 0 0 {name=l25_D sig_type=std_logic lab=latch_off}
+C {lab_pin.sym} 380 960 0 1 {name=l25_G sig_type=std_logic lab=latch_on}
+C {lab_pin.sym} 420 930 0 0 {name=l25_S sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 420 960 0 0 {name=l25_B sig_type=std_logic lab=VOUT}
+T {weak load} 430 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 960 0 0 {name=MLTL4 W=0.5 L=1 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 820 990 0 0 {name=l26_D sig_type=std_logic lab=latch_on}
+C {lab_pin.sym} 780 960 0 1 {name=l26_G sig_type=std_logic lab=latch_off}
+C {lab_pin.sym} 820 930 0 0 {name=l26_S sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 820 960 0 0 {name=l26_B sig_type=std_logic lab=VOUT}
+T {weak load} 830 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 960 0 0 {name=MBD W=0.5 L=2 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 1220 990 0 0 {name=l27_D sig_type=std_logic lab=IB}
+C {lab_pin.sym} 1180 960 0 1 {name=l27_G sig_type=std_logic lab=IB}
+C {lab_pin.sym} 1220 930 0 0 {name=l27_S sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 1220 960 0 0 {name=l27_B sig_type=std_logic lab=VOUT}
+T {takes the 25 nA bias sink} 1230 890 0 0 0.2 0.2 {}
+C {capa.sym} 1600 960 0 0 {name=CBD value=20f}
+C {lab_pin.sym} 1600 930 0 0 {name=l28_p sig_type=std_logic lab=IB}
+C {lab_pin.sym} 1600 990 0 0 {name=l28_m sig_type=std_logic lab=VOUT}
+T {wire estimate} 1630 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 960 0 0 {name=MBKS W=4 L=2 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 2020 990 0 0 {name=l29_D sig_type=std_logic lab=blank_source}
+C {lab_pin.sym} 1980 960 0 1 {name=l29_G sig_type=std_logic lab=IB}
+C {lab_pin.sym} 2020 930 0 0 {name=l29_S sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 2020 960 0 0 {name=l29_B sig_type=std_logic lab=VOUT}
+T {200 nA ramp current} 2030 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1200 0 0 {name=MBKE W=1 L=0.5 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 20 1230 0 0 {name=l30_D sig_type=std_logic lab=blank_ramp}
+C {lab_pin.sym} -20 1200 0 1 {name=l30_G sig_type=std_logic lab=latch_off}
+C {lab_pin.sym} 20 1170 0 0 {name=l30_S sig_type=std_logic lab=blank_source}
+C {lab_pin.sym} 20 1200 0 0 {name=l30_B sig_type=std_logic lab=VOUT}
+T {ramp enable} 30 1130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 1200 0 0 {name=MBKR W=1 L=0.5 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 420 1170 0 0 {name=l31_D sig_type=std_logic lab=blank_ramp}
+C {lab_pin.sym} 380 1200 0 1 {name=l31_G sig_type=std_logic lab=latch_off}
+C {lab_pin.sym} 420 1230 0 0 {name=l31_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 1200 0 0 {name=l31_B sig_type=std_logic lab=VSS}
+T {ramp reset} 430 1130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1200 0 0 {name=CBK W=8 L=8 model=cap_mim_m3_1 spiceprefix=X MF=1}
+C {lab_pin.sym} 800 1170 0 0 {name=l32_c0 sig_type=std_logic lab=blank_ramp}
+C {lab_pin.sym} 800 1230 0 0 {name=l32_c1 sig_type=std_logic lab=VSS}
+T {1 us to mid-rail at 200 nA} 830 1130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 1200 0 0 {name=MBKI1N W=1 L=2 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 1220 1170 0 0 {name=l33_D sig_type=std_logic lab=armed_inv}
+C {lab_pin.sym} 1180 1200 0 1 {name=l33_G sig_type=std_logic lab=blank_ramp}
+C {lab_pin.sym} 1220 1230 0 0 {name=l33_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 1200 0 0 {name=l33_B sig_type=std_logic lab=VSS}
+T {long channel against crowbar current on the slow ramp} 1230 1130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 1200 0 0 {name=MBKI1P W=1 L=2 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 1620 1230 0 0 {name=l34_D sig_type=std_logic lab=armed_inv}
+C {lab_pin.sym} 1580 1200 0 1 {name=l34_G sig_type=std_logic lab=blank_ramp}
+C {lab_pin.sym} 1620 1170 0 0 {name=l34_S sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 1620 1200 0 0 {name=l34_B sig_type=std_logic lab=VOUT}
+T {long channel against crowbar current on the slow ramp} 1630 1130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 1200 0 0 {name=MBKI2N W=1 L=0.5 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 2020 1170 0 0 {name=l35_D sig_type=std_logic lab=armed}
+C {lab_pin.sym} 1980 1200 0 1 {name=l35_G sig_type=std_logic lab=armed_inv}
+C {lab_pin.sym} 2020 1230 0 0 {name=l35_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2020 1200 0 0 {name=l35_B sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1440 0 0 {name=MBKI2P W=2 L=0.5 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 20 1470 0 0 {name=l36_D sig_type=std_logic lab=armed}
+C {lab_pin.sym} -20 1440 0 1 {name=l36_G sig_type=std_logic lab=armed_inv}
+C {lab_pin.sym} 20 1410 0 0 {name=l36_S sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 20 1440 0 0 {name=l36_B sig_type=std_logic lab=VOUT}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 1440 0 0 {name=MDPS1 W=80 L=2 nf=8 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 420 1470 0 0 {name=l37_D sig_type=std_logic lab=detp_source1}
+C {lab_pin.sym} 380 1440 0 1 {name=l37_G sig_type=std_logic lab=IB}
+C {lab_pin.sym} 420 1410 0 0 {name=l37_S sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 420 1440 0 0 {name=l37_B sig_type=std_logic lab=VOUT}
+T {4 uA, x160 of the bias} 430 1370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 1440 0 0 {name=MDPS2 W=80 L=2 nf=8 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 820 1470 0 0 {name=l38_D sig_type=std_logic lab=detp_source2}
+C {lab_pin.sym} 780 1440 0 1 {name=l38_G sig_type=std_logic lab=IB}
+C {lab_pin.sym} 820 1410 0 0 {name=l38_S sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 820 1440 0 0 {name=l38_B sig_type=std_logic lab=VOUT}
+T {4 uA, matched to MDPS1} 830 1370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1440 0 0 {name=MDPE1 W=4 L=0.5 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 1220 1470 0 0 {name=l39_D sig_type=std_logic lab=detp_gate}
+C {lab_pin.sym} 1180 1440 0 1 {name=l39_G sig_type=std_logic lab=sense_p_off}
+C {lab_pin.sym} 1220 1410 0 0 {name=l39_S sig_type=std_logic lab=detp_source1}
+C {lab_pin.sym} 1220 1440 0 0 {name=l39_B sig_type=std_logic lab=VOUT}
+T {detector enable} 1230 1370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 1440 0 0 {name=MDPE2 W=2 L=0.5 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 1620 1470 0 0 {name=l40_D sig_type=std_logic lab=detp_out}
+C {lab_pin.sym} 1580 1440 0 1 {name=l40_G sig_type=std_logic lab=sense_p_off}
+C {lab_pin.sym} 1620 1410 0 0 {name=l40_S sig_type=std_logic lab=detp_source2}
+C {lab_pin.sym} 1620 1440 0 0 {name=l40_B sig_type=std_logic lab=VOUT}
+T {detector enable} 1630 1370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 1440 0 0 {name=MDPI1 W=12 L=1 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 2020 1410 0 0 {name=l41_D sig_type=std_logic lab=detp_mid1}
+C {lab_pin.sym} 1980 1440 0 1 {name=l41_G sig_type=std_logic lab=detp_gate}
+C {lab_pin.sym} 2020 1470 0 0 {name=l41_S sig_type=std_logic lab=LA}
+C {lab_pin.sym} 2020 1440 0 0 {name=l41_B sig_type=std_logic lab=VSS}
+T {common-gate input on LA} 2030 1370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1680 0 0 {name=MDPC1 W=24 L=0.5 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 20 1650 0 0 {name=l42_D sig_type=std_logic lab=detp_gate}
+C {lab_pin.sym} -20 1680 0 1 {name=l42_G sig_type=std_logic lab=detp_gate}
+C {lab_pin.sym} 20 1710 0 0 {name=l42_S sig_type=std_logic lab=detp_mid1}
+C {lab_pin.sym} 20 1680 0 0 {name=l42_B sig_type=std_logic lab=VSS}
+T {self-cascode, matches the output side} 30 1610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 1680 0 0 {name=MDPI2 W=12 L=1 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 420 1650 0 0 {name=l43_D sig_type=std_logic lab=detp_mid2}
+C {lab_pin.sym} 380 1680 0 1 {name=l43_G sig_type=std_logic lab=detp_gate}
+C {lab_pin.sym} 420 1710 0 0 {name=l43_S sig_type=std_logic lab=VP}
+C {lab_pin.sym} 420 1680 0 0 {name=l43_B sig_type=std_logic lab=VSS}
+T {common-gate input on VP} 430 1610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 1680 0 0 {name=MDPC2 W=24 L=0.5 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 820 1650 0 0 {name=l44_D sig_type=std_logic lab=detp_out}
+C {lab_pin.sym} 780 1680 0 1 {name=l44_G sig_type=std_logic lab=detp_gate}
+C {lab_pin.sym} 820 1710 0 0 {name=l44_S sig_type=std_logic lab=detp_mid2}
+C {lab_pin.sym} 820 1680 0 0 {name=l44_B sig_type=std_logic lab=VSS}
+T {self-cascode, keeps the output swing off the input device} 830 1610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 1680 0 0 {name=MDPG W=1 L=0.5 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 1220 1650 0 0 {name=l45_D sig_type=std_logic lab=detp_gate}
+C {lab_pin.sym} 1180 1680 0 1 {name=l45_G sig_type=std_logic lab=sense_p_off}
+C {lab_pin.sym} 1220 1710 0 0 {name=l45_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 1680 0 0 {name=l45_B sig_type=std_logic lab=VSS}
+T {holds the inputs off while disabled} 1230 1610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 1680 0 0 {name=MDPO W=1 L=0.5 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 1620 1710 0 0 {name=l46_D sig_type=std_logic lab=detp_out}
+C {lab_pin.sym} 1580 1680 0 1 {name=l46_G sig_type=std_logic lab=sense_p_on}
+C {lab_pin.sym} 1620 1650 0 0 {name=l46_S sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 1620 1680 0 0 {name=l46_B sig_type=std_logic lab=VOUT}
+T {idle output reads no reversal} 1630 1610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 1680 0 0 {name=MDNS1 W=80 L=2 nf=8 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 2020 1710 0 0 {name=l47_D sig_type=std_logic lab=detn_source1}
+C {lab_pin.sym} 1980 1680 0 1 {name=l47_G sig_type=std_logic lab=IB}
+C {lab_pin.sym} 2020 1650 0 0 {name=l47_S sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 2020 1680 0 0 {name=l47_B sig_type=std_logic lab=VOUT}
+T {4 uA, x160 of the bias} 2030 1610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1920 0 0 {name=MDNS2 W=80 L=2 nf=8 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 20 1950 0 0 {name=l48_D sig_type=std_logic lab=detn_source2}
+C {lab_pin.sym} -20 1920 0 1 {name=l48_G sig_type=std_logic lab=IB}
+C {lab_pin.sym} 20 1890 0 0 {name=l48_S sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 20 1920 0 0 {name=l48_B sig_type=std_logic lab=VOUT}
+T {4 uA, matched to MDNS1} 30 1850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 1920 0 0 {name=MDNE1 W=4 L=0.5 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 420 1950 0 0 {name=l49_D sig_type=std_logic lab=detn_gate}
+C {lab_pin.sym} 380 1920 0 1 {name=l49_G sig_type=std_logic lab=sense_n_off}
+C {lab_pin.sym} 420 1890 0 0 {name=l49_S sig_type=std_logic lab=detn_source1}
+C {lab_pin.sym} 420 1920 0 0 {name=l49_B sig_type=std_logic lab=VOUT}
+T {detector enable} 430 1850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 1920 0 0 {name=MDNE2 W=2 L=0.5 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 820 1950 0 0 {name=l50_D sig_type=std_logic lab=detn_out}
+C {lab_pin.sym} 780 1920 0 1 {name=l50_G sig_type=std_logic lab=sense_n_off}
+C {lab_pin.sym} 820 1890 0 0 {name=l50_S sig_type=std_logic lab=detn_source2}
+C {lab_pin.sym} 820 1920 0 0 {name=l50_B sig_type=std_logic lab=VOUT}
+T {detector enable} 830 1850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 1920 0 0 {name=MDNI1 W=12 L=1 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 1220 1890 0 0 {name=l51_D sig_type=std_logic lab=detn_mid1}
+C {lab_pin.sym} 1180 1920 0 1 {name=l51_G sig_type=std_logic lab=detn_gate}
+C {lab_pin.sym} 1220 1950 0 0 {name=l51_S sig_type=std_logic lab=LB}
+C {lab_pin.sym} 1220 1920 0 0 {name=l51_B sig_type=std_logic lab=VSS}
+T {common-gate input on LB} 1230 1850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 1920 0 0 {name=MDNC1 W=24 L=0.5 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 1620 1890 0 0 {name=l52_D sig_type=std_logic lab=detn_gate}
+C {lab_pin.sym} 1580 1920 0 1 {name=l52_G sig_type=std_logic lab=detn_gate}
+C {lab_pin.sym} 1620 1950 0 0 {name=l52_S sig_type=std_logic lab=detn_mid1}
+C {lab_pin.sym} 1620 1920 0 0 {name=l52_B sig_type=std_logic lab=VSS}
+T {self-cascode, matches the output side} 1630 1850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 1920 0 0 {name=MDNI2 W=12 L=1 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 2020 1890 0 0 {name=l53_D sig_type=std_logic lab=detn_mid2}
+C {lab_pin.sym} 1980 1920 0 1 {name=l53_G sig_type=std_logic lab=detn_gate}
+C {lab_pin.sym} 2020 1950 0 0 {name=l53_S sig_type=std_logic lab=VN}
+C {lab_pin.sym} 2020 1920 0 0 {name=l53_B sig_type=std_logic lab=VSS}
+T {common-gate input on VN} 2030 1850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 2160 0 0 {name=MDNC2 W=24 L=0.5 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 20 2130 0 0 {name=l54_D sig_type=std_logic lab=detn_out}
+C {lab_pin.sym} -20 2160 0 1 {name=l54_G sig_type=std_logic lab=detn_gate}
+C {lab_pin.sym} 20 2190 0 0 {name=l54_S sig_type=std_logic lab=detn_mid2}
+C {lab_pin.sym} 20 2160 0 0 {name=l54_B sig_type=std_logic lab=VSS}
+T {self-cascode, keeps the output swing off the input device} 30 2090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 2160 0 0 {name=MDNG W=1 L=0.5 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 420 2130 0 0 {name=l55_D sig_type=std_logic lab=detn_gate}
+C {lab_pin.sym} 380 2160 0 1 {name=l55_G sig_type=std_logic lab=sense_n_off}
+C {lab_pin.sym} 420 2190 0 0 {name=l55_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 2160 0 0 {name=l55_B sig_type=std_logic lab=VSS}
+T {holds the inputs off while disabled} 430 2090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 2160 0 0 {name=MDNO W=1 L=0.5 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 820 2190 0 0 {name=l56_D sig_type=std_logic lab=detn_out}
+C {lab_pin.sym} 780 2160 0 1 {name=l56_G sig_type=std_logic lab=sense_n_on}
+C {lab_pin.sym} 820 2130 0 0 {name=l56_S sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 820 2160 0 0 {name=l56_B sig_type=std_logic lab=VOUT}
+T {idle output reads no reversal} 830 2090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 2160 0 0 {name=MDPTN W=0.5 L=2 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 1220 2130 0 0 {name=l57_D sig_type=std_logic lab=detp_trip}
+C {lab_pin.sym} 1180 2160 0 1 {name=l57_G sig_type=std_logic lab=detp_out}
+C {lab_pin.sym} 1220 2190 0 0 {name=l57_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 2160 0 0 {name=l57_B sig_type=std_logic lab=VSS}
+T {threshold near 2.3 V, shortens the swing} 1230 2090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 2160 0 0 {name=MDPTP W=4 L=0.5 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 1620 2190 0 0 {name=l58_D sig_type=std_logic lab=detp_trip}
+C {lab_pin.sym} 1580 2160 0 1 {name=l58_G sig_type=std_logic lab=detp_out}
+C {lab_pin.sym} 1620 2130 0 0 {name=l58_S sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 1620 2160 0 0 {name=l58_B sig_type=std_logic lab=VOUT}
+T {threshold near 2.3 V, shortens the swing} 1630 2090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 2160 0 0 {name=MDNTN W=0.5 L=2 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 2020 2130 0 0 {name=l59_D sig_type=std_logic lab=detn_trip}
+C {lab_pin.sym} 1980 2160 0 1 {name=l59_G sig_type=std_logic lab=detn_out}
+C {lab_pin.sym} 2020 2190 0 0 {name=l59_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2020 2160 0 0 {name=l59_B sig_type=std_logic lab=VSS}
+T {threshold near 2.3 V, shortens the swing} 2030 2090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2400 0 0 {name=MDNTP W=4 L=0.5 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 20 2430 0 0 {name=l60_D sig_type=std_logic lab=detn_trip}
+C {lab_pin.sym} -20 2400 0 1 {name=l60_G sig_type=std_logic lab=detn_out}
+C {lab_pin.sym} 20 2370 0 0 {name=l60_S sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 20 2400 0 0 {name=l60_B sig_type=std_logic lab=VOUT}
+T {threshold near 2.3 V, shortens the swing} 30 2330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 2400 0 0 {name=MCLAN W=1 L=0.5 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 420 2370 0 0 {name=l61_D sig_type=std_logic lab=clear_inv}
+C {lab_pin.sym} 380 2400 0 1 {name=l61_G sig_type=std_logic lab=armed}
+C {lab_pin.sym} 420 2430 0 0 {name=l61_S sig_type=std_logic lab=clear_mid}
+C {lab_pin.sym} 420 2400 0 0 {name=l61_B sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 2400 0 0 {name=MCLPN W=1 L=0.5 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 820 2370 0 0 {name=l62_D sig_type=std_logic lab=clear_mid}
+C {lab_pin.sym} 780 2400 0 1 {name=l62_G sig_type=std_logic lab=detp_trip}
+C {lab_pin.sym} 820 2430 0 0 {name=l62_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 2400 0 0 {name=l62_B sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 2400 0 0 {name=MCLNN W=1 L=0.5 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 1220 2370 0 0 {name=l63_D sig_type=std_logic lab=clear_mid}
+C {lab_pin.sym} 1180 2400 0 1 {name=l63_G sig_type=std_logic lab=detn_trip}
+C {lab_pin.sym} 1220 2430 0 0 {name=l63_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 2400 0 0 {name=l63_B sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 2400 0 0 {name=MCLAP W=1 L=0.5 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 1620 2430 0 0 {name=l64_D sig_type=std_logic lab=clear_inv}
+C {lab_pin.sym} 1580 2400 0 1 {name=l64_G sig_type=std_logic lab=armed}
+C {lab_pin.sym} 1620 2370 0 0 {name=l64_S sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 1620 2400 0 0 {name=l64_B sig_type=std_logic lab=VOUT}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 2400 0 0 {name=MCLPP W=2 L=0.5 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 2020 2430 0 0 {name=l65_D sig_type=std_logic lab=clear_inv}
+C {lab_pin.sym} 1980 2400 0 1 {name=l65_G sig_type=std_logic lab=detp_trip}
+C {lab_pin.sym} 2020 2370 0 0 {name=l65_S sig_type=std_logic lab=clear_stack}
+C {lab_pin.sym} 2020 2400 0 0 {name=l65_B sig_type=std_logic lab=VOUT}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2640 0 0 {name=MCLNP W=2 L=0.5 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 20 2670 0 0 {name=l66_D sig_type=std_logic lab=clear_stack}
+C {lab_pin.sym} -20 2640 0 1 {name=l66_G sig_type=std_logic lab=detn_trip}
+C {lab_pin.sym} 20 2610 0 0 {name=l66_S sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 20 2640 0 0 {name=l66_B sig_type=std_logic lab=VOUT}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 2640 0 0 {name=MCLDN W=1 L=0.5 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 420 2610 0 0 {name=l67_D sig_type=std_logic lab=clear}
+C {lab_pin.sym} 380 2640 0 1 {name=l67_G sig_type=std_logic lab=clear_inv}
+C {lab_pin.sym} 420 2670 0 0 {name=l67_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 2640 0 0 {name=l67_B sig_type=std_logic lab=VSS}
+T {down shift, thick oxide for the VOUT input} 430 2570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 2640 0 0 {name=MCLDP W=2 L=0.5 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 820 2670 0 0 {name=l68_D sig_type=std_logic lab=clear}
+C {lab_pin.sym} 780 2640 0 1 {name=l68_G sig_type=std_logic lab=clear_inv}
+C {lab_pin.sym} 820 2610 0 0 {name=l68_S sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 2640 0 0 {name=l68_B sig_type=std_logic lab=VDD}
+T {down shift, thick oxide for the VOUT input} 830 2570 0 0 0.2 0.2 {}
