@@ -11,6 +11,11 @@ cpad_la LA 0 2p
 cpad_lb LB 0 2p
 linductor LA lmid 220u
 rinductor lmid LB 4.89
+* The inductor's self-resonance with the pads (about 10 MHz) is damped as a real part's is;
+* the snubber loads the 70.8 kHz flip ring by far less than 0.1 ohm.
+rsnubber LA snubber 15k
+csnubber snubber LB 5p
+.ic v(VP)=0 v(VN)=0 v(LA)=0 v(LB)=0
 
 * supplies, reference, clock and reset
 vout VOUT 0 {vcell}

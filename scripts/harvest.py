@@ -17,7 +17,7 @@ CAPACITANCE = 23e-9
 AMPLITUDE = 1.0
 VCELL = 3.3
 CLOCK = 32768.0
-PERIODS = 9
+PERIODS = 8
 WINDOW_PERIODS = 4
 LOGIC_START = 1e-3
 LOGIC_STOP = 4e-3
@@ -101,6 +101,11 @@ cpad_la LA 0 2p
 cpad_lb LB 0 2p
 linductor LA lmid 220u
 rinductor lmid LB 4.89
+* The inductor's self-resonance with the pads (about 10 MHz) is damped as a real part's is;
+* the snubber loads the 70.8 kHz flip ring by far less than 0.1 ohm.
+rsnubber LA snubber 15k
+csnubber snubber LB 5p
+.ic v(VP)=0 v(VN)=0 v(LA)=0 v(LB)=0
 
 * cell, supplies and reference
 vcell VOUT 0 {VCELL}

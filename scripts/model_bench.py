@@ -96,6 +96,8 @@ def idle_deck(header, netlist, vdd, vcell):
 cpiezo VP VN {PIEZO_CAPACITANCE}
 linductor LA lmid {INDUCTANCE}
 rinductor lmid LB {INDUCTOR_RESISTANCE}
+rsnubber LA snubber 15k
+csnubber snubber LB 5p
 vout VOUT 0 {vcell}
 vdd VDD 0 {vdd}
 vref_source vref_ideal 0 1.2

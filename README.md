@@ -1,0 +1,83 @@
+# Haivolt
+
+Haivolt is a SKY130 hard macro that charges a 3.0 to 3.6 V reserve cell from a piezo transducer, for
+vibration-powered sensor nodes. At each zero of the piezo current a bias-flip rectifier inverts the
+piezo voltage through an off-chip 220 uH inductor. The piezo is then left open for a quarter of the
+measured vibration period, and an active rectifier connects it to the cell until the current reverses.
+The flip is timed by the inductor current itself, the build-up by a counter on the 32.768 kHz clock.
+
+```
+                      VOUT (cell, 3.0 to 3.6 V)
+          +--------------+---------------------------+
+          |              |                           |
+     rectifier      vout_monitor --FULL-->   +---------------+
+    (PP, PN, GP,         |                   | harvest_ctrl  |<-- CLK, RST_N
+     GN, COND) --COND--> | ----------------> | (SystemVerilog|<-- TEST_MODE,
+          |            bias                  |  sequencer)   |    TEST_PERIOD
+   VP ----+----[ flip_switch SP ]---- LA     |               |--> QUARTER
+   piezo  |                            220 uH|               |
+   VN ----+----[ flip_switch SN ]---- LB     +---------------+
+          |                                    |   |    |
+      polarity --POL----------------------->   |   |    |
+      flip_end <--FLIP_REQ, DISCHARGE----------+   |    |
+      rectifier <--RECT_EN-------------------------+    |
+      vout_monitor <--SAMPLE----------------------------+
+```
+
+The analog leaf cells are xschem schematics in `xschem/`, the macro top `spice/haivolt.spice` wires
+them with kit buffers (sky130_fd_sc_hd) at every logic interface, and the sequencer
+`rtl/harvest_ctrl.sv` is synthesised to kit cells for the transistor-level benches or co-simulated
+from its RTL through ngspice's d_cosim. `model/haivolt_model.sv` is a real-number model of the power
+stage, used by the logic bench and the model bench.
+
+## Results
+
+RESULTS_TABLE
+
+Only `SIGNOFF PASS` from `signoff run` is signed off. Rows that are not met stand in
+`signoff/pending` with their best figure and reason, and CI prints that list.
+
+## Ports
+
+| Pin | Type | Range | Function |
+|---|---|---|---|
+| VP, VN | analog | -0.3 V to VOUT + 1.0 V | piezo |
+| LA, LB | analog | -0.3 V to VOUT + 1.0 V | off-chip inductor |
+| VOUT | supply | 3.0 to 3.6 V | reserve cell and control supply |
+| VDD | supply | 1.62 to 1.98 V | logic supply |
+| VSS | ground | | |
+| VREF | analog in | 1.20 V | threshold reference |
+| CLK, RST_N, TEST_MODE, TEST_PERIOD[8:0] | digital in | VDD | sequencer inputs |
+| QUARTER[6:0] | digital out | VDD | quarter-period readback |
+
+Test mode forces the period code and is meant for a still piezo or a forced period within 10% of the
+true one, because a much longer forced period lets a pin reach eta Vcell + 2 Voc.
+
+## Using it
+
+The project needs `signoff` (the sign-off command installed on this machine), ngspice with d_cosim
+and Verilator, xschem, Yosys, OpenROAD with the flow scripts, Icarus Verilog and the sky130A PDK.
+On a fresh machine two commands do all the set-up and work:
+
+```
+make harvest     # the harvest bench at typical, and doc/harvest_tt.png
+make test        # the measurement tests, then signoff run signoff/haivolt.toml
+```
+
+`make test` is what CI runs (`.ci/run` installs the Python packages first). Its last line is the
+verdict of `signoff run`: `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that everything
+that failed is on the pending list.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | analog leaf cells |
+| `spice/` | macro top |
+| `rtl/`, `logic/`, `flow/` | sequencer, its gate-level build and its place-and-route set-up |
+| `model/` | real-number model of the power stage |
+| `benches/` | ngspice decks of the benches |
+| `scripts/` | command benches and measurement code |
+| `tests/` | measurement tests (pytest), logic benches, test inputs |
+| `signoff/` | sign-off configuration, locked limits, pending list |
+| `doc/` | design notes and the design review |
