@@ -5,7 +5,7 @@ XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON    ?= python3
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists logic logic-bench test harvest clean
+.PHONY: all netlists logic logic-bench test harvest review-runs clean
 
 all: netlists logic build/tests/tb_model_power.vvp
 
@@ -56,6 +56,19 @@ test: all
 harvest: all
 	signoff sim signoff/haivolt.toml harvest --corner tt
 	$(PYTHON) scripts/plot_harvest.py build/signoff/haivolt.sim.harvest/spec/harvest/tt/harvest.data doc/harvest_tt.png
+
+# REVIEW RUNS
+# Mode changes of the whole macro at the typical corner, too long for CI. The results, failures
+# too, are recorded in doc/review_runs.txt.
+REVIEW_RUNS := start_low amplitude_step full_while_harvesting reset_while_harvesting
+
+review-runs: all
+	@mkdir -p build/review
+	for run in $(REVIEW_RUNS); do \
+	    signoff sim signoff/haivolt.toml review_$$run --corner tt > build/review/$$run.txt 2>&1 & \
+	done; wait
+	@echo "# Written by make review-runs: signoff sim of each review bench at tt." > doc/review_runs.txt
+	for run in $(REVIEW_RUNS); do echo "## $$run" >> doc/review_runs.txt; cat build/review/$$run.txt >> doc/review_runs.txt; done
 
 # LOGIC BENCH ON THE MODEL
 MODEL := model/haivolt_model.sv

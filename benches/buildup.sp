@@ -45,9 +45,9 @@ save time v(VP) v(VN) v(cond) v(rect_en) v(flip_req)
 run
 meas tran conduction_end when v(cond)=$&half_vdd fall=1
 meas tran buildup_end when v(rect_en)=$&half_vdd rise=1 td=$&conduction_end
-meas tran piezo_after find v(VP,VN) at=$&buildup_end
+let piezo = v(VP) - v(VN)
+meas tran piezo_after find piezo at=$&buildup_end
 let ratio = abs(piezo_after) / cell * 100
 echo "ratio_pct = $&ratio"
-echo "conduction_end_ms = $&conduction_end"
 .endc
 .end

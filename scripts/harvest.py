@@ -84,16 +84,25 @@ def kit_subcircuits(deck_text, netlist_text):
     return "\n".join(found)
 
 
-def cosim_deck(header, netlist, vdd, stop):
+def piezo_source(amplitude=AMPLITUDE):
+    """Piezo current starting as a cosine, so that the open piezo swings about zero."""
+    current = amplitude * CAPACITANCE * 2 * math.pi * FREQUENCY
+    return f"ipiezo VN VP sin(0 {current:.6e} {FREQUENCY} 0 0 90)"
+
+
+def cosim_deck(header, netlist, vdd, stop, piezo=None, cell=None, reset=None, data="harvest.data",
+               signals=("v(VP)-v(VN)", "i(vcell)", "i(vdd)", "v(flip_req)", "v(rect_en)", "v(cond)")):
     period = 1.0 / CLOCK
-    current = AMPLITUDE * CAPACITANCE * 2 * math.pi * FREQUENCY
+    piezo = piezo or piezo_source()
+    cell = cell or f"vcell VOUT 0 {VCELL}"
+    reset = reset or f"vreset reset_source 0 pwl(0 0 50u 0 50.01u {vdd})"
     cosim = (ROOT / "benches/include/harvest_ctrl_cosim.spice").read_text().replace("$ROOT", str(ROOT))
     body = f"""
 .param vdd={vdd}
 .include {ROOT}/spice/haivolt.spice
 
 * piezo, pads and inductor
-ipiezo VN VP sin(0 {current:.6e} {FREQUENCY} 0 0 90)
+{piezo}
 cpiezo VP VN {CAPACITANCE}
 cpad_vp VP 0 2p
 cpad_vn VN 0 2p
@@ -108,7 +117,7 @@ csnubber snubber LB 5p
 .ic v(VP)=0 v(VN)=0 v(LA)=0 v(LB)=0
 
 * cell, supplies and reference
-vcell VOUT 0 {VCELL}
+{cell}
 vdd VDD 0 {vdd}
 vbench bench_vdd 0 {vdd}
 vref_source vref_ideal 0 1.2
@@ -117,7 +126,7 @@ rref vref_ideal VREF 10k
 * clock and reset through kit buffers
 vclock clock_source 0 pulse(0 {vdd} 0 10n 10n {period / 2 - 10e-9:.6e} {period:.6e})
 xclock clock_source 0 0 bench_vdd bench_vdd CLK sky130_fd_sc_hd__buf_2
-vreset reset_source 0 pwl(0 0 50u 0 50.01u {vdd})
+{reset}
 xreset reset_source 0 0 bench_vdd bench_vdd RST_N sky130_fd_sc_hd__buf_2
 
 xanalog VP VN LA LB VOUT VDD 0 VREF flip_req discharge rect_en sample pol cond full haivolt_analog
@@ -126,9 +135,9 @@ xlogic VDD 0 CLK RST_N pol cond full 0 0 0 0 0 0 0 0 0 0
 
 .tran 1u {stop:.6e}
 .control
-save time v(VP) v(VN) i(vcell) i(vdd) v(flip_req) v(rect_en) v(cond) v(discharge)
+save time v(VP) v(VN) v(LA) v(LB) i(vcell) i(vdd) v(flip_req) v(rect_en) v(cond) v(discharge) v(full)
 run
-wrdata harvest.data v(VP)-v(VN) i(vcell) i(vdd) v(flip_req) v(rect_en) v(cond)
+wrdata {data} {" ".join(signals)}
 .endc
 """
     cells = kit_subcircuits(body + cosim + (ROOT / "spice/haivolt.spice").read_text(), netlist)

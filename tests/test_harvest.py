@@ -81,3 +81,13 @@ def test_kit_subcircuits_skips_cells_already_defined():
 def test_kit_subcircuits_unknown_cell_fails():
     with pytest.raises(ValueError):
         harvest.kit_subcircuits("x1 a sky130_fd_sc_hd__nokit_9\n", "")
+
+
+def test_scenario_segments_and_amplitude_steps():
+    import scenario
+    time = np.linspace(0, 0.03, 3001)
+    power = np.where(time < 0.01, 0.0, 5e-6)
+    assert scenario.segment_powers(time, power, [0.0, 0.01, 0.03]) == pytest.approx([0.0, 5.0], abs=0.01)
+    text = scenario.amplitude_steps([0.8, 1.2], 0.01)
+    times = [float(word) for word in text.split("pwl(")[1].split(")")[0].split()[0::2]]
+    assert times == sorted(times) and times[-1] == pytest.approx(0.02)
