@@ -9,12 +9,13 @@ vvdd_load vdd_load 0 {vdd}
 iib ib 0 {ibias}
 
 * PIN DRIVE THROUGH THE PIEZO CAPACITANCE
-* Slow ramps (0.05 mV/us) give the static thresholds, fast ramps (0.8 mV/us) the delay.
+* Slow ramps (0.05 mV/us) give the static thresholds and fast ramps (0.8 mV/us) the delay, at 0, 0.5 and 1 V.
+* Then each pin in turn swings to 3.6 V with the other at 0.
 vdrive_p drive_p 0 pwl(0u -0.02 50u -0.02 850u 0.02 900u 0.02 1700u -0.02 1750u -0.02 1800u 0.02 1900u 0.02 1950u -0.02 2050u -0.02
 + 2100u 0.48 2900u 0.52 2950u 0.52 3750u 0.48 3800u 0.48 3850u 0.52 3950u 0.52 4000u 0.48 4100u 0.48
 + 4150u 0.98 4950u 1.02 5000u 1.02 5800u 0.98 5850u 0.98 5900u 1.02 6000u 1.02 6050u 0.98 6150u 0.98
-+ 6200u 0 6700u 3.6 6800u 3.6 7300u 0 7400u 0 7900u 0 8000u 0 8500u 0 8600u 0)
-vdrive_n drive_n 0 pwl(0u 0 2050u 0 2100u 0.5 4100u 0.5 4150u 1 6150u 1 6200u 0 7400u 0 7900u 3.6 8000u 3.6 8500u 0 8600u 0)
++ 6200u 0 7700u 3.6 7800u 3.6 9300u 0 12600u 0)
+vdrive_n drive_n 0 pwl(0u 0 2050u 0 2100u 0.5 4100u 0.5 4150u 1 6150u 1 6200u 0 9400u 0 10900u 3.6 11000u 3.6 12500u 0 12600u 0)
 rdrive_p drive_p vp 100
 rdrive_n drive_n vn 100
 cpz vp vn 23n
@@ -29,7 +30,7 @@ xpolload pol 0 0 vdd_load vdd_load pol_load sky130_fd_sc_hd__buf_1
 
 .control
 save vp vn pol i(vcell) i(vvdd)
-tran 0.5u 8600u 0 1u
+tran 0.1u 12600u 0 0.2u
 let vdiff = v(vp) - v(vn)
 let mid = vdd/2
 

@@ -38,6 +38,23 @@ cpad_nq vn_q 0 2p
 xidle vp_q vn_q vout_q vdd_q 0 ib_q rect_en cond_q rectifier
 xcondload_q cond_q 0 0 vdd vdd cond_load_q sky130_fd_sc_hd__buf_1
 
+* COPY HELD OFF UNTIL ITS PIN PEAKS AT VOUT + 1 V
+.param voc_hold={(vcell + 1)/2}
+ven_h en_src_h 0 pwl(0 0 {tper/2} 0 {tper/2 + 10n} {vdd})
+xenbuf_h en_src_h 0 0 vdd vdd rect_en_h sky130_fd_sc_hd__buf_2
+ipz_h pz_nh pz_ph sin(0 {2*3.14159265*fvib*cp*voc_hold} {fvib})
+cpz_h pz_ph pz_nh {cp}
+vsense_ph pz_ph vp_h 0
+vsense_nh pz_nh vn_h 0
+cpad_ph vp_h 0 2p
+cpad_nh vn_h 0 2p
+vcell_h vout_h 0 {vcell}
+iib_h ib_h 0 {ibias}
+xhold vp_h vn_h vout_h vdd 0 ib_h rect_en_h cond_h rectifier
+xcondload_h cond_h 0 0 vdd vdd cond_load_h sky130_fd_sc_hd__buf_1
+
+.options method=gear
+
 .csparam tper={tper}
 .csparam vcell={vcell}
 .csparam vdd={vdd}
@@ -45,9 +62,9 @@ xcondload_q cond_q 0 0 vdd vdd cond_load_q sky130_fd_sc_hd__buf_1
 .csparam cp={cp}
 
 .control
-save vp vn cond i(vcell) i(vsense_p) i(vsense_n) i(vcell_q) i(vvdd_q)
+save vp vn cond i(vcell) i(vsense_p) i(vsense_n) i(vcell_q) i(vvdd_q) vp_h cond_h i(vcell_h)
 let tstop = 2.125*tper
-tran 0.2u $&tstop 0 2u
+tran 0.1u $&tstop 0 0.5u
 
 * POWER OVER THE SECOND PERIOD
 let t1 = tper
@@ -56,14 +73,6 @@ meas tran icell_avg avg i(vcell) from=$&t1 to=$&t2
 let power_uw = icell_avg*vcell*1e6
 let ideal_uw = 4*cp*vcell*(voc - vcell)/tper*1e6
 print power_uw ideal_uw
-
-* REVERSE CURRENT WHILE A PIN IS HIGH
-let high_p = v(vp) gt (vcell - 0.3)
-let high_n = v(vn) gt (vcell - 0.3)
-let reverse_p = vecmax(-i(vsense_p)*high_p)
-let reverse_n = vecmax(-i(vsense_n)*high_n)
-let reverse_ua = 1e6*max(reverse_p, reverse_n)
-print reverse_ua
 
 * QUIESCENT CURRENT OF THE IDLE COPY
 let t3 = tper
@@ -81,9 +90,38 @@ let falls = mean(step lt 0)*(n-1)
 let cond_ok = (abs(rises - 4) lt 0.5) and (abs(falls - 4) lt 0.5)
 print rises falls cond_ok
 
+* HELD COPY WHILE DISABLED
+* The pass current is read from the held copy's VOUT source against its own idle current.
+* The pin current would be the difference of two 20 uA currents, which reltol blurs by tens of nA.
+let t_idle = 0.1*tper
+meas tran hold_idle avg i(vcell_h) from=0 to=$&t_idle
+let v_held = vcell + 0.3
+let t_half = tper/2
+meas tran hold_from when v(vp_h)=$&v_held rise=1
+meas tran hold_avg avg i(vcell_h) from=$&hold_from to=$&t_half
+let hold_leak_na = (hold_avg - hold_idle)*1e9
+let hold_pin_max_v = vecmax(v(vp_h))
+meas tran hold_cond_t when v(cond_h)=vdd/2 rise=1
+let hold_cond_us = (hold_cond_t - tper/2)*1e6
+print hold_leak_na hold_pin_max_v hold_cond_us
+
 * PIN EXTREMES
 let pin_max_v = max(vecmax(v(vp)), vecmax(v(vn)))
 let pin_min_v = min(vecmin(v(vp)), vecmin(v(vn)))
 print pin_max_v pin_min_v
+
+* REVERSE CURRENT WHILE A PIN IS HIGH, AVERAGED OVER 1 US
+* The gate edge of PP or PN couples a few ns of current out of the pin, which is charge, not a reverse current.
+* linearize opens a new plot on the 0.1 us step, so this block comes last.
+let high_p = v(vp) gt (vcell - 0.3)
+let high_n = v(vn) gt (vcell - 0.3)
+let charge_p = integ(-i(vsense_p)*high_p)
+let charge_n = integ(-i(vsense_n)*high_n)
+linearize charge_p charge_n
+let m = length(charge_p)
+let window_p = (charge_p[10,m-1] - charge_p[0,m-11])/1u
+let window_n = (charge_n[10,m-1] - charge_n[0,m-11])/1u
+let reverse_ua = 1e6*max(vecmax(window_p), vecmax(window_n))
+print reverse_ua
 .endc
 .end

@@ -22,7 +22,7 @@ C {lab_pin.sym} 420 30 0 0 {name=l1_D sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 380 0 0 1 {name=l1_G sig_type=std_logic lab=IB}
 C {lab_pin.sym} 420 -30 0 0 {name=l1_S sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 420 0 0 0 {name=l1_B sig_type=std_logic lab=VOUT}
-T {2x tail for a 1 us decision} 430 -70 0 0 0.2 0.2 {}
+T {2x tail, sets the decision time} 430 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 0 0 0 {name=MI1 W=4 L=1 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
 C {lab_pin.sym} 820 30 0 0 {name=l2_D sig_type=std_logic lab=A}
 C {lab_pin.sym} 780 0 0 1 {name=l2_G sig_type=std_logic lab=VP}
@@ -59,18 +59,18 @@ C {lab_pin.sym} 380 240 0 1 {name=l7_G sig_type=std_logic lab=A}
 C {lab_pin.sym} 420 270 0 0 {name=l7_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 240 0 0 {name=l7_B sig_type=std_logic lab=VSS}
 T {same as ML3} 430 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 240 0 0 {name=MO1 W=1 L=1 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 240 0 0 {name=MO1 W=0.5 L=1 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
 C {lab_pin.sym} 820 210 0 0 {name=l8_D sig_type=std_logic lab=C}
 C {lab_pin.sym} 780 240 0 1 {name=l8_G sig_type=std_logic lab=B}
 C {lab_pin.sym} 820 270 0 0 {name=l8_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 240 0 0 {name=l8_B sig_type=std_logic lab=VSS}
-T {copy of ML2} 830 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 240 0 0 {name=MO2 W=1 L=1 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
+T {half copy of ML2, small load on B} 830 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 240 0 0 {name=MO2 W=0.5 L=1 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
 C {lab_pin.sym} 1220 210 0 0 {name=l9_D sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1180 240 0 1 {name=l9_G sig_type=std_logic lab=A}
 C {lab_pin.sym} 1220 270 0 0 {name=l9_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 240 0 0 {name=l9_B sig_type=std_logic lab=VSS}
-T {copy of ML1} 1230 170 0 0 0.2 0.2 {}
+T {half copy of ML1, small load on A} 1230 170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 240 0 0 {name=MO3 W=0.5 L=1 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
 C {lab_pin.sym} 1620 270 0 0 {name=l10_D sig_type=std_logic lab=C}
 C {lab_pin.sym} 1580 240 0 1 {name=l10_G sig_type=std_logic lab=C}
