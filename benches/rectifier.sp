@@ -54,6 +54,8 @@ xhold vp_h vn_h vout_h vdd 0 ib_h rect_en_h cond_h rectifier
 xcondload_h cond_h 0 0 vdd vdd cond_load_h sky130_fd_sc_hd__buf_1
 
 .options method=gear
+* Each piezo capacitance floats at the operating point, so its start is set here.
+.ic v(vp)=0 v(vn)=0 v(vp_q)=0 v(vn_q)=0 v(vp_h)=0 v(vn_h)=0
 
 .csparam tper={tper}
 .csparam vcell={vcell}
@@ -75,9 +77,8 @@ let ideal_uw = 4*cp*vcell*(voc - vcell)/tper*1e6
 print power_uw ideal_uw
 
 * QUIESCENT CURRENT OF THE IDLE COPY
-let t3 = tper
-meas tran iq_cell avg i(vcell_q) from=$&t3 to=$&tstop
-meas tran iq_vdd avg i(vvdd_q) from=$&t3 to=$&tstop
+meas tran iq_cell avg i(vcell_q) from=$&t1 to=$&tstop
+meas tran iq_vdd avg i(vvdd_q) from=$&t1 to=$&tstop
 let iq_na = -(iq_cell + iq_vdd)*1e9
 print iq_na
 
@@ -91,8 +92,8 @@ let cond_ok = (abs(rises - 4) lt 0.5) and (abs(falls - 4) lt 0.5)
 print rises falls cond_ok
 
 * HELD COPY WHILE DISABLED
-* The pass current is read from the held copy's VOUT source against its own idle current.
-* The pin current would be the difference of two 20 uA currents, which reltol blurs by tens of nA.
+* The leak is read at the held copy's VOUT source against its own idle current,
+* because the pin also feeds the comparator's sink once it is above VOUT.
 let t_idle = 0.1*tper
 meas tran hold_idle avg i(vcell_h) from=0 to=$&t_idle
 let v_held = vcell + 0.3

@@ -24,18 +24,18 @@ C {lab_pin.sym} 380 0 0 1 {name=l1_G sig_type=std_logic lab=IB}
 C {lab_pin.sym} 420 -30 0 0 {name=l1_S sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 420 0 0 0 {name=l1_B sig_type=std_logic lab=VOUT}
 T {1:1 copy into the NMOS reference} 430 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 0 0 0 {name=MB3 W=2 L=4 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 0 0 0 {name=MB3 W=4 L=16 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
 C {lab_pin.sym} 820 -30 0 0 {name=l2_D sig_type=std_logic lab=NB}
 C {lab_pin.sym} 780 0 0 1 {name=l2_G sig_type=std_logic lab=NB}
 C {lab_pin.sym} 820 30 0 0 {name=l2_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 0 0 0 {name=l2_B sig_type=std_logic lab=VSS}
-T {NMOS reference for the sinks} 830 -70 0 0 0.2 0.2 {}
+T {NMOS reference, as large as the sinks} 830 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 0 0 0 {name=PP W=4 L=0.5 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
 C {lab_pin.sym} 1220 30 0 0 {name=l3_D sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 1180 0 0 1 {name=l3_G sig_type=std_logic lab=PGP}
 C {lab_pin.sym} 1220 -30 0 0 {name=l3_S sig_type=std_logic lab=VP}
 C {lab_pin.sym} 1220 0 0 0 {name=l3_B sig_type=std_logic lab=VMP}
-T {about 1.7 kohm on, so 1 mV of offset moves turn-off by 0.6 uA} 1230 -70 0 0 0.2 0.2 {}
+T {about 1.9 kohm on at tt, so 1 mV of offset moves turn-off by 0.5 uA} 1230 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 0 0 0 {name=PN W=4 L=0.5 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
 C {lab_pin.sym} 1620 30 0 0 {name=l4_D sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 1580 0 0 1 {name=l4_G sig_type=std_logic lab=PGN}
@@ -118,7 +118,7 @@ C {lab_pin.sym} 1980 480 0 1 {name=l17_G sig_type=std_logic lab=XBP}
 C {lab_pin.sym} 2020 510 0 0 {name=l17_S sig_type=std_logic lab=VMP}
 C {lab_pin.sym} 2020 480 0 0 {name=l17_B sig_type=std_logic lab=VSS}
 T {Schmitt feedback} 2030 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 720 0 0 {name=MIP7 W=2 L=1 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 720 0 0 {name=MIP7 W=1 L=1 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
 C {lab_pin.sym} 20 690 0 0 {name=l18_D sig_type=std_logic lab=LP}
 C {lab_pin.sym} -20 720 0 1 {name=l18_G sig_type=std_logic lab=NB}
 C {lab_pin.sym} 20 750 0 0 {name=l18_S sig_type=std_logic lab=VSS}
@@ -188,7 +188,7 @@ C {lab_pin.sym} 1980 960 0 1 {name=l29_G sig_type=std_logic lab=XBN}
 C {lab_pin.sym} 2020 990 0 0 {name=l29_S sig_type=std_logic lab=VMN}
 C {lab_pin.sym} 2020 960 0 0 {name=l29_B sig_type=std_logic lab=VSS}
 T {same as MIP6} 2030 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1200 0 0 {name=MIN7 W=2 L=1 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1200 0 0 {name=MIN7 W=1 L=1 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
 C {lab_pin.sym} 20 1170 0 0 {name=l30_D sig_type=std_logic lab=LN}
 C {lab_pin.sym} -20 1200 0 1 {name=l30_G sig_type=std_logic lab=NB}
 C {lab_pin.sym} 20 1230 0 0 {name=l30_S sig_type=std_logic lab=VSS}
@@ -212,28 +212,28 @@ C {lab_pin.sym} 1180 1200 0 1 {name=l33_G sig_type=std_logic lab=XBP}
 C {lab_pin.sym} 1220 1230 0 0 {name=l33_S sig_type=std_logic lab=KP}
 C {lab_pin.sym} 1220 1200 0 0 {name=l33_B sig_type=std_logic lab=VSS}
 T {hysteresis switch, open while PP conducts} 1230 1130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 1200 0 0 {name=MKP3 W=2 L=8 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 1200 0 0 {name=MKP3 W=2 L=16 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
 C {lab_pin.sym} 1620 1170 0 0 {name=l34_D sig_type=std_logic lab=KP}
 C {lab_pin.sym} 1580 1200 0 1 {name=l34_G sig_type=std_logic lab=NB}
 C {lab_pin.sym} 1620 1230 0 0 {name=l34_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 1200 0 0 {name=l34_B sig_type=std_logic lab=VSS}
-T {half sink, turn-on about 15 mV above VOUT} 1630 1130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 1200 0 0 {name=MKP1 W=2 L=4 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
+T {half sink, turn-on about 20 mV above VOUT} 1630 1130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 1200 0 0 {name=MKP1 W=4 L=16 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
 C {lab_pin.sym} 2020 1170 0 0 {name=l35_D sig_type=std_logic lab=GCP}
 C {lab_pin.sym} 1980 1200 0 1 {name=l35_G sig_type=std_logic lab=NB}
 C {lab_pin.sym} 2020 1230 0 0 {name=l35_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 1200 0 0 {name=l35_B sig_type=std_logic lab=VSS}
-T {1x sink} 2030 1130 0 0 0.2 0.2 {}
+T {1x sink, 64 um2 keeps its share of the offset near 1 mV} 2030 1130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1440 0 0 {name=CGP W=30 L=30 model=cap_mim_m3_1 spiceprefix=X MF=1}
 C {lab_pin.sym} 0 1410 0 0 {name=l36_c0 sig_type=std_logic lab=GCP}
 C {lab_pin.sym} 0 1470 0 0 {name=l36_c1 sig_type=std_logic lab=VOUT}
 T {holds GCP to VOUT against the kick through MBP when XP swings} 30 1370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 1440 0 0 {name=MKP2 W=2 L=4 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 1440 0 0 {name=MKP2 W=4 L=16 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
 C {lab_pin.sym} 420 1410 0 0 {name=l37_D sig_type=std_logic lab=XP}
 C {lab_pin.sym} 380 1440 0 1 {name=l37_G sig_type=std_logic lab=NB}
 C {lab_pin.sym} 420 1470 0 0 {name=l37_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 1440 0 0 {name=l37_B sig_type=std_logic lab=VSS}
-T {1x sink} 430 1370 0 0 0.2 0.2 {}
+T {1x sink, 64 um2} 430 1370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 1440 0 0 {name=MAN W=15 L=4 nf=3 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
 C {lab_pin.sym} 820 1470 0 0 {name=l38_D sig_type=std_logic lab=GCN}
 C {lab_pin.sym} 780 1440 0 1 {name=l38_G sig_type=std_logic lab=GCN}
@@ -252,28 +252,28 @@ C {lab_pin.sym} 1580 1440 0 1 {name=l40_G sig_type=std_logic lab=XBN}
 C {lab_pin.sym} 1620 1470 0 0 {name=l40_S sig_type=std_logic lab=KN}
 C {lab_pin.sym} 1620 1440 0 0 {name=l40_B sig_type=std_logic lab=VSS}
 T {same as MSP} 1630 1370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 1440 0 0 {name=MKN3 W=2 L=8 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 1440 0 0 {name=MKN3 W=2 L=16 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
 C {lab_pin.sym} 2020 1410 0 0 {name=l41_D sig_type=std_logic lab=KN}
 C {lab_pin.sym} 1980 1440 0 1 {name=l41_G sig_type=std_logic lab=NB}
 C {lab_pin.sym} 2020 1470 0 0 {name=l41_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 1440 0 0 {name=l41_B sig_type=std_logic lab=VSS}
 T {same as MKP3} 2030 1370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1680 0 0 {name=MKN1 W=2 L=4 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1680 0 0 {name=MKN1 W=4 L=16 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
 C {lab_pin.sym} 20 1650 0 0 {name=l42_D sig_type=std_logic lab=GCN}
 C {lab_pin.sym} -20 1680 0 1 {name=l42_G sig_type=std_logic lab=NB}
 C {lab_pin.sym} 20 1710 0 0 {name=l42_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1680 0 0 {name=l42_B sig_type=std_logic lab=VSS}
-T {1x sink} 30 1610 0 0 0.2 0.2 {}
+T {same as MKP1} 30 1610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1680 0 0 {name=CGN W=30 L=30 model=cap_mim_m3_1 spiceprefix=X MF=1}
 C {lab_pin.sym} 400 1650 0 0 {name=l43_c0 sig_type=std_logic lab=GCN}
 C {lab_pin.sym} 400 1710 0 0 {name=l43_c1 sig_type=std_logic lab=VOUT}
 T {same as CGP} 430 1610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 1680 0 0 {name=MKN2 W=2 L=4 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 1680 0 0 {name=MKN2 W=4 L=16 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
 C {lab_pin.sym} 820 1650 0 0 {name=l44_D sig_type=std_logic lab=XN}
 C {lab_pin.sym} 780 1680 0 1 {name=l44_G sig_type=std_logic lab=NB}
 C {lab_pin.sym} 820 1710 0 0 {name=l44_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 1680 0 0 {name=l44_B sig_type=std_logic lab=VSS}
-T {1x sink} 830 1610 0 0 0.2 0.2 {}
+T {same as MKP2} 830 1610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1680 0 0 {name=MQP1 W=1 L=1 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
 C {lab_pin.sym} 1220 1710 0 0 {name=l45_D sig_type=std_logic lab=XQP}
 C {lab_pin.sym} 1180 1680 0 1 {name=l45_G sig_type=std_logic lab=XBP}
@@ -382,7 +382,7 @@ C {lab_pin.sym} 780 2400 0 1 {name=l62_G sig_type=std_logic lab=ENH}
 C {lab_pin.sym} 820 2370 0 0 {name=l62_S sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 820 2400 0 0 {name=l62_B sig_type=std_logic lab=VOUT}
 T {weak cross-coupled load} 830 2330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 2400 0 0 {name=MEL5 W=2 L=4 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 2400 0 0 {name=MEL5 W=4 L=16 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
 C {lab_pin.sym} 1220 2370 0 0 {name=l63_D sig_type=std_logic lab=ENBH}
 C {lab_pin.sym} 1180 2400 0 1 {name=l63_G sig_type=std_logic lab=NB}
 C {lab_pin.sym} 1220 2430 0 0 {name=l63_S sig_type=std_logic lab=VSS}
