@@ -55,7 +55,7 @@ vm_zero load_zero mon_zero 0
 
 .control
 save vm_fast#branch vm_slow#branch vm_zero#branch vsup_fast#branch v(xzero.x)
-tran 0.5u 2.61m 0 0.5u
+tran 0.5u $&tend 0 0.5u
 let tfinal = tend - 50u
 
 * SETTLING AFTER EACH RAMP
@@ -65,6 +65,10 @@ let last = vecmax(time*outside*(time gt tstart+tfast))
 let settle_us = 0
 if last > tstart+tfast
   let settle_us = (last - tstart - tfast)*1e6
+end
+* a loop that never started settles trivially at zero, so it counts as the whole window
+if i_fast < 1n
+  let settle_us = (tend - tstart - tfast)*1e6
 end
 let ib_na = i_fast*1e9
 print settle_us
@@ -76,6 +80,9 @@ let last = vecmax(time*outside*(time gt tstart+tslow))
 let settle_us = 0
 if last > tstart+tslow
   let settle_us = (last - tstart - tslow)*1e6
+end
+if i_slow < 1n
+  let settle_us = (tend - tstart - tslow)*1e6
 end
 let ib_na = i_slow*1e9
 print settle_us
@@ -91,6 +98,9 @@ meas tran i_zero avg vm_zero#branch from=$&tfinal to=$&tend
 meas tran i_zero_start find vm_zero#branch at=0
 let outside = abs(vm_zero#branch - i_zero) gt 0.1*i_zero
 let restart_us = vecmax(time*outside)*1e6
+if i_zero < 1n
+  let restart_us = tend*1e6
+end
 meas tran startup_v find v(xzero.x) at=0
 let zero_start_na = i_zero_start*1e9
 print zero_start_na

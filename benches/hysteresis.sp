@@ -1,5 +1,9 @@
 * vout_monitor thresholds: VOUT swept through both, then sampled as the logic does
 
+* At the default reltol the solver has flipped the FULL latch at sample edges while
+* its inputs were steady, with either integration method, so reltol is tightened.
+.option method=gear reltol=1e-4
+
 .param ibias = 25n
 .param vrise = 3.60
 .param vfall = 3.50
@@ -38,9 +42,7 @@ xload full 0 0 vdd vdd full_sync sky130_fd_sc_hd__buf_2
 
 .control
 save v(vout) v(full) vcell#branch
-* The kit latch can settle into its other state when a large step spans a D edge
-* while the gate is closed, so the step is held to 50 ns.
-tran 0.05u 3.02m 0 0.05u
+tran 0.1u 3.02m 0 0.1u
 let half = vdd/2
 
 * THRESHOLDS
