@@ -28,13 +28,14 @@ xreset reset_source 0 0 bench_vdd bench_vdd RST_N sky130_fd_sc_hd__buf_2
 
 xmacro VP VN LA LB VOUT VDD 0 VREF CLK RST_N 0 0 0 0 0 0 0 0 0 0 q6 q5 q4 q3 q2 q1 q0 haivolt
 
-* Two whole monitor sampling periods of 32 clocks, well after the reset discharge.
-.tran 1u 2.6m
+* One whole monitor sampling period of 32 clocks, after the reset discharge.
+.options klu
+.tran 1u 1.3m
 .control
 save time i(vout) i(vdd)
 run
-meas tran iout_avg avg i(vout) from=0.6m to=2.553125m
-meas tran idd_avg avg i(vdd) from=0.6m to=2.553125m
+meas tran iout_avg avg i(vout) from=0.3m to=1.2765625m
+meas tran idd_avg avg i(vdd) from=0.3m to=1.2765625m
 let total = -(iout_avg + idd_avg) * 1e6
 let vout_part = -iout_avg * 1e6
 let vdd_part = -idd_avg * 1e6

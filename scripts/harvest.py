@@ -19,8 +19,8 @@ VCELL = 3.3
 CLOCK = 32768.0
 PERIODS = 8
 WINDOW_PERIODS = 4
-LOGIC_START = 1e-3
-LOGIC_STOP = 4e-3
+LOGIC_START = 0.3e-3
+LOGIC_STOP = LOGIC_START + 32 / CLOCK
 
 
 # MEASUREMENT
@@ -133,6 +133,7 @@ xanalog VP VN LA LB VOUT VDD 0 VREF flip_req discharge rect_en sample pol cond f
 xlogic VDD 0 CLK RST_N pol cond full 0 0 0 0 0 0 0 0 0 0
 + flip_req discharge rect_en sample q6 q5 q4 q3 q2 q1 q0 harvest_ctrl_cosim
 
+.options klu
 .tran 1u {stop:.6e}
 .control
 save time v(VP) v(VN) v(LA) v(LB) i(vcell) i(vdd) v(flip_req) v(rect_en) v(cond) v(discharge) v(full)
@@ -159,7 +160,8 @@ vpol pol 0 pulse(0 {vdd} 200u 10n 10n {vibration / 2:.6e} {vibration:.6e})
 vcond cond 0 pulse(0 {vdd} 300u 10n 10n 1m {vibration / 2:.6e})
 xlogic VDD 0 clk rst_n pol cond 0 0 0 0 0 0 0 0 0 0 0
 + flip_req discharge rect_en sample q6 q5 q4 q3 q2 q1 q0 harvest_ctrl
-.tran 1u {LOGIC_STOP}
+.options klu
+.tran 1u {LOGIC_STOP + 2e-6:.6e}
 .control
 save time i(vdd)
 run
