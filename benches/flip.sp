@@ -2,6 +2,10 @@ Flip bench: one flip from the cell voltage and one from 0.8 V
 
 .param gw=20 gl=0.5
 
+* The logic cells switch a few fF, far below the default charge tolerance, so the
+* step control would jump over their edges and miss the latch clock.
+.option chgtol=1e-16
+
 * SUPPLIES
 VOUT vout 0 {vcell}
 VDD vdd 0 {vdd}
@@ -51,7 +55,7 @@ RFL coill lbl 4.89
 
 .control
 save vp vn la lb vpl vnl on_p on_n on_pl
-tran 0.5n 35u
+tran 2n 35u
 meas tran vp_before find v(vp) at=1.9u
 meas tran vn_before find v(vn) at=1.9u
 meas tran vp_after find v(vp) at=34.5u
