@@ -1,6 +1,6 @@
 Flip bench: one flip from the cell voltage and one from 0.8 V
 
-.param gw=20 gl=0.5
+.param pair_width=20 pair_length=0.5
 
 * The logic cells switch a few fF, far below the default charge tolerance, so the
 * step control would jump over their edges and miss the latch clock.
@@ -23,8 +23,10 @@ XSW vp vn la lb vout vdd 0 on_p on_n flip_switch
 XFE vp vn la lb vout vdd 0 ib flip_req discharge pol on_p on_n flip_end
 IB ib 0 25n
 * stand-in for the rectifier's GP/GN pair
-XGP vp vn 0 0 sky130_fd_pr__nfet_g5v0d10v5 W={gw} L={gl} nf=1 ad={gw*0.29} as={gw*0.29} pd={2*(gw+0.29)} ps={2*(gw+0.29)}
-XGN vn vp 0 0 sky130_fd_pr__nfet_g5v0d10v5 W={gw} L={gl} nf=1 ad={gw*0.29} as={gw*0.29} pd={2*(gw+0.29)} ps={2*(gw+0.29)}
+XGP vp vn 0 0 sky130_fd_pr__nfet_g5v0d10v5 W={pair_width} L={pair_length} nf=1
++ ad={pair_width*0.29} as={pair_width*0.29} pd={2*(pair_width+0.29)} ps={2*(pair_width+0.29)}
+XGN vn vp 0 0 sky130_fd_pr__nfet_g5v0d10v5 W={pair_width} L={pair_length} nf=1
++ ad={pair_width*0.29} as={pair_width*0.29} pd={2*(pair_width+0.29)} ps={2*(pair_width+0.29)}
 IPZ vp vn 0
 CPZ vp vn 23n
 CPVP vp 0 2p
@@ -38,8 +40,11 @@ RF coil lb 4.89
 XSWL vpl vnl lal lbl vout vdd 0 on_pl on_nl flip_switch
 XFEL vpl vnl lal lbl vout vdd 0 ibl flip_req discharge pol on_pl on_nl flip_end
 IBL ibl 0 25n
-XGPL vpl vnl 0 0 sky130_fd_pr__nfet_g5v0d10v5 W={gw} L={gl} nf=1 ad={gw*0.29} as={gw*0.29} pd={2*(gw+0.29)} ps={2*(gw+0.29)}
-XGNL vnl vpl 0 0 sky130_fd_pr__nfet_g5v0d10v5 W={gw} L={gl} nf=1 ad={gw*0.29} as={gw*0.29} pd={2*(gw+0.29)} ps={2*(gw+0.29)}
+* stand-in for the rectifier's GP/GN pair
+XGPL vpl vnl 0 0 sky130_fd_pr__nfet_g5v0d10v5 W={pair_width} L={pair_length} nf=1
++ ad={pair_width*0.29} as={pair_width*0.29} pd={2*(pair_width+0.29)} ps={2*(pair_width+0.29)}
+XGNL vnl vpl 0 0 sky130_fd_pr__nfet_g5v0d10v5 W={pair_width} L={pair_length} nf=1
++ ad={pair_width*0.29} as={pair_width*0.29} pd={2*(pair_width+0.29)} ps={2*(pair_width+0.29)}
 IPZL vpl vnl 0
 CPZL vpl vnl 23n
 CPVPL vpl 0 2p
@@ -50,30 +55,34 @@ LFL lal coill 220u
 RFL coill lbl 4.89
 
 .ic v(vp)={vcell} v(vn)=0 v(vpl)=0.8 v(vnl)=0
-
 .csparam half_vdd={vdd/2}
 
 .control
-save vp vn la lb vpl vnl on_p on_n on_pl
+save vp vn la lb vpl vnl on_p
 tran 2n 35u
-meas tran vp_before find v(vp) at=1.9u
-meas tran vn_before find v(vn) at=1.9u
-meas tran vp_after find v(vp) at=34.5u
-meas tran vn_after find v(vn) at=34.5u
-meas tran vpl_before find v(vpl) at=1.9u
-meas tran vnl_before find v(vnl) at=1.9u
-meas tran vpl_after find v(vpl) at=34.5u
-meas tran vnl_after find v(vnl) at=34.5u
+
+* EFFICIENCY
+let piezo = v(vp) - v(vn)
+let piezo_low = v(vpl) - v(vnl)
+meas tran before find piezo at=1.9u
+meas tran after find piezo at=34.5u
+meas tran low_before find piezo_low at=1.9u
+meas tran low_after find piezo_low at=34.5u
+let efficiency_pct = 100*abs(after)/abs(before)
+let low_efficiency_pct = 100*abs(low_after)/abs(low_before)
+
+* INDUCTOR PINS
 meas tran la_min_v min v(la)
 meas tran la_max_v max v(la)
 meas tran lb_min_v min v(lb)
 meas tran lb_max_v max v(lb)
-let efficiency_pct = 100*abs(vp_after - vn_after)/abs(vp_before - vn_before)
-let low_efficiency_pct = 100*abs(vpl_after - vnl_after)/abs(vpl_before - vnl_before)
+
+* RISING EDGES OF ON_P
 let on_high = v(on_p) gt half_vdd
 let points = length(on_high)
 let steps = on_high[1,points-1] - on_high[0,points-2]
 let flips = mean(steps gt 0)*length(steps)
+
 print efficiency_pct low_efficiency_pct flips
 .endc
 .end
