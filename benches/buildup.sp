@@ -37,7 +37,9 @@ xlogic VDD 0 CLK RST_N pol cond full test_mode
 + 0 period_high period_high period_high period_high 0 period_high period_high 0
 + flip_req discharge rect_en sample q6 q5 q4 q3 q2 q1 q0 harvest_ctrl_cosim
 
-.options klu
+* The kit cells in flip_end switch a few fF, below the default charge tolerance, so the
+* step control could step over the edge that clocks the flip latch.
+.options klu chgtol=1e-16
 .tran 1u 30m
 .csparam half_vdd={vdd/2}
 .csparam cell={vcell}

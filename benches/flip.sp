@@ -35,6 +35,9 @@ CPLA la 0 2p
 CPLB lb 0 2p
 LF la coil 220u
 RF coil lb 4.89
+* damped self-resonance of the inductor, as in every bench
+RSNUB la snub 15k
+CSNUB snub lb 5p
 
 * FLIP FROM 0.8 V
 XSWL vpl vnl lal lbl vout vdd 0 on_pl on_nl flip_switch
@@ -53,6 +56,9 @@ CPLAL lal 0 2p
 CPLBL lbl 0 2p
 LFL lal coill 220u
 RFL coill lbl 4.89
+* damped self-resonance of the inductor, as in every bench
+RSNUBL lal snubl 15k
+CSNUBL snubl lbl 5p
 
 .ic v(vp)={vcell} v(vn)=0 v(vpl)=0.8 v(vnl)=0
 .csparam half_vdd={vdd/2}
@@ -68,8 +74,9 @@ meas tran before find piezo at=1.9u
 meas tran after find piezo at=34.5u
 meas tran low_before find piezo_low at=1.9u
 meas tran low_after find piezo_low at=34.5u
-let efficiency_pct = 100*abs(after)/abs(before)
-let low_efficiency_pct = 100*abs(low_after)/abs(low_before)
+* A piezo that was not inverted reads negative, so it can never pass for a flip.
+let efficiency_pct = -100*after/before
+let low_efficiency_pct = -100*low_after/low_before
 
 * INDUCTOR PINS
 meas tran la_min_v min v(la)
