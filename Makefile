@@ -5,7 +5,7 @@ XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON    ?= python3
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists logic logic-bench test harvest review-runs clean
+.PHONY: all setup netlists logic logic-bench test harvest review-runs clean
 
 all: netlists logic build/tests/tb_model_power.vvp
 
@@ -44,16 +44,20 @@ build/logic/harvest_ctrl_gates.cdl: logic/write_cdl.tcl build/logic/harvest_ctrl
 build/logic/harvest_ctrl.spice: build/logic/harvest_ctrl_gates.cdl scripts/cdl_to_spice.py
 	$(PYTHON) scripts/cdl_to_spice.py $< $@ harvest_ctrl
 
+# PYTHON PACKAGES
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy matplotlib
+
 # TESTS
 # The measurement tests, then the whole sign-off; signoff/pending lists what is not met yet.
-test: all
+test: setup all
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/haivolt.toml; status=$$?; \
 	echo "--- signoff/pending ---"; cat signoff/pending; exit $$status
 
 # MAIN JOB
 # The harvest bench at the typical corner, with a plot of its waveforms.
-harvest: all
+harvest: setup all
 	signoff sim signoff/haivolt.toml harvest --corner tt
 	$(PYTHON) scripts/plot_harvest.py build/signoff/haivolt.sim.harvest/spec/harvest/tt/harvest.data doc/harvest_tt.png
 

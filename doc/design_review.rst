@@ -74,7 +74,10 @@ the decks in ``benches/`` under ``signoff/haivolt.toml``.
      - Current left in the inductor when the switches open kicks LA or LB below the pins' -0.3 V.
      - margin
      - The detector trips early by its own delay, and the flip bench reports the extremes of LA and
-       LB.
+       LB. As built, the switch on the low pin opens first and the other 150 ns later, the reverse
+       of the plan, because opening the high side first left the low pin ringing to -0.52 V. The
+       residue then goes up into the PMOS drain-to-well junction, and LA peaks near VOUT + 0.9 V at
+       3.6 V. This change waits for its own review.
      - Bench ``flip`` prints ``la_min_v``, ``la_max_v``, ``lb_min_v`` and ``lb_max_v``.
    * - R9
      - Net power without the logic's supply power overstates the harvest by up to 4 uW at ff_hot.

@@ -133,7 +133,7 @@ xanalog VP VN LA LB VOUT VDD 0 VREF flip_req discharge rect_en sample pol cond f
 xlogic VDD 0 CLK RST_N pol cond full 0 0 0 0 0 0 0 0 0 0
 + flip_req discharge rect_en sample q6 q5 q4 q3 q2 q1 q0 harvest_ctrl_cosim
 
-.options klu
+.options klu chgtol=1e-16
 .tran 1u {stop:.6e}
 .control
 save time v(VP) v(VN) v(LA) v(LB) i(vcell) i(vdd) v(flip_req) v(rect_en) v(cond) v(discharge) v(full)

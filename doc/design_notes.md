@@ -2,6 +2,67 @@
 
 Each entry is a failure met during design, with its cause and the fix that went in.
 
+## Flip path
+
+- **Flip latch never set.** FLIP_REQ released the reset of the latch flip-flop and clocked it at the
+  same instant, which violated its recovery time. The clock now passes four delay cells (2 to 4 ns).
+- **Logic edges stepped over.** The kit cells in flip_end switch a few fF, far below ngspice's
+  default charge tolerance, so a 2 ns step jumped over the latch clock. Decks that carry flip_end set
+  `chgtol=1e-16`.
+- **Slow, late detector.** A mirror of x160 to x320 straight off the 25 nA bias settled in
+  microseconds, and the detector took 200 to 300 ns. A bias chain switched by the latch (100 nA,
+  400 nA, then 8 uA) replaced it.
+- **Detector offset of 5 to 13 mV, growing with temperature.** Unequal drain voltages on the source
+  followers and the output swing reaching the input pair caused it. Cascoding both sides brought it
+  under 0.8 mV, and a 12% wider device on the pin side now sets the intended early trip of about
+  5 mV. A 9 mV early trip had cut the 0.8 V flip short.
+- **Ring on the low pin after opening.** Opening the switch on the high pin first left the pad on
+  the low side ringing through the inductor, down to -0.52 V. The switch on the low pin now opens
+  first and the other 150 ns later. This sends the residue upward into the PMOS drain-to-well
+  junction instead (see the design review, R8).
+- **Charge injection.** The 1200 um NMOS turning off pushed LA to -0.45 V, and fast turn-on edges
+  pushed the floating piezo to -0.43 V. Weak final driver stages now give edges of about 20 ns.
+- **Blanking of 2.7 us.** The MIM capacitor was larger than estimated. It is now 5 x 5 um, for about
+  1.2 us.
+- **A missed flip read as a good one.** The flip bench took |V after| / |V before|, so a flip that
+  never happened read 98%. The planted fault with the SP gates swapped showed it. The bench now
+  signs the ratio, and a piezo that was not inverted reads negative.
+
+## Rectifier and polarity comparator
+
+- **Pass-device well sagged during conduction.** The cross-coupled well selector turns both devices
+  off when the pin is within a threshold of VOUT, and driver edges pulled the well to 2.45 V, so
+  turn-off came late with 6 to 8 uA of reverse current. The comparator itself now ties the well to
+  VOUT or to the pin, with a 450 fF reservoir.
+- **COND chattered at turn-off.** Charge stored between the hysteresis switch and a pin-side PMOS
+  re-closed the switch. Hysteresis now comes from a switched half-size current sink on the
+  comparator output.
+- **Comparator re-triggered after switching.** A 3 V output swing kicked the common-gate node by
+  44 mV through the gate-drain capacitance. 1.8 pF from that node to VOUT holds it.
+- **Gate driver relapsed on a slow comparator edge.** A Schmitt trigger fixed it, and its pull-down
+  is starved to about 100 nA because it otherwise drew 7 uA from the pin while its input sat at
+  mid-rail at the end of conduction.
+- **Thin-oxide inverters leaked 115 nA at ff_hot.** Thick-oxide devices are used throughout.
+- **Comparator offset of 2.8 mV sigma.** The small current sinks dominated it. Sinks and reference
+  at W=4 L=16 give 2.05 mV.
+- **Polarity hysteresis lost to DIBL.** Cross-coupled loads at L=0.5 kept only 0.15 mV of
+  hysteresis. They stay at L=1.
+
+## Monitor and bias
+
+- **Comparator too slow at ss_cold.** It did not decide a 17 mV step before the latch opened, so
+  FULL dropped at 3.55 V. An 8x tail during sampling, a smaller second-stage gate and a longer
+  settle delay (450 fF) fixed it.
+- **Sneak path at idle.** The hold-up PMOS fed the tail through the reversed channel of the
+  second-stage load, 84 nA instead of 25 nA at idle. That load now has its own switch.
+- **End-of-sample race.** The comparator reset reached the latch input together with the closing
+  gate, and FULL was lost at ff_hot. The analog part now stays on until the delay node discharges.
+- **Latches flipping in ngspice.** The kit latch, and a first own latch, flipped with steady inputs
+  under both trap and gear, and only a tighter reltol removed it. The monitor uses its own 01v8
+  latch with junction areas, and its bench runs gear with reltol=1e-4.
+- **A dead bias loop read as settled.** A loop that never starts settles at zero at once. The bias
+  bench reports the whole window in that case.
+
 ## Sequencer
 
 - **First flip at the trough of an offset swing.** After a discharge that ends near a current zero
