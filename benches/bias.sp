@@ -14,6 +14,9 @@
 xp ib ib vout vout sky130_fd_pr__pfet_g5v0d10v5 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends
 
+* The polarity comparator, the real next stage on IB_POL, is the one consumer on VDD.
+vdd vdd 0 {vdd}
+
 * FAST RAMP
 vfast cell_fast 0 pwl(0 0 {tstart} 0 {tstart+tfast} {vcell})
 rfast cell_fast vout_fast 1
@@ -21,7 +24,7 @@ vsup_fast vout_fast sup_fast 0
 xfast sup_fast 0 flip_fast rect_fast pol_fast mon_fast bias
 xf1 vout_fast flip_fast consumer
 xf2 vout_fast rect_fast consumer
-xf3 vout_fast pol_fast consumer
+xpolarity_fast 0 0 vout_fast vdd 0 pol_fast polarity_out_fast polarity
 xf4 vout_fast load_fast consumer
 vm_fast load_fast mon_fast 0
 
@@ -31,7 +34,7 @@ rslow cell_slow vout_slow 1
 xslow vout_slow 0 flip_slow rect_slow pol_slow mon_slow bias
 xs1 vout_slow flip_slow consumer
 xs2 vout_slow rect_slow consumer
-xs3 vout_slow pol_slow consumer
+xpolarity_slow 0 0 vout_slow vdd 0 pol_slow polarity_out_slow polarity
 xs4 vout_slow load_slow consumer
 vm_slow load_slow mon_slow 0
 
@@ -43,7 +46,7 @@ rzero cell_zero vout_zero 1
 xzero vout_zero 0 flip_zero rect_zero pol_zero mon_zero bias
 xz1 vout_zero flip_zero consumer
 xz2 vout_zero rect_zero consumer
-xz3 vout_zero pol_zero consumer
+xpolarity_zero 0 0 vout_zero vdd 0 pol_zero polarity_out_zero polarity
 xz4 vout_zero load_zero consumer
 vm_zero load_zero mon_zero 0
 .ic v(xzero.vbn)=0 v(xzero.vbp)={vcell}

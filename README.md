@@ -32,7 +32,31 @@ stage, used by the logic bench and the model bench.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic netlists of the leaf cells (no layout exists yet), in
+one `signoff run signoff/haivolt.toml` of CI. Each names its bench and the corners it covers.
+
+| Row of the specification | Limit | Result | Bench, corners |
+|---|---|---|---|
+| Flip efficiency from the cell voltage | at least 65% | 78.5% worst (ss_hot, 3.0 V), up to 84.1% | flip, all four corners at 3.0 and 3.6 V |
+| Piezo after one flip and a quarter period, share of the cell | at least 70% | 105.7% worst (ff_hot, 3.6 V), up to 112.2% | buildup, all four corners at 3.0 and 3.6 V |
+| Rising VOUT threshold error, mean +/- 3 sigma | within 60 mV | -13.1 to +19.9 mV (tt), 20.6 mV worst (ss_cold) | hysteresis, 30 mismatch samples at each corner |
+| Falling VOUT threshold error, mean +/- 3 sigma | within 60 mV | -18.3 to +14.7 mV (tt), 18.8 mV worst (ss_cold) | hysteresis, 30 mismatch samples at each corner |
+| Control quiescent current, VOUT and VDD | at most 1.5 uA | 0.33 uA | quiescent, tt, synthesised logic as kit cells |
+| Net power into 3.3 V at 1 V amplitude | at least 9.18 uW (tt), 3.06 uW (corners) | HARVEST_RESULT | harvest, all four corners |
+| Bias settling after 2 us and 2 ms VOUT ramps | at most 200 us | BIAS_RESULT | bias, all four corners |
+| Model net power over the ideal bridge | at least 3x | 9.03x | model, tt |
+| Model flip efficiency against the transistors | within 3 points | 0.046 points worst (ff_hot) | model, all four corners |
+| Quarter code against period / 4, normal mode | within 1 LSB | 0.70 LSB | logic, RTL on the real-number model |
+| Quarter code against forced period / 4, test mode | within 1 LSB | 0.50 LSB | logic, RTL on the real-number model |
+| Failed checks of the logic bench | 0 | 0 | logic |
+| Unknown outputs after reset (Icarus) | 0 | 0 | logic |
+| Routing violations after the OpenROAD flow | 0 | 0 | flow |
+| Worst setup and hold slack, slow and fast corners, 5% derate | not negative | 18304 ns and 0.160 ns | flow |
+
+The harvest bench simulates the whole macro from rest for eight vibration periods with the
+sequencer co-simulated from its RTL, and averages the power into the cell over the last four. It then
+simulates the synthesised sequencer as kit cells at the same corner and subtracts its supply power,
+with the VDD power of the analog blocks.
 
 Only `SIGNOFF PASS` from `signoff run` is signed off. Rows that are not met stand in
 `signoff/pending` with their best figure and reason, and CI prints that list.
