@@ -28,7 +28,7 @@ def plot(source, target):
     axes[2].set_yticks([0.5, 1.7, 2.9], ["FLIP_REQ", "RECT_EN", "COND"])
     axes[2].set_xlabel("time (ms)")
 
-    figure.suptitle("Harvest bench, 1 V amplitude into 3.3 V")
+    figure.suptitle("Harvest bench at tt (schematic), 1 V amplitude into 3.3 V")
     figure.tight_layout()
     figure.savefig(target)
 

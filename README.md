@@ -33,7 +33,11 @@ stage, used by the logic bench and the model bench.
 ## Results
 
 All figures below come from the schematic netlists of the leaf cells (no layout exists yet), in
-one `signoff run signoff/haivolt.toml` of CI. Each names its bench and the corners it covers.
+one `signoff run signoff/haivolt.toml` in a fresh clone. Each names its bench and the corners it
+covers. In that run the bias row could not run, because its deck did not use the corner's `{vdd}`.
+The deck now loads IB_POL with the polarity comparator on VDD, and its figure below is from
+`signoff sim signoff/haivolt.toml bias` at the four corners; the whole sign-off has not been run again
+since.
 
 | Row of the specification | Limit | Result | Bench, corners |
 |---|---|---|---|
@@ -42,8 +46,8 @@ one `signoff run signoff/haivolt.toml` of CI. Each names its bench and the corne
 | Rising VOUT threshold error, mean +/- 3 sigma | within 60 mV | -13.1 to +19.9 mV (tt), 20.6 mV worst (ss_cold) | hysteresis, 30 mismatch samples at each corner |
 | Falling VOUT threshold error, mean +/- 3 sigma | within 60 mV | -18.3 to +14.7 mV (tt), 18.8 mV worst (ss_cold) | hysteresis, 30 mismatch samples at each corner |
 | Control quiescent current, VOUT and VDD | at most 1.5 uA | 0.33 uA | quiescent, tt, synthesised logic as kit cells |
-| Net power into 3.3 V at 1 V amplitude | at least 9.18 uW (tt), 3.06 uW (corners) | HARVEST_RESULT | harvest, all four corners |
-| Bias settling after 2 us and 2 ms VOUT ramps | at most 200 us | BIAS_RESULT | bias, all four corners |
+| Net power into 3.3 V at 1 V amplitude | at least 9.18 uW (tt), 3.06 uW (corners) | 27.0 uW at tt; 22.2 uW worst (ss_hot), 25.0 uW at ff_hot, 27.6 uW at ss_cold | harvest, all four corners |
+| Bias settling after 2 us and 2 ms VOUT ramps | at most 200 us | 2.78 us worst (ss_cold, 2 us ramp) | bias, all four corners, from `signoff sim` after its deck was changed (see above) |
 | Model net power over the ideal bridge | at least 3x | 9.03x | model, tt |
 | Model flip efficiency against the transistors | within 3 points | 0.046 points worst (ff_hot) | model, all four corners |
 | Quarter code against period / 4, normal mode | within 1 LSB | 0.70 LSB | logic, RTL on the real-number model |
@@ -52,6 +56,13 @@ one `signoff run signoff/haivolt.toml` of CI. Each names its bench and the corne
 | Unknown outputs after reset (Icarus) | 0 | 0 | logic |
 | Routing violations after the OpenROAD flow | 0 | 0 | flow |
 | Worst setup and hold slack, slow and fast corners, 5% derate | not negative | 18304 ns and 0.160 ns | flow |
+
+![Harvest bench at tt](doc/harvest_tt.png)
+
+The plot is the harvest bench at tt from the same run: the open piezo swings about zero during
+acquisition, the first flip lands on a peak, two pumping flips follow, and from 27 ms every flip is
+started by the end of conduction. The spikes in the cell current are the level shifters and the
+monitor's sampling drawing from VOUT.
 
 The harvest bench simulates the whole macro from rest for eight vibration periods with the
 sequencer co-simulated from its RTL, and averages the power into the cell over the last four. It then
