@@ -60,7 +60,7 @@ since.
 ![Harvest bench at tt](doc/harvest_tt.png)
 
 The plot is the harvest bench at tt from the same run: the open piezo swings about zero during
-acquisition, the first flip lands on a peak, two pumping flips follow, and from 27 ms every flip is
+acquisition, the first flip lands on a peak, one pumping flip follows, and from 28 ms every flip is
 started by the end of conduction. The spikes in the cell current are the level shifters and the
 monitor's sampling drawing from VOUT.
 
