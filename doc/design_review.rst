@@ -9,7 +9,9 @@ margin or a device is stressed) or *minor*.
 
 Where a run is named, the logic bench is ``tests/logic/tb_sequence.sv`` on the real-number model
 (bench ``logic``, rows ``logic_bench`` and the two quarter-code rows), and the transistor benches are
-the decks in ``benches/`` under ``signoff/haivolt.toml``.
+the decks in ``benches/`` under ``signoff/haivolt.toml``. The mode changes on transistors (0.8 V
+start into 3.55 V, amplitude steps, FULL while harvesting, reset while harvesting) are the review
+benches, run at tt by ``make review-runs``, which records them in ``doc/review_runs.txt``.
 
 .. list-table::
    :header-rows: 1
@@ -109,10 +111,12 @@ the decks in ``benches/`` under ``signoff/haivolt.toml``.
        swing is still flipped at its peak, and edges from the ring that ends a discharge are
        ignored.
      - Logic bench: "discharge ending at a current zero" at eight phases, 0.8 V and 257.5 clocks.
+       No transistor run of this case exists yet.
    * - S2
      - A reset during a flip clears FLIP_REQ, and the switches open with over 30 mA in the inductor.
      - margin
      - DISCHARGE is set asynchronously by reset, so the switches stay closed while the current
        decays, and its four clocks count from reset release.
      - Logic bench: "reset during a flip" checks DISCHARGE at once and for four clocks, and the
-       Icarus reset test checks the reset values.
+       Icarus reset test checks the reset values. On transistors the review bench
+       ``review_reset_while_harvesting`` resets at a fixed time, not yet at the peak flip current.
