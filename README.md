@@ -99,9 +99,9 @@ make harvest     # the harvest bench at typical, and doc/harvest_tt.png
 make test        # the measurement tests, then signoff run signoff/haivolt.toml
 ```
 
-`make test` is what CI runs, and both targets install their Python packages first. Its last line is the
-verdict of `signoff run`: `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that everything
-that failed is on the pending list.
+`make test` is what CI runs, and both targets install their Python packages first. The last line
+of `signoff run` is its verdict: only `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that
+everything that failed is on the pending list, which `make test` prints after it.
 
 ## Layout of the repository
 
