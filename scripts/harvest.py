@@ -84,10 +84,14 @@ def kit_subcircuits(deck_text, netlist_text):
     return "\n".join(found)
 
 
+def piezo_current(amplitude):
+    """Peak piezo current in A for an open-circuit amplitude in V."""
+    return amplitude * CAPACITANCE * 2 * math.pi * FREQUENCY
+
+
 def piezo_source(amplitude=AMPLITUDE):
     """Piezo current starting as a cosine, so that the open piezo swings about zero."""
-    current = amplitude * CAPACITANCE * 2 * math.pi * FREQUENCY
-    return f"ipiezo VN VP sin(0 {current:.6e} {FREQUENCY} 0 0 90)"
+    return f"ipiezo VN VP sin(0 {piezo_current(amplitude):.6e} {FREQUENCY} 0 0 90)"
 
 
 def cosim_deck(header, netlist, vdd, stop, piezo=None, cell=None, reset=None, data="harvest.data",

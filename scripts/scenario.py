@@ -4,7 +4,6 @@
 Each run prints the highest and lowest pin voltage, the power into the cell in each of its segments,
 and resumed = 1 when the last segment harvests.
 """
-import math
 import os
 import sys
 from pathlib import Path
@@ -21,7 +20,7 @@ RESUMED_UW = 1.0
 
 def amplitude_steps(levels, step):
     """Piezo current whose amplitude takes each level for step seconds, as a cosine throughout."""
-    peak = harvest.CAPACITANCE * 2 * math.pi * harvest.FREQUENCY
+    peak = harvest.piezo_current(1.0)
     points = []
     for index, level in enumerate(levels):
         start = index * step
