@@ -103,3 +103,6 @@ Each entry is a failure met during design, with its cause and the fix that went 
   inductor's self-resonance is damped, so the benches put 15 kohm in series with 5 pF across the
   inductor. At 70.8 kHz this snubber loads the flip ring by less than 0.1 ohm of series resistance,
   and the same slice now takes 1,053 timepoints.
+- **Bias row could not run in the sign-off.** The bias deck fed only VOUT, so it never used the
+  corner's `{vdd}` and the sign-off refused the row, although `signoff sim` had printed its figures.
+  The deck now loads IB_POL with the polarity comparator, its real next stage, on VDD.
