@@ -19,7 +19,16 @@ XPOL pol_source 0 0 vdd vdd pol sky130_fd_sc_hd__buf_2
 XDIS discharge_source 0 0 vdd vdd discharge sky130_fd_sc_hd__buf_2
 
 * FLIP FROM THE CELL VOLTAGE
-XSW vp vn la lb vout vdd 0 on_p on_n flip_switch
+XSW vp_sw vn_sw la_sw lb_sw vout vdd 0 on_p on_n flip_switch
+* pad routes to the switch matrix
+RRVP vp vp_sw 0.25
+RRVN vn vn_sw 0.25
+RRLA la_sw la 0.25
+RRLB lb_sw lb 0.25
+CRVP vp_sw 0 150f
+CRVN vn_sw 0 150f
+CRLA la_sw 0 150f
+CRLB lb_sw 0 150f
 XFE vp vn la lb vout vdd 0 ib flip_req discharge pol on_p on_n flip_end
 IB ib 0 25n
 * stand-in for the rectifier's GP/GN pair
@@ -40,7 +49,16 @@ RSNUB la snub 15k
 CSNUB snub lb 5p
 
 * FLIP FROM 0.8 V
-XSWL vpl vnl lal lbl vout vdd 0 on_pl on_nl flip_switch
+XSWL vpl_sw vnl_sw lal_sw lbl_sw vout vdd 0 on_pl on_nl flip_switch
+* pad routes to the switch matrix
+RRVPL vpl vpl_sw 0.25
+RRVNL vnl vnl_sw 0.25
+RRLAL lal_sw lal 0.25
+RRLBL lbl_sw lbl 0.25
+CRVPL vpl_sw 0 150f
+CRVNL vnl_sw 0 150f
+CRLAL lal_sw 0 150f
+CRLBL lbl_sw 0 150f
 XFEL vpl vnl lal lbl vout vdd 0 ibl flip_req discharge pol on_pl on_nl flip_end
 IBL ibl 0 25n
 * stand-in for the rectifier's GP/GN pair

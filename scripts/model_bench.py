@@ -24,6 +24,7 @@ PIEZO_CAPACITANCE = 23e-9
 PAD_CAPACITANCE = 2e-12
 BRIDGE_POWER = PIEZO_CAPACITANCE * harvest.FREQUENCY * harvest.AMPLITUDE ** 2
 TEST_CURRENT = 20e-3
+ROUTE_RESISTANCE = 0.25
 IDLE_START, IDLE_STOP = 0.3e-3, 1.3e-3
 
 
@@ -60,12 +61,17 @@ von on_source 0 {vdd}
 xon on_source 0 0 bench_vdd bench_vdd on sky130_fd_sc_hd__buf_2
 vlevel level 0 0
 
-* SP carries the test current into a pin held at the level, SN likewise in a second copy
-xp VPp VNp level LBp VOUT VDD 0 on on flip_switch
+* SP carries the test current into a pin held at the level, SN likewise in a second copy, each
+* through the pad routes that lie outside the drawn cell
+xp VPp_switch VNp level_p LBp VOUT VDD 0 on on flip_switch
+rp_route_vp VPp VPp_switch {ROUTE_RESISTANCE}
+rp_route_la level_p level {ROUTE_RESISTANCE}
 ip 0 VPp {TEST_CURRENT}
 rp_vn VNp 0 1meg
 rp_lb LBp 0 1meg
-xn VPn VNn LAn level VOUT VDD 0 on on flip_switch
+xn VPn VNn_switch LAn level_n VOUT VDD 0 on on flip_switch
+rn_route_vn VNn VNn_switch {ROUTE_RESISTANCE}
+rn_route_lb level_n level {ROUTE_RESISTANCE}
 in 0 VNn {TEST_CURRENT}
 rn_vp VPn 0 1meg
 rn_la LAn 0 1meg

@@ -11,7 +11,7 @@
 xbias VOUT VSS ib_flip ib_rect ib_pol ib_mon bias
 
 * power path
-xswitch VP VN LA LB VOUT VDD VSS on_p on_n flip_switch
+xswitch vp_switch vn_switch la_switch lb_switch VOUT VDD VSS on_p on_n flip_switch
 xend VP VN LA LB VOUT VDD VSS ib_flip flip_req_buf discharge_buf pol on_p on_n flip_end
 xrect VP VN VOUT VDD VSS ib_rect rect_en_buf cond_cell rectifier
 
@@ -31,6 +31,15 @@ xbuf_cond cond_cell VSS VSS VDD VDD cond sky130_fd_sc_hd__buf_2
 xbuf_full full_cell VSS VSS VDD VDD full sky130_fd_sc_hd__buf_2
 
 * wire estimates
+* pad routes to the switch matrix, outside its drawn cell
+rroute_vp VP vp_switch 0.25
+rroute_vn VN vn_switch 0.25
+rroute_la la_switch LA 0.25
+rroute_lb lb_switch LB 0.25
+croute_vp vp_switch VSS 150f
+croute_vn vn_switch VSS 150f
+croute_la la_switch VSS 150f
+croute_lb lb_switch VSS 150f
 cw_flip flip_req_buf VSS 30f
 cw_discharge discharge_buf VSS 30f
 cw_rect rect_en_buf VSS 30f

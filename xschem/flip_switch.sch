@@ -13,43 +13,27 @@ C {iopin.sym} -400 200 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=VSS}
 C {ipin.sym} -400 280 0 0 {name=p8 lab=ON_P}
 C {ipin.sym} -400 320 0 0 {name=p9 lab=ON_N}
-C {res.sym} 0 0 0 0 {name=RWVP value=0.25}
-C {lab_pin.sym} 0 -30 0 0 {name=l0_P sig_type=std_logic lab=VP}
-C {lab_pin.sym} 0 30 0 0 {name=l0_M sig_type=std_logic lab=vp_switch}
-T {wire estimate, VP pad to SP} 30 -70 0 0 0.2 0.2 {}
-C {res.sym} 400 0 0 0 {name=RWLA value=0.25}
-C {lab_pin.sym} 400 -30 0 0 {name=l1_P sig_type=std_logic lab=la_switch}
-C {lab_pin.sym} 400 30 0 0 {name=l1_M sig_type=std_logic lab=LA}
-T {wire estimate, SP to LA pad} 430 -70 0 0 0.2 0.2 {}
-C {capa.sym} 800 0 0 0 {name=CWVP value=150f}
-C {lab_pin.sym} 800 -30 0 0 {name=l2_p sig_type=std_logic lab=vp_switch}
-C {lab_pin.sym} 800 30 0 0 {name=l2_m sig_type=std_logic lab=VSS}
-T {wire estimate} 830 -70 0 0 0.2 0.2 {}
-C {capa.sym} 1200 0 0 0 {name=CWLA value=150f}
-C {lab_pin.sym} 1200 -30 0 0 {name=l3_p sig_type=std_logic lab=la_switch}
-C {lab_pin.sym} 1200 30 0 0 {name=l3_m sig_type=std_logic lab=VSS}
-T {wire estimate} 1230 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 0 0 0 {name=MSPN W=1200 L=0.5 nf=40 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
-C {lab_pin.sym} 1620 -30 0 0 {name=l4_D sig_type=std_logic lab=la_switch}
+C {lab_pin.sym} 1620 -30 0 0 {name=l4_D sig_type=std_logic lab=LA}
 C {lab_pin.sym} 1580 0 0 1 {name=l4_G sig_type=std_logic lab=sp_ngate}
-C {lab_pin.sym} 1620 30 0 0 {name=l4_S sig_type=std_logic lab=vp_switch}
+C {lab_pin.sym} 1620 30 0 0 {name=l4_S sig_type=std_logic lab=VP}
 C {lab_pin.sym} 1620 0 0 0 {name=l4_B sig_type=std_logic lab=VSS}
 T {carries the flip current near VSS, with MSPP 4.3 ohm over a flip at ss_hot and 3.0 V} 1630 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 0 0 0 {name=MSPP W=1600 L=0.5 nf=40 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
-C {lab_pin.sym} 2020 30 0 0 {name=l5_D sig_type=std_logic lab=la_switch}
+C {lab_pin.sym} 2020 30 0 0 {name=l5_D sig_type=std_logic lab=LA}
 C {lab_pin.sym} 1980 0 0 1 {name=l5_G sig_type=std_logic lab=sp_pgate}
-C {lab_pin.sym} 2020 -30 0 0 {name=l5_S sig_type=std_logic lab=vp_switch}
+C {lab_pin.sym} 2020 -30 0 0 {name=l5_S sig_type=std_logic lab=VP}
 C {lab_pin.sym} 2020 0 0 0 {name=l5_B sig_type=std_logic lab=sp_well}
 T {carries the flip current near VOUT} 2030 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 240 0 0 {name=MSPW1 W=40 L=0.5 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
 C {lab_pin.sym} 20 270 0 0 {name=l6_D sig_type=std_logic lab=sp_well}
 C {lab_pin.sym} -20 240 0 1 {name=l6_G sig_type=std_logic lab=VOUT}
-C {lab_pin.sym} 20 210 0 0 {name=l6_S sig_type=std_logic lab=vp_switch}
+C {lab_pin.sym} 20 210 0 0 {name=l6_S sig_type=std_logic lab=VP}
 C {lab_pin.sym} 20 240 0 0 {name=l6_B sig_type=std_logic lab=sp_well}
 T {well follows VP above VOUT} 30 170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 240 0 0 {name=MSPW2 W=40 L=0.5 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
 C {lab_pin.sym} 420 270 0 0 {name=l7_D sig_type=std_logic lab=sp_well}
-C {lab_pin.sym} 380 240 0 1 {name=l7_G sig_type=std_logic lab=vp_switch}
+C {lab_pin.sym} 380 240 0 1 {name=l7_G sig_type=std_logic lab=VP}
 C {lab_pin.sym} 420 210 0 0 {name=l7_S sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 420 240 0 0 {name=l7_B sig_type=std_logic lab=sp_well}
 T {well follows VOUT above VP} 430 170 0 0 0.2 0.2 {}
@@ -57,14 +41,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 800 240 0 0 {name=CSPW W=50 L=50 model=cap_mim
 C {lab_pin.sym} 800 210 0 0 {name=l8_c0 sig_type=std_logic lab=sp_well}
 C {lab_pin.sym} 800 270 0 0 {name=l8_c1 sig_type=std_logic lab=VSS}
 T {5 pF, holds the well while the gate is charged and while LA rings into it} 830 170 0 0 0.2 0.2 {}
-C {capa.sym} 1200 240 0 0 {name=CSPG value=60f}
-C {lab_pin.sym} 1200 210 0 0 {name=l9_p sig_type=std_logic lab=sp_ngate}
-C {lab_pin.sym} 1200 270 0 0 {name=l9_m sig_type=std_logic lab=VSS}
-T {wire estimate} 1230 170 0 0 0.2 0.2 {}
-C {capa.sym} 1600 240 0 0 {name=CSPH value=60f}
-C {lab_pin.sym} 1600 210 0 0 {name=l10_p sig_type=std_logic lab=sp_pgate}
-C {lab_pin.sym} 1600 270 0 0 {name=l10_m sig_type=std_logic lab=VSS}
-T {wire estimate} 1630 170 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 2000 240 0 0 {name=XSPI1 VPWR=VDD VGND=VSS VPB=VDD VNB=VSS}
 C {lab_pin.sym} 1960 240 0 1 {name=l11_A sig_type=std_logic lab=ON_P}
 C {lab_pin.sym} 2040 240 0 0 {name=l11_Y sig_type=std_logic lab=on_p_inv}
@@ -209,43 +185,27 @@ C {lab_pin.sym} -20 1440 0 1 {name=l36_G sig_type=std_logic lab=sp_pdrive2}
 C {lab_pin.sym} 20 1410 0 0 {name=l36_S sig_type=std_logic lab=sp_well}
 C {lab_pin.sym} 20 1440 0 0 {name=l36_B sig_type=std_logic lab=sp_well}
 T {weak on purpose, slow turn-off to the well level} 30 1370 0 0 0.2 0.2 {}
-C {res.sym} 400 1440 0 0 {name=RWVN value=0.25}
-C {lab_pin.sym} 400 1410 0 0 {name=l37_P sig_type=std_logic lab=VN}
-C {lab_pin.sym} 400 1470 0 0 {name=l37_M sig_type=std_logic lab=vn_switch}
-T {wire estimate, VN pad to SN} 430 1370 0 0 0.2 0.2 {}
-C {res.sym} 800 1440 0 0 {name=RWLB value=0.25}
-C {lab_pin.sym} 800 1410 0 0 {name=l38_P sig_type=std_logic lab=lb_switch}
-C {lab_pin.sym} 800 1470 0 0 {name=l38_M sig_type=std_logic lab=LB}
-T {wire estimate, SN to LB pad} 830 1370 0 0 0.2 0.2 {}
-C {capa.sym} 1200 1440 0 0 {name=CWVN value=150f}
-C {lab_pin.sym} 1200 1410 0 0 {name=l39_p sig_type=std_logic lab=vn_switch}
-C {lab_pin.sym} 1200 1470 0 0 {name=l39_m sig_type=std_logic lab=VSS}
-T {wire estimate} 1230 1370 0 0 0.2 0.2 {}
-C {capa.sym} 1600 1440 0 0 {name=CWLB value=150f}
-C {lab_pin.sym} 1600 1410 0 0 {name=l40_p sig_type=std_logic lab=lb_switch}
-C {lab_pin.sym} 1600 1470 0 0 {name=l40_m sig_type=std_logic lab=VSS}
-T {wire estimate} 1630 1370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 1440 0 0 {name=MSNN W=1200 L=0.5 nf=40 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
-C {lab_pin.sym} 2020 1410 0 0 {name=l41_D sig_type=std_logic lab=lb_switch}
+C {lab_pin.sym} 2020 1410 0 0 {name=l41_D sig_type=std_logic lab=LB}
 C {lab_pin.sym} 1980 1440 0 1 {name=l41_G sig_type=std_logic lab=sn_ngate}
-C {lab_pin.sym} 2020 1470 0 0 {name=l41_S sig_type=std_logic lab=vn_switch}
+C {lab_pin.sym} 2020 1470 0 0 {name=l41_S sig_type=std_logic lab=VN}
 C {lab_pin.sym} 2020 1440 0 0 {name=l41_B sig_type=std_logic lab=VSS}
 T {carries the flip current near VSS, with MSNP 4.3 ohm over a flip at ss_hot and 3.0 V} 2030 1370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1680 0 0 {name=MSNP W=1600 L=0.5 nf=40 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
-C {lab_pin.sym} 20 1710 0 0 {name=l42_D sig_type=std_logic lab=lb_switch}
+C {lab_pin.sym} 20 1710 0 0 {name=l42_D sig_type=std_logic lab=LB}
 C {lab_pin.sym} -20 1680 0 1 {name=l42_G sig_type=std_logic lab=sn_pgate}
-C {lab_pin.sym} 20 1650 0 0 {name=l42_S sig_type=std_logic lab=vn_switch}
+C {lab_pin.sym} 20 1650 0 0 {name=l42_S sig_type=std_logic lab=VN}
 C {lab_pin.sym} 20 1680 0 0 {name=l42_B sig_type=std_logic lab=sn_well}
 T {carries the flip current near VOUT} 30 1610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 1680 0 0 {name=MSNW1 W=40 L=0.5 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
 C {lab_pin.sym} 420 1710 0 0 {name=l43_D sig_type=std_logic lab=sn_well}
 C {lab_pin.sym} 380 1680 0 1 {name=l43_G sig_type=std_logic lab=VOUT}
-C {lab_pin.sym} 420 1650 0 0 {name=l43_S sig_type=std_logic lab=vn_switch}
+C {lab_pin.sym} 420 1650 0 0 {name=l43_S sig_type=std_logic lab=VN}
 C {lab_pin.sym} 420 1680 0 0 {name=l43_B sig_type=std_logic lab=sn_well}
 T {well follows VN above VOUT} 430 1610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 1680 0 0 {name=MSNW2 W=40 L=0.5 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
 C {lab_pin.sym} 820 1710 0 0 {name=l44_D sig_type=std_logic lab=sn_well}
-C {lab_pin.sym} 780 1680 0 1 {name=l44_G sig_type=std_logic lab=vn_switch}
+C {lab_pin.sym} 780 1680 0 1 {name=l44_G sig_type=std_logic lab=VN}
 C {lab_pin.sym} 820 1650 0 0 {name=l44_S sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 820 1680 0 0 {name=l44_B sig_type=std_logic lab=sn_well}
 T {well follows VOUT above VN} 830 1610 0 0 0.2 0.2 {}
@@ -253,14 +213,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1680 0 0 {name=CSNW W=50 L=50 model=cap_m
 C {lab_pin.sym} 1200 1650 0 0 {name=l45_c0 sig_type=std_logic lab=sn_well}
 C {lab_pin.sym} 1200 1710 0 0 {name=l45_c1 sig_type=std_logic lab=VSS}
 T {5 pF, holds the well while the gate is charged and while LB rings into it} 1230 1610 0 0 0.2 0.2 {}
-C {capa.sym} 1600 1680 0 0 {name=CSNG value=60f}
-C {lab_pin.sym} 1600 1650 0 0 {name=l46_p sig_type=std_logic lab=sn_ngate}
-C {lab_pin.sym} 1600 1710 0 0 {name=l46_m sig_type=std_logic lab=VSS}
-T {wire estimate} 1630 1610 0 0 0.2 0.2 {}
-C {capa.sym} 2000 1680 0 0 {name=CSNH value=60f}
-C {lab_pin.sym} 2000 1650 0 0 {name=l47_p sig_type=std_logic lab=sn_pgate}
-C {lab_pin.sym} 2000 1710 0 0 {name=l47_m sig_type=std_logic lab=VSS}
-T {wire estimate} 2030 1610 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 0 1920 0 0 {name=XSNI1 VPWR=VDD VGND=VSS VPB=VDD VNB=VSS}
 C {lab_pin.sym} -40 1920 0 1 {name=l48_A sig_type=std_logic lab=ON_N}
 C {lab_pin.sym} 40 1920 0 0 {name=l48_Y sig_type=std_logic lab=on_n_inv}
