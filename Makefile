@@ -5,7 +5,7 @@ XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON    ?= python3
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists logic logic-bench test harvest review-runs clean
+.PHONY: all setup netlists logic logic-bench test harvest review-runs crossed clean
 
 all: netlists logic build/tests/tb_model_power.vvp
 
@@ -73,6 +73,24 @@ review-runs: all
 	done; wait
 	@echo "# Written by make review-runs: signoff sim of each review bench at tt." > doc/review_runs.txt
 	for run in $(REVIEW_RUNS); do echo "## $$run" >> doc/review_runs.txt; cat build/review/$$run.txt >> doc/review_runs.txt; done
+
+# CROSSED CORNERS
+# Each block's shortest bench on nominal parts where process, supply, temperature and passives pull
+# apart, outside CI. The results, failures too, are recorded in doc/crossed_corners.txt.
+CROSSINGS       := sf_cold fs_hot ff_hot_low ss_cold_high ss_hot_low_rc ff_cold_high_rc
+CROSSED_BENCHES := flip rectifier polarity hysteresis bias
+
+crossed: all
+	@mkdir -p build/crossed
+	for bench in $(CROSSED_BENCHES); do for corner in $(CROSSINGS); do \
+	    signoff sim corners/crossed.toml $$bench --corner $$corner --samples 0 -j 1 \
+	        --out build/crossed/$$bench.$$corner > build/crossed/$$bench.$$corner.txt 2>&1 & \
+	done; wait; done
+	@echo "# Written by make crossed: signoff sim corners/crossed.toml BENCH --corner CROSSING --samples 0." > doc/crossed_corners.txt
+	for bench in $(CROSSED_BENCHES); do for corner in $(CROSSINGS); do \
+	    echo "## $$bench at $$corner" >> doc/crossed_corners.txt; \
+	    grep -v '^Not a sign-off' build/crossed/$$bench.$$corner.txt >> doc/crossed_corners.txt; \
+	done; done
 
 # LOGIC BENCH ON THE MODEL
 MODEL := model/haivolt_model.sv
