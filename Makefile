@@ -22,7 +22,7 @@ build/xschem/%.spice: xschem/%.sch
 KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 RTL     := rtl/harvest_ctrl.sv
 
-logic: build/logic/harvest_cosim.so build/logic/harvest_ctrl.spice
+logic: build/logic/harvest_cosim.so build/logic/buildup_timing.so build/logic/harvest_ctrl.spice
 
 build/logic/harvest_cosim.so: benches/cosim/harvest_cosim.v $(RTL)
 	@mkdir -p build/logic
@@ -30,6 +30,13 @@ build/logic/harvest_cosim.so: benches/cosim/harvest_cosim.v $(RTL)
 	cd build/logic && ngspice vlnggen -- --top-module harvest_cosim \
 	    $(CURDIR)/benches/cosim/harvest_cosim.v $(CURDIR)/$(RTL) > vlnggen.log 2>&1
 	@test -f $@ || (cat build/logic/vlnggen.log; exit 1)
+
+build/logic/buildup_timing.so: benches/cosim/buildup_timing.v
+	@mkdir -p build/logic
+	rm -rf build/logic/buildup_timing_obj_dir
+	cd build/logic && ngspice vlnggen -- --top-module buildup_timing \
+	    $(CURDIR)/benches/cosim/buildup_timing.v > vlnggen_buildup.log 2>&1
+	@test -f $@ || (cat build/logic/vlnggen_buildup.log; exit 1)
 
 build/logic/tt.lib:
 	@mkdir -p build/logic

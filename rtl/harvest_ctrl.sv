@@ -16,8 +16,8 @@ module harvest_ctrl (
 
   localparam logic [8:0] LOST_LONG  = 9'd511;
   localparam logic [8:0] LOST_SHORT = 9'd450;
-  localparam logic [8:0] DISCHARGE_CLOCKS = 9'd4;
-  localparam logic [8:0] SETTLE_CLOCKS = 9'd12;   // from the start of a discharge
+  localparam logic [8:0] DISCHARGE_CLOCKS = 9'd8;
+  localparam logic [8:0] SETTLE_CLOCKS = 9'd16;   // from the start of a discharge
   localparam logic [2:0] LAST_PUMP = 3'd7;
   localparam logic [9:0] PEAK_LATENCY = 10'd6;
 
@@ -139,7 +139,7 @@ module harvest_ctrl (
       cond_seen <= 1'b0;
       flip_req  <= 1'b0;
       discharge <= 1'b1;
-      rect_en   <= 1'b1;
+      rect_en   <= 1'b0;
     end else begin
       flip_req <= 1'b0;
       timer    <= (timer == '1) ? timer : timer + 9'd1;
@@ -155,15 +155,18 @@ module harvest_ctrl (
         pumps     <= flip_request_cond ? 3'd0 : pumps + 3'd1;
       end else if (lost | (harvesting & full_now)
                    | ((state == CONDUCT) & timed_out & ~cond_seen & (pumps == LAST_PUMP))) begin
+        // The rectifier is disabled for the whole discharge, because a diode still conducting
+        // when the switches close would return current from the cell through the loop.
         state     <= EMPTY;
         timer     <= 9'd0;
         discharge <= 1'b1;
-        rect_en   <= 1'b1;
+        rect_en   <= 1'b0;
       end else begin
         case (state)
           EMPTY:
             if (timer == DISCHARGE_CLOCKS - 9'd1) begin
               discharge <= 1'b0;
+              rect_en   <= 1'b1;
               if (full_now) state <= HOLD;
               else state <= ACQUIRE;
             end

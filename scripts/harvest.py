@@ -17,8 +17,11 @@ CAPACITANCE = 23e-9
 AMPLITUDE = 1.0
 VCELL = 3.3
 CLOCK = 32768.0
-PERIODS = 8
-WINDOW_PERIODS = 4
+PERIODS = 6
+WINDOW_PERIODS = 2
+MAX_STEP = 10e-6
+FLIP_LATENCY = 4 / CLOCK
+RUN_MARGIN = 20e-6              # past the last window, which ends on a rounded stop time
 LOGIC_START = 0.3e-3
 LOGIC_STOP = LOGIC_START + 32 / CLOCK
 
@@ -69,6 +72,22 @@ def count_edges(values, threshold):
     return int(np.count_nonzero(above[1:] & ~above[:-1]))
 
 
+def edge_times(time, values, threshold, rising=True):
+    """Times of the samples just after each rising (or falling) crossing of threshold."""
+    above = values > threshold
+    crossing = above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1]
+    return time[1:][crossing]
+
+
+def own_flips(time, flip_req, cond, threshold, latency):
+    """Flip requests that no COND fall preceded within latency, i.e. flips timed by the logic itself."""
+    if len(time) != len(flip_req) or len(time) != len(cond):
+        raise ValueError("signals of unequal length")
+    falls = edge_times(time, cond, threshold, rising=False)
+    flips = edge_times(time, flip_req, threshold)
+    return sum(1 for flip in flips if not np.any((falls <= flip) & (falls >= flip - latency)))
+
+
 # DECKS
 def kit_subcircuits(deck_text, netlist_text):
     """The kit cells that a deck uses and the netlist does not already define."""
@@ -95,8 +114,8 @@ def piezo_source(amplitude=AMPLITUDE):
 
 
 def cosim_deck(header, netlist, vdd, stop, piezo=None, cell=None, reset=None, data="harvest.data",
-               signals=("v(VP)-v(VN)", "i(vcell)", "i(vdd)", "v(flip_req)", "v(rect_en)", "v(cond)")):
-    period = 1.0 / CLOCK
+               signals=("v(VP)-v(VN)", "i(vcell)", "i(vdd)", "v(flip_req)", "v(rect_en)", "v(cond)"),
+               max_step=MAX_STEP):
     piezo = piezo or piezo_source()
     cell = cell or f"vcell VOUT 0 {VCELL}"
     reset = reset or f"vreset reset_source 0 pwl(0 0 50u 0 50.01u {vdd})"
@@ -127,9 +146,11 @@ vbench bench_vdd 0 {vdd}
 vref_source vref_ideal 0 1.2
 rref vref_ideal VREF 10k
 
-* clock and reset through kit buffers
-vclock clock_source 0 pulse(0 {vdd} 0 10n 10n {period / 2 - 10e-9:.6e} {period:.6e})
-xclock clock_source 0 0 bench_vdd bench_vdd CLK sky130_fd_sc_hd__buf_2
+* clock as a digital event for the co-simulated sequencer, reset through a kit buffer
+vclock_control clock_control 0 1
+aclock clock_control CLK clock
+.model clock d_osc cntl_array=[0 2] freq_array=[{CLOCK} {CLOCK}] duty_cycle=0.5 init_phase=180
++ rise_delay=1n fall_delay=1n
 {reset}
 xreset reset_source 0 0 bench_vdd bench_vdd RST_N sky130_fd_sc_hd__buf_2
 
@@ -138,7 +159,7 @@ xlogic VDD 0 CLK RST_N pol cond full 0 0 0 0 0 0 0 0 0 0
 + flip_req discharge rect_en sample q6 q5 q4 q3 q2 q1 q0 harvest_ctrl_cosim
 
 .options klu chgtol=1e-16
-.tran 1u {stop:.6e}
+.tran {max_step:.6e} {stop + RUN_MARGIN:.6e}
 .control
 save time v(VP) v(VN) v(LA) v(LB) i(vcell) i(vdd) v(flip_req) v(rect_en) v(cond) v(discharge) v(full)
 run
@@ -204,10 +225,12 @@ def main():
     gross, control, net = powers(cell_current, VCELL, analog_vdd, logic_vdd, vdd)
 
     window = run["time"] >= start
+    own = own_flips(run["time"][window], run["flip_req"][window], run["cond"][window], vdd / 2, FLIP_LATENCY)
     print(f"net_power_uw = {net * 1e6:.4f}")
     print(f"gross_power_uw = {gross * 1e6:.4f}")
     print(f"control_power_uw = {control * 1e6:.4f}")
     print(f"flips_in_window = {count_edges(run['flip_req'][window], vdd / 2)}")
+    print(f"own_flips_in_window = {own}")
     print(f"piezo_peak_v = {np.max(np.abs(run['vpiezo'])):.4f}")
 
 

@@ -48,6 +48,29 @@ def test_count_edges_counts_rising_only():
     assert harvest.count_edges(values[::-1], 0.5) == 2
 
 
+def test_own_flips_needs_a_cond_fall_just_before():
+    time = np.arange(0.0, 10.0, 0.01)
+    cond = ((time > 1.0) & (time < 2.0)) | ((time > 5.0) & (time < 6.0))
+    flip_req = ((time > 2.05) & (time < 2.15)) | ((time > 4.0) & (time < 4.1)) | ((time > 6.5) & (time < 6.6))
+    # 2.05 follows the fall at 2.0; 4.0 follows none; 6.5 is 0.5 after the fall at 6.0
+    assert harvest.own_flips(time, flip_req * 1.8, cond * 1.8, 0.9, 0.2) == 2
+    assert harvest.own_flips(time, flip_req * 1.8, cond * 1.8, 0.9, 0.6) == 1
+
+
+def test_own_flips_counts_a_cond_rise_as_no_fall():
+    time = np.arange(0.0, 4.0, 0.01)
+    cond = time > 1.95
+    flip_req = (time > 2.0) & (time < 2.1)
+    assert harvest.own_flips(time, flip_req * 1.8, cond * 1.8, 0.9, 0.2) == 1
+    assert harvest.own_flips(time, flip_req * 1.8, ~cond * 1.8, 0.9, 0.2) == 0
+
+
+def test_own_flips_rejects_unequal_signals():
+    time = np.arange(0.0, 1.0, 0.1)
+    with pytest.raises(ValueError):
+        harvest.own_flips(time, time[:-1], time, 0.5, 0.1)
+
+
 def test_read_columns_known_file():
     table = harvest.read_columns(CASES / "wrdata_two_signals.txt", ["a", "b"])
     assert list(table["time"]) == [0.0, 1e-6, 2e-6]

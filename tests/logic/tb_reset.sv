@@ -15,6 +15,10 @@ module tb_reset;
 
   int unknown_outputs = 0;
   int failures = 0;
+  int discharge_clocks = 0;
+
+  always @(posedge clk)
+    if (rst_n && discharge) discharge_clocks++;
 
   task automatic sweep_outputs(input string when);
     logic [10:0] outputs;
@@ -31,7 +35,7 @@ module tb_reset;
     rst_n = 1'b0;
     #10;
     sweep_outputs("in reset");
-    if (discharge !== 1'b1 || rect_en !== 1'b1 || flip_req !== 1'b0) begin
+    if (discharge !== 1'b1 || rect_en !== 1'b0 || flip_req !== 1'b0) begin
       failures++;
       $display("reset values wrong: discharge %b rect_en %b flip_req %b", discharge, rect_en, flip_req);
     end
@@ -44,6 +48,20 @@ module tb_reset;
       cond = 1'b0;
       test_mode = cycle > 500;
       sweep_outputs($sformatf("at cycle %0d", cycle));
+      if (discharge && rect_en) begin
+        failures++;
+        $display("rectifier enabled during the discharge at cycle %0d", cycle);
+      end
+    end
+
+    // DISCHARGE AFTER RESET
+    if (discharge_clocks != 8) begin
+      failures++;
+      $display("discharge of %0d clock periods after reset", discharge_clocks);
+    end
+    if (rect_en !== 1'b1) begin
+      failures++;
+      $display("rectifier not enabled after the discharge");
     end
 
     $display("unknown_outputs = %0d", unknown_outputs);

@@ -73,6 +73,24 @@ module tb_sequence;
     if (rst_n && dut.period_valid && model.amplitude > 0.0)
       period_error = $max(period_error, $abs(dut.period - CLOCK / model.frequency));
 
+  // DISCHARGE LENGTH AND RECTIFIER
+  // Every discharge lasts exactly eight clock periods once reset is released, and the rectifier is
+  // never enabled while it lasts.
+  int discharge_clocks = 0;
+  int discharges = 0;
+
+  always @(posedge clk)
+    if (rst_n && discharge) discharge_clocks++;
+
+  always @(negedge discharge) begin
+    discharges++;
+    check(discharge_clocks == 8, $sformatf("discharge of %0d clock periods", discharge_clocks));
+    discharge_clocks = 0;
+  end
+
+  always @(discharge or rect_en)
+    #1 check(!(discharge && rect_en), "rectifier enabled during a discharge");
+
   initial begin
     // TYPICAL HARVEST
     start(1.0, 3.3, 133.0, 0.0, 0.80);
@@ -134,11 +152,11 @@ module tb_sequence;
     #3500;
     rst_n = 1'b0;
     #10;
-    check(discharge == 1'b1 && flip_req == 1'b0, "reset does not short the piezo at once");
+    check(discharge == 1'b1 && flip_req == 1'b0 && rect_en == 1'b0, "reset does not short the piezo at once");
     #50000;
     rst_n = 1'b1;
-    repeat (3) @(posedge clk);
-    check(discharge == 1'b1, "discharge shorter than four clocks after reset");
+    repeat (7) @(posedge clk);
+    check(discharge == 1'b1, "discharge shorter than eight clocks after reset");
     harvest(40e-3, 20e-3, watts);
     check(watts > 10e-6, "harvest does not resume after reset");
 
@@ -157,7 +175,7 @@ module tb_sequence;
       start(0.8, 3.3, CLOCK / 257.5, 0.0, 0.80);
       // Shift the current so that it crosses zero as the reset discharge ends.
       model.phase = 3.141592653589793 / 2.0 + index * 3.141592653589793 / 8.0
-                    - 2.0 * 3.141592653589793 * model.frequency * (model.now + 4.0 / CLOCK);
+                    - 2.0 * 3.141592653589793 * model.frequency * (model.now + 8.0 / CLOCK);
       harvest(90e-3, 20e-3, watts);
       $display("note: %.2f uW after a discharge at phase %0d/8 of a current zero", watts * 1e6, index);
       check(watts > 1e-6, "no harvest after a discharge at a current zero");
@@ -178,6 +196,8 @@ module tb_sequence;
     harvest(40e-3, 20e-3, watts);
     check(watts > 10e-6, "no harvest from a charged piezo");
 
+    $display("discharges = %0d", discharges);
+    check(discharges >= 20, "too few discharges checked");
     $display("period_error_counts = %.2f", period_error);
     check(period_error <= 2.0, "period register loaded an interval off the vibration's");
     $display("normal_error_lsb = %.3f", normal_error);

@@ -64,10 +64,11 @@ acquisition, the first flip lands on a peak, one pumping flip follows, and from 
 started by the end of conduction. The spikes in the cell current are the level shifters and the
 monitor's sampling drawing from VOUT.
 
-The harvest bench simulates the whole macro from rest for eight vibration periods with the
-sequencer co-simulated from its RTL, and averages the power into the cell over the last four. It then
-simulates the synthesised sequencer as kit cells at the same corner and subtracts its supply power,
-with the VDD power of the analog blocks.
+The harvest bench simulates the whole macro from rest for six vibration periods with the
+sequencer co-simulated from its RTL, and averages the power into the cell over the last two, where
+every flip follows the end of conduction. It then simulates the synthesised sequencer as kit cells
+at the same corner and subtracts its supply power, with the VDD power of the analog blocks. The
+plot above comes from the earlier eight-period deck.
 
 Only `SIGNOFF PASS` from `signoff run` is signed off. Rows that are not met stand in
 `signoff/pending` with their best figure and reason, and CI prints that list.

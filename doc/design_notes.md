@@ -83,6 +83,20 @@ Each entry is a failure met during design, with its cause and the fix that went 
   The code is now rounded, (period + 2) / 4, which keeps the error within 0.75 LSB in the logic
   bench.
 
+- **Discharge opened the loop with current still flowing.** DISCHARGE lasted four clocks (122 us),
+  sized for a loop of 17.6 ohm, but the loop as built is about 10 ohm, so 2L/R is about 45 us. The
+  discharge bench with four clocks at tt and 3.6 V opened both switches with 1.28 mA in the inductor
+  and took the pins to -0.62 V. DISCHARGE now lasts eight clocks (244 us), which leaves 0.15 to
+  0.17 mA, and the mask on POL edges after a discharge was lengthened to match (16 clocks from its
+  start). The pins still reach -0.53 V at the opening, which is charge from the switches rather than
+  ring current (see Benches).
+- **Discharge during conduction drove the active diode in reverse.** On FULL or reset during
+  conduction RECT_EN stayed high while the switches closed, so the pass device on VP kept
+  conducting as VP fell below VOUT. With RECT_EN held high the discharge bench at tt read 0.83 mA
+  peak and 0.66 nC out of the cell in the first 20 us. RECT_EN is now low for every discharge,
+  including the one that reset starts, and rises with the fall of DISCHARGE. The same bench reads
+  0.007 nC, and the logic bench and the reset test check both rules.
+
 ## Logic flow
 
 - **Hold repair ran out of buffers.** One clock uncertainty of 1 ns served setup and hold, and the
@@ -106,3 +120,26 @@ Each entry is a failure met during design, with its cause and the fix that went 
 - **Bias row could not run in the sign-off.** The bias deck fed only VOUT, so it never used the
   corner's `{vdd}` and the sign-off refused the row, although `signoff sim` had printed its figures.
   The deck now loads IB_POL with the polarity comparator, its real next stage, on VDD.
+- **Build-up bench ran 15 to 22 minutes a run.** It started from rest with the sequencer in test
+  mode and simulated 30 ms at a 1 us step to reach one flip after conduction. It now starts in
+  conduction from the cell, with the piezo at the cell voltage and its current at the peak, and
+  runs one flip and one quarter period (3.9 ms). FLIP_REQ and RECT_EN come from a small
+  co-simulated timer with the sequencer's timing after a COND fall. A run takes about 40 s at tt.
+- **Flip placed by the clock, not by COND.** A first cut of the new build-up bench put FLIP_REQ
+  three clocks after the current zero. COND falls 180 to 225 us before that zero, because the
+  comparator lets go when the current has fallen to a few microamps, so the flip came 250 to 300 us
+  after conduction instead of the logic's 60 to 90 us, and at 3.0 V it inverted nothing (-48%). The
+  timer now starts from the COND fall itself, as the sequencer does.
+- **Clock edges set the pace of the harvest bench.** Nine tenths of its timepoints were sub-ns
+  steps around the clock edges, about 60 an edge, where `chgtol=1e-16` resolved the clock buffer.
+  The 1 us step limit cost little: a 6 ms slice took 240 s at 1 us and 204 s at 10 us. The clock
+  reaches only the co-simulated RTL, so the harvest and build-up benches make it a digital event
+  (d_osc), and the same 3 ms slice fell from about 100 s to 22 s. The harvest deck now limits the
+  step to 10 us and runs six periods, averaging the last two, which are steady at every flip
+  from 30 ms on (every flip in the window follows a COND fall, and the bench prints any that does
+  not as `own_flips_in_window`).
+- **Pins below -0.3 V at the end of a discharge.** The discharge bench takes VP, VN, LA and LB to
+  -0.45 to -0.53 V at tt when the switches open, with only 0.15 mA left in the inductor. Both pins
+  are then near 0 V, GP and GN are off, and only the pads hold the common mode, so the charge that
+  the switch gates release on turn-off pulls all four pins into the junctions. This is not fixed.
+
