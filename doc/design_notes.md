@@ -134,10 +134,13 @@ Each entry is a failure met during design, with its cause and the fix that went 
   steps around the clock edges, about 60 an edge, where `chgtol=1e-16` resolved the clock buffer.
   The 1 us step limit cost little: a 6 ms slice took 240 s at 1 us and 204 s at 10 us. The clock
   reaches only the co-simulated RTL, so the harvest and build-up benches make it a digital event
-  (d_osc), and the same 3 ms slice fell from about 100 s to 22 s. The harvest deck now limits the
-  step to 10 us and runs six periods, averaging the last two, which are steady at every flip
-  from 30 ms on (every flip in the window follows a COND fall, and the bench prints any that does
-  not as `own_flips_in_window`).
+  (d_osc), and a 3 ms slice then took 22 s, against 204 s for 6 ms before. The harvest deck now limits the
+  step to 10 us and runs six periods, averaging the last two. At tt every period from the fifth on
+  gave 26.9 to 27.0 uW in the eight-period run, and every flip from 28 ms on followed a COND fall.
+  The bench prints any flip in its window that did not as `own_flips_in_window`, which a row holds
+  at zero. At tt the bench now takes 7.8 CPU-minutes (4.2 for the co-simulated macro, 3.7 for the
+  gate-level logic) and gives 27.04 uW net. The same deck at a 1 us step gave 27.12 uW gross
+  against 27.14 uW.
 - **Pins below -0.3 V at the end of a discharge.** The discharge bench takes VP, VN, LA and LB to
   -0.45 to -0.53 V at tt when the switches open, with only 0.15 mA left in the inductor. Both pins
   are then near 0 V, GP and GN are off, and only the pads hold the common mode, so the charge that
