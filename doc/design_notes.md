@@ -24,6 +24,10 @@ Each entry is a failure met during design, with its cause and the fix that went 
   pushed the floating piezo to -0.43 V. Weak final driver stages now give edges of about 20 ns.
 - **Blanking of 2.7 us.** The MIM capacitor was larger than estimated. It is now 5 x 5 um, for about
   1.2 us.
+- **Flips missed or cut short in the new benches.** Besides the missed flips of the harvest deck
+  (see Benches), a trial start of the build-up bench with the piezo open 12 mV above VOUT and 3 uA
+  of piezo current (tt, 3.6 V) opened SP 3.3 us into the flip, where VP and VN cross, and kept 28%
+  of the voltage. Neither is analysed or fixed yet, and both are on the pending list.
 - **A missed flip read as a good one.** The flip bench took |V after| / |V before|, so a flip that
   never happened read 98%. The planted fault with the SP gates swapped showed it. The bench now
   signs the ratio, and a piezo that was not inverted reads negative.
@@ -130,19 +134,26 @@ Each entry is a failure met during design, with its cause and the fix that went 
   comparator lets go when the current has fallen to a few microamps, so the flip came 250 to 300 us
   after conduction instead of the logic's 60 to 90 us, and at 3.0 V it inverted nothing (-48%). The
   timer now starts from the COND fall itself, as the sequencer does.
-- **Clock edges set the pace of the harvest bench.** Nine tenths of its timepoints were sub-ns
-  steps around the clock edges, about 60 an edge, where `chgtol=1e-16` resolved the clock buffer.
-  The 1 us step limit cost little: a 6 ms slice took 240 s at 1 us and 204 s at 10 us. The clock
-  reaches only the co-simulated RTL, so the harvest and build-up benches make it a digital event
-  (d_osc), and a 3 ms slice then took 22 s, against 204 s for 6 ms before. The harvest deck now limits the
-  step to 10 us and runs six periods, averaging the last two. At tt every period from the fifth on
-  gave 26.9 to 27.0 uW in the eight-period run, and every flip from 28 ms on followed a COND fall.
-  The bench prints any flip in its window that did not as `own_flips_in_window`, which a row holds
-  at zero. At tt the bench now takes 7.8 CPU-minutes (4.2 for the co-simulated macro, 3.7 for the
-  gate-level logic) and gives 27.04 uW net. The same deck at a 1 us step gave 27.12 uW gross
-  against 27.14 uW.
+- **Clock edges set the pace of the harvest bench.** Nine tenths of its timepoints were sub-ns steps
+  around the clock edges, about 60 an edge, where `chgtol=1e-16` resolved the clock buffer. The 1 us
+  step limit cost little: a 6 ms slice took 240 s at 1 us and 204 s at 10 us. The clock reaches only
+  the co-simulated RTL, so the harvest and build-up benches make it a digital event (d_osc), and a 3
+  ms slice then took 22 s. The harvest deck now runs six periods and averages the last two. At tt
+  every period from the fifth on gave 26.9 to 27.0 uW in the eight-period run, and every flip from
+  28 ms on followed a COND fall. The bench prints any flip in its window that did not as
+  `own_flips_in_window`, which a row holds at zero.
+- **Missed flips at a 10 us step.** With the step limited to 10 us the harvest deck took 4.2
+  CPU-minutes at tt for the co-simulated macro and gave 27.14 uW gross, against 27.12 uW at 1 us. At
+  ss_cold and ff_hot, though, it missed one flip each (both from VN high, the piezo left unchanged),
+  and ss_cold fell to 5.6 uW with pumping flips in the window. The same ff_hot deck at 1 us flipped
+  every time (25.90 against 24.20 uW gross). This fits the race in the flip latch's set (design
+  review, R12), which the step history before the FLIP_REQ edge can tip either way. The deck keeps
+  the 1 us limit until that set no longer races. At 1 us it takes 12.1 CPU-minutes at tt (8.3 for
+  the co-simulated macro, 3.9 for the gate-level logic) and gives 27.03 uW net, against 27.0 uW
+  from the old eight-period deck, and ss_cold flipped every time (27.72 uW gross).
 - **Pins below -0.3 V at the end of a discharge.** The discharge bench takes VP, VN, LA and LB to
-  -0.45 to -0.53 V at tt when the switches open, with only 0.15 mA left in the inductor. Both pins
+  -0.45 to -0.53 V at tt when the switches open, with only 0.15 mA left in the inductor, and the
+  lowest pin to -0.41 V at ss_hot and ff_hot and -0.63 V at ss_cold. Both pins
   are then near 0 V, GP and GN are off, and only the pads hold the common mode, so the charge that
   the switch gates release on turn-off pulls all four pins into the junctions. This is not fixed.
 
