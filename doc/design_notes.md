@@ -24,6 +24,10 @@ Each entry is a failure met during design, with its cause and the fix that went 
   pushed the floating piezo to -0.43 V. Weak final driver stages now give edges of about 20 ns.
 - **Blanking of 2.7 us.** The MIM capacitor was larger than estimated. It is now 5 x 5 um, for about
   1.2 us.
+- **Flips missed or cut short in the new benches.** Besides the missed flips of the harvest deck
+  (see Benches), a trial start of the build-up bench with the piezo open 12 mV above VOUT and 3 uA
+  of piezo current (tt, 3.6 V) opened SP 3.3 us into the flip, where VP and VN cross, and kept 28%
+  of the voltage. Neither is analysed or fixed yet, and both are on the pending list.
 - **A missed flip read as a good one.** The flip bench took |V after| / |V before|, so a flip that
   never happened read 98%. The planted fault with the SP gates swapped showed it. The bench now
   signs the ratio, and a piezo that was not inverted reads negative.
@@ -83,6 +87,20 @@ Each entry is a failure met during design, with its cause and the fix that went 
   The code is now rounded, (period + 2) / 4, which keeps the error within 0.75 LSB in the logic
   bench.
 
+- **Discharge opened the loop with current still flowing.** DISCHARGE lasted four clocks (122 us),
+  sized for a loop of 17.6 ohm, but the loop as built is about 10 ohm, so 2L/R is about 45 us. The
+  discharge bench with four clocks at tt and 3.6 V opened both switches with 1.28 mA in the inductor
+  and took the pins to -0.62 V. DISCHARGE now lasts eight clocks (244 us), which leaves 0.15 to
+  0.17 mA, and the mask on POL edges after a discharge was lengthened to match (16 clocks from its
+  start). The pins still reach -0.53 V at the opening, which is charge from the switches rather than
+  ring current (see Benches).
+- **Discharge during conduction drove the active diode in reverse.** On FULL or reset during
+  conduction RECT_EN stayed high while the switches closed, so the pass device on VP kept
+  conducting as VP fell below VOUT. With RECT_EN held high the discharge bench at tt read 0.83 mA
+  peak and 0.66 nC out of the cell in the first 20 us. RECT_EN is now low for every discharge,
+  including the one that reset starts, and rises with the fall of DISCHARGE. The same bench reads
+  0.007 nC, and the logic bench and the reset test check both rules.
+
 ## Logic flow
 
 - **Hold repair ran out of buffers.** One clock uncertainty of 1 ns served setup and hold, and the
@@ -106,3 +124,36 @@ Each entry is a failure met during design, with its cause and the fix that went 
 - **Bias row could not run in the sign-off.** The bias deck fed only VOUT, so it never used the
   corner's `{vdd}` and the sign-off refused the row, although `signoff sim` had printed its figures.
   The deck now loads IB_POL with the polarity comparator, its real next stage, on VDD.
+- **Build-up bench ran 15 to 22 minutes a run.** It started from rest with the sequencer in test
+  mode and simulated 30 ms at a 1 us step to reach one flip after conduction. It now starts in
+  conduction from the cell, with the piezo at the cell voltage and its current at the peak, and
+  runs one flip and one quarter period (3.9 ms). FLIP_REQ and RECT_EN come from a small
+  co-simulated timer with the sequencer's timing after a COND fall. A run takes about 40 s at tt.
+- **Flip placed by the clock, not by COND.** A first cut of the new build-up bench put FLIP_REQ
+  three clocks after the current zero. COND falls 180 to 225 us before that zero, because the
+  comparator lets go when the current has fallen to a few microamps, so the flip came 250 to 300 us
+  after conduction instead of the logic's 60 to 90 us, and at 3.0 V it inverted nothing (-48%). The
+  timer now starts from the COND fall itself, as the sequencer does.
+- **Clock edges set the pace of the harvest bench.** Nine tenths of its timepoints were sub-ns steps
+  around the clock edges, about 60 an edge, where `chgtol=1e-16` resolved the clock buffer. The 1 us
+  step limit cost little: a 6 ms slice took 240 s at 1 us and 204 s at 10 us. The clock reaches only
+  the co-simulated RTL, so the harvest and build-up benches make it a digital event (d_osc), and a 3
+  ms slice then took 22 s. The harvest deck now runs six periods and averages the last two. At tt
+  every period from the fifth on gave 26.9 to 27.0 uW in the eight-period run, and every flip from
+  28 ms on followed a COND fall. The bench prints any flip in its window that did not as
+  `own_flips_in_window`, which a row holds at zero.
+- **Missed flips at a 10 us step.** With the step limited to 10 us the harvest deck took 4.2
+  CPU-minutes at tt for the co-simulated macro and gave 27.14 uW gross, against 27.12 uW at 1 us. At
+  ss_cold and ff_hot, though, it missed one flip each (both from VN high, the piezo left unchanged),
+  and ss_cold fell to 5.6 uW with pumping flips in the window. The same ff_hot deck at 1 us flipped
+  every time (25.90 against 24.20 uW gross). This fits the race in the flip latch's set (design
+  review, R12), which the step history before the FLIP_REQ edge can tip either way. The deck keeps
+  the 1 us limit until that set no longer races. At 1 us it takes 12.1 CPU-minutes at tt (8.3 for
+  the co-simulated macro, 3.9 for the gate-level logic) and gives 27.03 uW net, against 27.0 uW
+  from the old eight-period deck, and ss_cold flipped every time (27.72 uW gross).
+- **Pins below -0.3 V at the end of a discharge.** The discharge bench takes VP, VN, LA and LB to
+  -0.45 to -0.53 V at tt when the switches open, with only 0.15 mA left in the inductor, and the
+  lowest pin to -0.41 V at ss_hot and ff_hot and -0.63 V at ss_cold. Both pins
+  are then near 0 V, GP and GN are off, and only the pads hold the common mode, so the charge that
+  the switch gates release on turn-off pulls all four pins into the junctions. This is not fixed.
+
