@@ -1,0 +1,354 @@
+drc off
+snap internal
+
+# GEOMETRY HELPERS (um)
+proc u {v} {expr {round($v * 200.0)}}
+proc at {x1 y1 x2 y2} {box values [u $x1] [u $y1] [u $x2] [u $y2]}
+proc rect {layer x1 y1 x2 y2} {at $x1 $y1 $x2 $y2; paint $layer}
+proc centre {x y w h} {at [expr {$x - $w/2.0}] [expr {$y - $h/2.0}] [expr {$x + $w/2.0}] [expr {$y + $h/2.0}]}
+proc mcon {x y} {centre $x $y 0.17 0.17; sky130::mcon_draw}
+proc via1 {x y {w 0.26} {h 0.26}} {centre $x $y $w $h; sky130::via1_draw}
+proc via2 {x y {w 0.3} {h 0.3}} {centre $x $y $w $h; sky130::via2_draw}
+proc via3 {x y {w 0.32} {h 0.32}} {centre $x $y $w $h; sky130::via3_draw}
+proc via4 {x y w h} {centre $x $y $w $h; paint via4; centre $x $y [expr {$w + 0.4}] [expr {$h + 0.4}]; paint m4; paint m5}
+proc place {name x y} {at $x $y $x $y; getcell $name child 0 0}
+
+# DEVICE CELLS
+proc mos {name type w l nf topc botc guard} {
+    load $name -silent
+    box values 0 0 0 0
+    set p [sky130::sky130_fd_pr__${type}_defaults]
+    foreach {key value} [list w $w l $l nf $nf topc $topc botc $botc guard $guard] {dict set p $key $value}
+    sky130::sky130_fd_pr__${type}_draw $p
+    save $name
+}
+proc mim {name w l} {
+    load $name -silent
+    box values 0 0 0 0
+    set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+    dict set p w $w
+    dict set p l $l
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw $p
+    save $name
+}
+
+mos fs_nsp nfet_g5v0d10v5 30 0.5 2 1 0 0
+mos fs_nsn nfet_g5v0d10v5 30 0.5 2 0 1 0
+mos fs_pbig pfet_g5v0d10v5 40 0.5 40 1 1 1
+mos fs_n4 nfet_g5v0d10v5 4 0.5 1 1 0 1
+mos fs_n1 nfet_g5v0d10v5 1 0.5 1 1 0 1
+mos fs_n2l nfet_g5v0d10v5 2 1 1 1 0 1
+mos fs_p1l pfet_g5v0d10v5 1 1 1 1 0 1
+mos fs_p2 pfet_g5v0d10v5 2 0.5 1 1 0 1
+mos fs_p4l pfet_g5v0d10v5 4 1 1 1 0 1
+mos fs_p40 pfet_g5v0d10v5 40 0.5 1 1 0 1
+mim fs_c4 4 4
+mim fs_c50 50 50
+
+# Measured from the generated cells: stripe offset, stripe centre, gate pad, ring bottom, half width, half height
+array set shape {
+    fs_n4  {0.395 -0.155 2.12 -2.81 1.39 3.135}
+    fs_n1  {0.395 -0.155 0.62 -1.31 1.39 1.635}
+    fs_n2l {0.645 -0.155 1.12 -1.81 1.64 2.135}
+    fs_p1l {0.645 -0.18 0.64 -1.335 1.79 1.81}
+    fs_p2  {0.395 -0.18 1.14 -1.835 1.54 2.31}
+    fs_p4l {0.645 -0.18 2.14 -2.835 1.79 3.31}
+    fs_p40 {0.395 -0.18 20.14 -20.835 1.54 21.31}
+}
+
+load flip_switch -silent
+snap internal
+
+# CHANNEL
+# Every control net has one metal3 track; terminals drop to it on metal2 from above,
+# and the switch nets rise to it on metal2 from below.
+set tracks {VSS VOUT VDD well pin ngate pgate on on_inv on_buf shift_off shift_on
+    wshift_off wshift_on ndrive1 ndrive2 pdrive1 pdrive2}
+set channel_bottom 67.0
+set row_bottom [expr {$channel_bottom + 0.8 * [llength $tracks] + 1.0}]
+set drops {}
+
+proc track_y {net} {
+    set role [lindex [split $net :] end]
+    expr {$::channel_bottom + 0.4 + 0.8 * [lsearch -exact $::tracks $role]}
+}
+proc drop {net x y} {lappend ::drops [list $net $x $y]}
+
+# SMALL DEVICES
+proc device {kind x drain gate source bulk} {
+    lassign $::shape($kind) sd sc gy rb hw hh
+    set y [expr {$::row_bottom + $hh}]
+    place $kind $x $y
+    via1 [expr {$x - $sd}] [expr {$y + $sc}]
+    drop $source [expr {$x - $sd}] [expr {$y + $sc}]
+    via1 [expr {$x + $sd}] [expr {$y + $sc}]
+    drop $drain [expr {$x + $sd}] [expr {$y + $sc}]
+    set gx [expr {$x - $sd - 0.55}]
+    via1 $x [expr {$y + $gy}]
+    rect m2 [expr {$gx - 0.15}] [expr {$y + $gy - 0.15}] $x [expr {$y + $gy + 0.15}]
+    drop $gate $gx [expr {$y + $gy}]
+    set bx [expr {$x + $sd + 0.55}]
+    mcon $bx [expr {$y + $rb}]
+    via1 $bx [expr {$y + $rb}]
+    drop $bulk $bx [expr {$y + $rb}]
+    return [expr {$x + $hw}]
+}
+
+# MIM with its top plate on metal4 led out below the bottom plate
+proc capacitor {kind side x top bottom} {
+    set plate [expr {$side / 2.0 + 0.2}]
+    set y [expr {$::row_bottom + 2.0 + $plate}]
+    place $kind $x $y
+    set yb [expr {$y - $plate}]
+    set bx [expr {$x + $side / 2.0 - 0.11}]
+    via2 $bx [expr {$yb + 0.45}]
+    drop $bottom $bx [expr {$yb + 0.45}]
+    set tx [expr {$x - $side / 2.0 + 0.5}]
+    rect m4 [expr {$tx - 0.3}] [expr {$yb - 1.1}] [expr {$tx + 0.3}] [expr {$yb + 0.6}]
+    via3 $tx [expr {$yb - 0.8}]
+    rect m3 [expr {$tx - 0.3}] [expr {$yb - 1.9}] [expr {$tx + 0.3}] [expr {$yb - 0.55}]
+    via2 $tx [expr {$yb - 1.6}]
+    drop $top $tx [expr {$yb - 1.6}]
+    return [expr {$x + $side / 2.0 + 0.93}]
+}
+
+# Input inverters with their tap, as kit cells on the logic supply
+proc inverters {side x} {
+    set y $::row_bottom
+    place sky130_fd_sc_hd__tapvpwrvgnd_1 $x $y
+    place sky130_fd_sc_hd__inv_1 [expr {$x + 0.46}] $y
+    place sky130_fd_sc_hd__inv_1 [expr {$x + 1.84}] $y
+    foreach {offset input output} [list 0.46 $side:on $side:on_inv 1.84 $side:on_inv $side:on_buf] {
+        set ax [expr {$x + $offset + 0.485}]
+        mcon $ax [expr {$y + 1.195}]
+        via1 $ax [expr {$y + 1.195}]
+        drop $input $ax [expr {$y + 1.195}]
+        set yx [expr {$x + $offset + 0.935}]
+        mcon $yx [expr {$y + 1.7}]
+        via1 $yx [expr {$y + 1.7}]
+        drop $output $yx [expr {$y + 1.7}]
+    }
+    via1 [expr {$x + 0.23}] [expr {$y + 2.72}]
+    drop VDD [expr {$x + 0.23}] [expr {$y + 2.72}]
+    rect m1 [expr {$x + 3.0}] [expr {$y - 0.24}] [expr {$x + 4.2}] [expr {$y + 0.24}]
+    via1 [expr {$x + 3.8}] $y
+    drop VSS [expr {$x + 3.8}] $y
+    return [expr {$x + 4.2}]
+}
+
+# One switch's level shifters, drivers, well selector and reservoir in a row
+proc control {side x} {
+    set s $side:
+    set x [inverters $side $x]
+    foreach {kind drain gate source bulk} [list \
+        fs_p40 ${s}well VOUT ${s}pin ${s}well \
+        fs_p40 ${s}well ${s}pin VOUT ${s}well \
+        fs_n4 ${s}shift_off ${s}on_buf VSS VSS \
+        fs_n4 ${s}shift_on ${s}on_inv VSS VSS \
+        fs_p1l ${s}shift_off ${s}shift_on VOUT VOUT \
+        fs_p1l ${s}shift_on ${s}shift_off VOUT VOUT \
+        fs_n1 ${s}ndrive1 ${s}shift_off VSS VSS \
+        fs_p2 ${s}ndrive1 ${s}shift_off VOUT VOUT \
+        fs_n1 ${s}ndrive2 ${s}ndrive1 VSS VSS \
+        fs_p2 ${s}ndrive2 ${s}ndrive1 VOUT VOUT \
+        fs_n2l ${s}ngate ${s}ndrive2 VSS VSS \
+        fs_p4l ${s}ngate ${s}ndrive2 VOUT VOUT \
+        fs_n4 ${s}wshift_off ${s}on_buf VSS VSS \
+        fs_n4 ${s}wshift_on ${s}on_inv VSS VSS \
+        fs_p1l ${s}wshift_off ${s}wshift_on ${s}well ${s}well \
+        fs_p1l ${s}wshift_on ${s}wshift_off ${s}well ${s}well \
+        fs_n1 ${s}pdrive1 ${s}wshift_on VSS VSS \
+        fs_p2 ${s}pdrive1 ${s}wshift_on ${s}well ${s}well \
+        fs_n1 ${s}pdrive2 ${s}pdrive1 VSS VSS \
+        fs_p2 ${s}pdrive2 ${s}pdrive1 ${s}well ${s}well \
+        fs_n2l ${s}pgate ${s}pdrive2 VSS VSS \
+        fs_p4l ${s}pgate ${s}pdrive2 ${s}well ${s}well] {
+        lassign $::shape($kind) sd sc gy rb hw hh
+        set x [device $kind [expr {$x + 2.5 + $hw}] $drain $gate $source $bulk]
+    }
+    foreach {top bottom} [list ${s}shift_off VOUT ${s}shift_on VSS ${s}wshift_off ${s}well ${s}wshift_on VSS] {
+        set x [capacitor fs_c4 4 [expr {$x + 3.0 + 2.93}] $top $bottom]
+    }
+    capacitor fs_c50 50 [expr {$x + 3.0 + 25.93}] ${s}well VSS
+}
+
+control sp -235.0
+control sn 112.0
+
+# NMOS ROW
+# SP and SN fingers alternate in pairs under one guard ring; SP gates are strapped
+# along the top and SN gates along the bottom.
+set pitch 2.4
+set count 40
+set row_end [expr {($count - 1) * $pitch}]
+array set band {LA {7.6 14.6} VP {0.2 7.2} LB {-7.2 -0.2} VN {-14.6 -7.6}}
+for {set i 0} {$i < $count} {incr i} {
+    set x [expr {$i * $pitch}]
+    if {$i % 2 == 0} {
+        place fs_nsp $x 0
+        set nets {VP LA VP}
+        foreach dx {-0.395 0.395} {rect m1 [expr {$x + $dx - 0.105}] 15.0 [expr {$x + $dx + 0.105}] 15.8}
+    } else {
+        place fs_nsn $x 0
+        set nets {VN LB VN}
+        foreach dx {-0.395 0.395} {rect m1 [expr {$x + $dx - 0.105}] -15.8 [expr {$x + $dx + 0.105}] -15.0}
+    }
+    foreach dx {-0.79 0 0.79} net $nets {
+        set sx [expr {$x + $dx}]
+        centre $sx 0 0.3 29.2
+        sky130::via1_draw
+        lassign $band($net) y1 y2
+        at [expr {$sx - 0.15}] [expr {$y1 + 0.1}] [expr {$sx + 0.15}] [expr {$y2 - 0.1}]
+        sky130::via2_draw
+    }
+}
+rect m1 -1.0 15.5 $row_end 15.8
+rect m1 -5.15 15.5 -1.0 15.8
+rect m1 0 -15.8 [expr {$row_end + 1.0}] -15.5
+rect m1 [expr {$row_end + 1.0}] -15.8 98.15 -15.5
+foreach net {LA VP LB VN} {
+    lassign $band($net) y1 y2
+    rect m3 -1.2 $y1 [expr {$row_end + 1.2}] $y2
+    rect m4 -1.2 $y1 [expr {$row_end + 1.2}] $y2
+    at -1.0 [expr {$y1 + 0.1}] [expr {$row_end + 1.0}] [expr {$y2 - 0.1}]
+    sky130::via3_draw
+}
+
+# Guard ring of the NMOS row, metal1 on its bottom side only
+set gx1 -2.8
+set gx2 [expr {$row_end + 2.8}]
+set gy 17.4
+foreach {x1 y1 x2 y2} [list $gx1 -$gy $gx2 [expr {-$gy + 0.29}] $gx1 [expr {$gy - 0.29}] $gx2 $gy \
+        $gx1 -$gy [expr {$gx1 + 0.29}] $gy [expr {$gx2 - 0.29}] -$gy $gx2 $gy] {
+    rect mvpsubdiff $x1 $y1 $x2 $y2
+    rect locali [expr {$x1 + 0.06}] [expr {$y1 + 0.06}] [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]
+}
+foreach {x1 y1 x2 y2} [list [expr {$gx1 + 0.6}] -$gy [expr {$gx2 - 0.6}] [expr {-$gy + 0.29}] \
+        [expr {$gx1 + 0.6}] [expr {$gy - 0.29}] [expr {$gx2 - 0.6}] $gy \
+        $gx1 [expr {-$gy + 0.6}] [expr {$gx1 + 0.29}] [expr {$gy - 0.6}] \
+        [expr {$gx2 - 0.29}] [expr {-$gy + 0.6}] $gx2 [expr {$gy - 0.6}]] {
+    rect mvpsc [expr {$x1 + 0.06}] [expr {$y1 + 0.06}] [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]
+}
+rect mcon [expr {$gx1 + 0.66}] [expr {-$gy + 0.06}] [expr {$gx2 - 0.66}] [expr {-$gy + 0.23}]
+rect m1 -4.15 [expr {-$gy + 0.03}] [expr {$gx2 - 0.6}] [expr {-$gy + 0.26}]
+rect m1 -4.15 [expr {-$gy - 0.1}] -3.85 [expr {-$gy + 0.26}]
+
+# PMOS HALVES
+# Each in its own well and ring; the ring is the well tap.
+set ybig 43.0
+set sp_x 17.0
+set sn_x [expr {$row_end + 0.935 - 16.945}]
+array set pband [list LA [list [expr {$ybig + 0.3}] [expr {$ybig + 19.7}]] VP [list [expr {$ybig - 19.7}] [expr {$ybig - 0.3}]]]
+foreach centre_x [list $sp_x $sn_x] drain {LA LB} source {VP VN} {
+    place fs_pbig $centre_x $ybig
+    for {set k 0} {$k <= 40} {incr k} {
+        set sx [expr {$centre_x - 15.8 + 0.79 * $k}]
+        centre $sx $ybig 0.3 39.4
+        sky130::via1_draw
+        lassign $pband([expr {$k % 2 ? "LA" : "VP"}]) y1 y2
+        at [expr {$sx - 0.15}] [expr {$y1 + 0.1}] [expr {$sx + 0.15}] [expr {$y2 - 0.1}]
+        sky130::via2_draw
+    }
+    foreach role {LA VP} {
+        lassign $pband($role) y1 y2
+        rect m3 [expr {$centre_x - 16.2}] $y1 [expr {$centre_x + 16.2}] $y2
+        rect m4 [expr {$centre_x - 16.2}] $y1 [expr {$centre_x + 16.2}] $y2
+        at [expr {$centre_x - 16.0}] [expr {$y1 + 0.1}] [expr {$centre_x + 16.0}] [expr {$y2 - 0.1}]
+        sky130::via3_draw
+    }
+    # metal5 risers to the NMOS row bands
+    foreach offset {-12.5 -3.5 5.5 14.0} role {VP LA VP LA} net [list $source $drain $source $drain] {
+        set rx [expr {$centre_x + $offset}]
+        lassign $band($net) n1 n2
+        lassign $pband($role) p1 p2
+        set ny [expr {($n1 + $n2) / 2.0}]
+        set py [expr {($p1 + $p2) / 2.0}]
+        rect m5 [expr {$rx - 3.0}] [expr {$ny - 2.5}] [expr {$rx + 3.0}] [expr {$py + 2.5}]
+        via4 $rx $ny 5.0 5.0
+        via4 $rx $py 5.0 5.0
+    }
+    # gate straps along both ends of the fingers
+    foreach end {1 -1} {
+        rect m1 [expr {$centre_x - 15.64}] [expr {$ybig + $end * 20.32 - 0.115}] [expr {$centre_x + 15.64}] [expr {$ybig + $end * 20.32 + 0.115}]
+    }
+    # well tap on the middle of the ring's outer side
+    set side [expr {$centre_x < 50 ? -1 : 1}]
+    set wx [expr {$centre_x + $side * 16.47}]
+    rect mcon [expr {$wx - 0.085}] [expr {$ybig - 15.0}] [expr {$wx + 0.085}] [expr {$ybig + 15.0}]
+    rect m1 [expr {$wx - 0.115}] [expr {$ybig - 15.06}] [expr {$wx + 0.115}] [expr {$ybig + 15.06}]
+}
+
+# SWITCH NETS UP TO THE CHANNEL
+proc riser {net x y} {
+    via1 $x $y
+    rect m2 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [track_y $net]
+    via2 $x [track_y $net]
+}
+proc riser2 {net x y} {
+    via2 $x $y
+    rect m2 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [track_y $net]
+    via2 $x [track_y $net]
+}
+
+# SP on the left: VSS, gate straps, VP band, well
+riser VSS -4.0 [expr {-$gy + 0.1}]
+riser sp:ngate -5.0 15.65
+rect m3 -6.3 [lindex $band(VP) 0] -1.2 [lindex $band(VP) 1]
+riser2 sp:pin -6.0 3.7
+rect m1 -7.15 [expr {$ybig - 20.435}] [expr {$sp_x - 15.64}] [expr {$ybig - 20.205}]
+riser sp:pgate -7.0 [expr {$ybig - 20.32}]
+rect m1 -8.15 [expr {$ybig - 0.15}] [expr {$sp_x - 16.47}] [expr {$ybig + 0.15}]
+riser sp:well -8.0 $ybig
+
+# SN on the right
+set right [expr {$row_end + 4.4}]
+riser sn:ngate $right -15.65
+rect m3 [expr {$row_end + 1.2}] [lindex $band(VN) 0] [expr {$right + 1.3}] [lindex $band(VN) 1]
+riser2 sn:pin [expr {$right + 1.0}] -11.1
+rect m1 [expr {$sn_x + 15.64}] [expr {$ybig - 20.435}] [expr {$right + 2.15}] [expr {$ybig - 20.205}]
+riser sn:pgate [expr {$right + 2.0}] [expr {$ybig - 20.32}]
+rect m1 [expr {$sn_x + 16.47}] [expr {$ybig - 0.15}] [expr {$right + 3.15}] [expr {$ybig + 0.15}]
+riser sn:well [expr {$right + 3.0}] $ybig
+
+# DROPS AND TRACKS
+array set span {}
+foreach item $drops {
+    lassign $item net x y
+    set ty [track_y $net]
+    rect m2 [expr {$x - 0.15}] $ty [expr {$x + 0.15}] $y
+    via2 $x $ty
+    if {![info exists span($net)]} {set span($net) [list $x $x]}
+    lassign $span($net) x1 x2
+    set span($net) [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
+}
+foreach {net x} [list VSS -4.0 sp:ngate -5.0 sp:pin -6.0 sp:pgate -7.0 sp:well -8.0 \
+        sn:ngate $right sn:pin [expr {$right + 1.0}] sn:pgate [expr {$right + 2.0}] sn:well [expr {$right + 3.0}]] {
+    lassign $span($net) x1 x2
+    set span($net) [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
+}
+foreach net [array names span] {
+    lassign $span($net) x1 x2
+    set ty [track_y $net]
+    rect m3 [expr {$x1 - 0.3}] [expr {$ty - 0.2}] [expr {$x2 + 0.3}] [expr {$ty + 0.2}]
+}
+
+# PORTS
+set port_index 0
+proc pin {name layer x y} {
+    centre $x $y 0.4 0.4
+    label $name center $layer
+    port make [incr ::port_index]
+}
+pin VP metal4 40.0 3.7
+pin VN metal4 40.0 -11.1
+pin LA metal4 40.0 11.1
+pin LB metal4 40.0 -3.7
+pin VOUT metal3 [expr {[lindex $span(VOUT) 0]}] [track_y VOUT]
+pin VDD metal3 [expr {[lindex $span(VDD) 0]}] [track_y VDD]
+pin VSS metal3 [expr {[lindex $span(VSS) 0]}] [track_y VSS]
+pin ON_P metal3 [expr {[lindex $span(sp:on) 0]}] [track_y sp:on]
+pin ON_N metal3 [expr {[lindex $span(sn:on) 0]}] [track_y sn:on]
+select top cell
+save flip_switch
+gds write flip_switch
+quit -noprompt
