@@ -3,11 +3,12 @@
 CELLS     := flip_switch flip_end rectifier polarity vout_monitor bias
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON    ?= python3
+PYTHON_EXE ?= $(PYTHON)
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists logic logic-bench test harvest review-runs clean
+.PHONY: all setup netlists logic layout layout-picture logic-bench test harvest review-runs clean
 
-all: netlists logic build/tests/tb_model_power.vvp
+all: netlists logic layout build/tests/tb_model_power.vvp
 
 # SCHEMATICS
 netlists: $(NETLISTS)
@@ -17,6 +18,22 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/xschem $< > build/xschem/$*.log 2>&1
 	@grep -q '^\*\*\.subckt $* ' $@ || (echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1)
 	@! grep -Eq '\bnet[0-9]+\b' $@ || (echo "$@ has an unconnected pin (netN)"; exit 1)
+
+# LAYOUT
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/flip_switch.gds
+
+build/layout/flip_switch.gds: layout/flip_switch.tcl
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > magic.log 2>&1
+	@! grep -q '^Error' build/layout/magic.log || (grep '^Error' build/layout/magic.log; rm -f $@; exit 1)
+	@test -f $@ || (tail build/layout/magic.log; exit 1)
+
+layout-picture: doc/flip_switch_layout.png
+
+doc/flip_switch_layout.png: build/layout/flip_switch.gds scripts/layout_picture.py
+	$(PYTHON_EXE) scripts/layout_picture.py $< $@
 
 # LOGIC
 KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
@@ -49,10 +66,13 @@ setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy matplotlib
 
 # TESTS
-# The measurement tests, then the whole sign-off; signoff/pending lists what is not met yet.
+# The measurement tests, then the whole sign-off of every configuration; signoff/pending
+# lists what is not met yet.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 test: setup all
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/haivolt.toml; status=$$?; \
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "--- signoff/pending ---"; cat signoff/pending; exit $$status
 
 # MAIN JOB

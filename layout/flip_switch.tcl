@@ -34,7 +34,7 @@ proc mim {name w l} {
 
 mos fs_nsp nfet_g5v0d10v5 30 0.5 2 1 0 0
 mos fs_nsn nfet_g5v0d10v5 30 0.5 2 0 1 0
-mos fs_pbig pfet_g5v0d10v5 40 0.5 40 1 1 1
+mos fs_pbig pfet_g5v0d10v5 40 0.5 20 1 1 1
 mos fs_n4 nfet_g5v0d10v5 4 0.5 1 1 0 1
 mos fs_n1 nfet_g5v0d10v5 1 0.5 1 1 0 1
 mos fs_n2l nfet_g5v0d10v5 2 1 1 1 0 1
@@ -67,6 +67,7 @@ set tracks {VSS VOUT VDD well pin ngate pgate on on_inv on_buf shift_off shift_o
 set channel_bottom 67.0
 set row_bottom [expr {$channel_bottom + 0.8 * [llength $tracks] + 1.0}]
 set drops {}
+set rises {}
 
 proc track_y {net} {
     set role [lindex [split $net :] end]
@@ -94,21 +95,21 @@ proc device {kind x drain gate source bulk} {
     return [expr {$x + $hw}]
 }
 
-# MIM with its top plate on metal4 led out below the bottom plate
+# MIM with its top plate led out on metal4 below the bottom plate, 1.2 um clear of it (capm.2b)
 proc capacitor {kind side x top bottom} {
     set plate [expr {$side / 2.0 + 0.2}]
-    set y [expr {$::row_bottom + 2.0 + $plate}]
+    set y [expr {$::row_bottom + 3.0 + $plate}]
     place $kind $x $y
     set yb [expr {$y - $plate}]
     set bx [expr {$x + $side / 2.0 - 0.11}]
     via2 $bx [expr {$yb + 0.45}]
     drop $bottom $bx [expr {$yb + 0.45}]
     set tx [expr {$x - $side / 2.0 + 0.5}]
-    rect m4 [expr {$tx - 0.3}] [expr {$yb - 1.1}] [expr {$tx + 0.3}] [expr {$yb + 0.6}]
-    via3 $tx [expr {$yb - 0.8}]
-    rect m3 [expr {$tx - 0.3}] [expr {$yb - 1.9}] [expr {$tx + 0.3}] [expr {$yb - 0.55}]
-    via2 $tx [expr {$yb - 1.6}]
-    drop $top $tx [expr {$yb - 1.6}]
+    rect m4 [expr {$tx - 0.3}] [expr {$yb - 2.0}] [expr {$tx + 0.3}] [expr {$yb + 0.6}]
+    via3 $tx [expr {$yb - 1.7}]
+    rect m3 [expr {$tx - 0.3}] [expr {$yb - 2.8}] [expr {$tx + 0.3}] [expr {$yb - 1.45}]
+    via2 $tx [expr {$yb - 2.5}]
+    drop $top $tx [expr {$yb - 2.5}]
     return [expr {$x + $side / 2.0 + 0.93}]
 }
 
@@ -177,13 +178,23 @@ control sn 112.0
 
 # NMOS ROW
 # SP and SN fingers alternate in pairs under one guard ring; SP gates are strapped
-# along the top and SN gates along the bottom.
+# along the top and SN gates along the bottom. A substrate tap column after every ten
+# pairs keeps each finger within 15 um of a tap (LU.2).
 set pitch 2.4
 set count 40
-set row_end [expr {($count - 1) * $pitch}]
+set group 10
+set column_gap 2.0
+proc finger_x {i} {expr {$i * $::pitch + ($i / $::group) * $::column_gap}}
+set row_end [finger_x [expr {$count - 1}]]
 array set band {LA {7.6 14.6} VP {0.2 7.2} LB {-7.2 -0.2} VN {-14.6 -7.6}}
 for {set i 0} {$i < $count} {incr i} {
-    set x [expr {$i * $pitch}]
+    set x [finger_x $i]
+    if {$i > 0 && $i % $group == 0} {
+        set cx [expr {$x - ($pitch + $column_gap) / 2.0}]
+        rect mvpsubdiff [expr {$cx - 0.145}] -17.4 [expr {$cx + 0.145}] 17.4
+        rect locali [expr {$cx - 0.085}] -17.34 [expr {$cx + 0.085}] 17.34
+        rect mvpsc [expr {$cx - 0.085}] -15.0 [expr {$cx + 0.085}] 15.0
+    }
     if {$i % 2 == 0} {
         place fs_nsp $x 0
         set nets {VP LA VP}
@@ -205,7 +216,7 @@ for {set i 0} {$i < $count} {incr i} {
 rect m1 -1.0 15.5 $row_end 15.8
 rect m1 -5.15 15.5 -1.0 15.8
 rect m1 0 -15.8 [expr {$row_end + 1.0}] -15.5
-rect m1 [expr {$row_end + 1.0}] -15.8 98.15 -15.5
+rect m1 [expr {$row_end + 1.0}] -15.8 [expr {$row_end + 4.55}] -15.5
 foreach net {LA VP LB VN} {
     lassign $band($net) y1 y2
     rect m3 -1.2 $y1 [expr {$row_end + 1.2}] $y2
@@ -234,26 +245,33 @@ rect m1 -4.15 [expr {-$gy + 0.03}] [expr {$gx2 - 0.6}] [expr {-$gy + 0.26}]
 rect m1 -4.15 [expr {-$gy - 0.1}] -3.85 [expr {-$gy + 0.26}]
 
 # PMOS HALVES
-# Each in its own well and ring; the ring is the well tap.
+# Each switch's PMOS is two 20-finger devices side by side in one well (LU.3), their
+# rings being the well tap.
 set ybig 43.0
-set sp_x 17.0
-set sn_x [expr {$row_end + 0.935 - 16.945}]
+set sp_x 18.1
+set sn_x [expr {$row_end + 0.935 - 18.09}]
 array set pband [list LA [list [expr {$ybig + 0.3}] [expr {$ybig + 19.7}]] VP [list [expr {$ybig - 19.7}] [expr {$ybig - 0.3}]]]
 foreach centre_x [list $sp_x $sn_x] drain {LA LB} source {VP VN} {
-    place fs_pbig $centre_x $ybig
-    for {set k 0} {$k <= 40} {incr k} {
-        set sx [expr {$centre_x - 15.8 + 0.79 * $k}]
-        centre $sx $ybig 0.3 39.4
-        sky130::via1_draw
-        lassign $pband([expr {$k % 2 ? "LA" : "VP"}]) y1 y2
-        at [expr {$sx - 0.15}] [expr {$y1 + 0.1}] [expr {$sx + 0.15}] [expr {$y2 - 0.1}]
-        sky130::via2_draw
+    foreach half {-9.045 9.045} {
+        set hx [expr {$centre_x + $half}]
+        place fs_pbig $hx $ybig
+        for {set k 0} {$k <= 20} {incr k} {
+            set sx [expr {$hx - 7.9 + 0.79 * $k}]
+            centre $sx $ybig 0.3 39.4
+            sky130::via1_draw
+            lassign $pband([expr {$k % 2 ? "LA" : "VP"}]) y1 y2
+            at [expr {$sx - 0.15}] [expr {$y1 + 0.1}] [expr {$sx + 0.15}] [expr {$y2 - 0.1}]
+            sky130::via2_draw
+        }
     }
+    rect mcon [expr {$centre_x - 0.56}] [expr {$ybig - 15.0}] [expr {$centre_x - 0.39}] [expr {$ybig + 15.0}]
+    rect mcon [expr {$centre_x + 0.39}] [expr {$ybig - 15.0}] [expr {$centre_x + 0.56}] [expr {$ybig + 15.0}]
+    rect m1 [expr {$centre_x - 0.59}] [expr {$ybig - 15.06}] [expr {$centre_x + 0.59}] [expr {$ybig + 15.06}]
     foreach role {LA VP} {
         lassign $pband($role) y1 y2
-        rect m3 [expr {$centre_x - 16.2}] $y1 [expr {$centre_x + 16.2}] $y2
-        rect m4 [expr {$centre_x - 16.2}] $y1 [expr {$centre_x + 16.2}] $y2
-        at [expr {$centre_x - 16.0}] [expr {$y1 + 0.1}] [expr {$centre_x + 16.0}] [expr {$y2 - 0.1}]
+        rect m3 [expr {$centre_x - 17.3}] $y1 [expr {$centre_x + 17.3}] $y2
+        rect m4 [expr {$centre_x - 17.3}] $y1 [expr {$centre_x + 17.3}] $y2
+        at [expr {$centre_x - 17.1}] [expr {$y1 + 0.1}] [expr {$centre_x + 17.1}] [expr {$y2 - 0.1}]
         sky130::via3_draw
     }
     # metal5 risers to the NMOS row bands
@@ -269,22 +287,24 @@ foreach centre_x [list $sp_x $sn_x] drain {LA LB} source {VP VN} {
     }
     # gate straps along both ends of the fingers
     foreach end {1 -1} {
-        rect m1 [expr {$centre_x - 15.64}] [expr {$ybig + $end * 20.32 - 0.115}] [expr {$centre_x + 15.64}] [expr {$ybig + $end * 20.32 + 0.115}]
+        rect m1 [expr {$centre_x - 17.78}] [expr {$ybig + $end * 20.32 - 0.115}] [expr {$centre_x + 17.78}] [expr {$ybig + $end * 20.32 + 0.115}]
     }
     # well tap on the middle of the ring's outer side
     set side [expr {$centre_x < 50 ? -1 : 1}]
-    set wx [expr {$centre_x + $side * 16.47}]
+    set wx [expr {$centre_x + $side * 17.615}]
     rect mcon [expr {$wx - 0.085}] [expr {$ybig - 15.0}] [expr {$wx + 0.085}] [expr {$ybig + 15.0}]
     rect m1 [expr {$wx - 0.115}] [expr {$ybig - 15.06}] [expr {$wx + 0.115}] [expr {$ybig + 15.06}]
 }
 
 # SWITCH NETS UP TO THE CHANNEL
 proc riser {net x y} {
+    lappend ::rises [list $net $x]
     via1 $x $y
     rect m2 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [track_y $net]
     via2 $x [track_y $net]
 }
 proc riser2 {net x y} {
+    lappend ::rises [list $net $x]
     via2 $x $y
     rect m2 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [track_y $net]
     via2 $x [track_y $net]
@@ -295,9 +315,9 @@ riser VSS -4.0 [expr {-$gy + 0.1}]
 riser sp:ngate -5.0 15.65
 rect m3 -6.3 [lindex $band(VP) 0] -1.2 [lindex $band(VP) 1]
 riser2 sp:pin -6.0 3.7
-rect m1 -7.15 [expr {$ybig - 20.435}] [expr {$sp_x - 15.64}] [expr {$ybig - 20.205}]
+rect m1 -7.15 [expr {$ybig - 20.435}] [expr {$sp_x - 17.78}] [expr {$ybig - 20.205}]
 riser sp:pgate -7.0 [expr {$ybig - 20.32}]
-rect m1 -8.15 [expr {$ybig - 0.15}] [expr {$sp_x - 16.47}] [expr {$ybig + 0.15}]
+rect m1 -8.15 [expr {$ybig - 0.15}] [expr {$sp_x - 17.615}] [expr {$ybig + 0.15}]
 riser sp:well -8.0 $ybig
 
 # SN on the right
@@ -305,9 +325,9 @@ set right [expr {$row_end + 4.4}]
 riser sn:ngate $right -15.65
 rect m3 [expr {$row_end + 1.2}] [lindex $band(VN) 0] [expr {$right + 1.3}] [lindex $band(VN) 1]
 riser2 sn:pin [expr {$right + 1.0}] -11.1
-rect m1 [expr {$sn_x + 15.64}] [expr {$ybig - 20.435}] [expr {$right + 2.15}] [expr {$ybig - 20.205}]
+rect m1 [expr {$sn_x + 17.78}] [expr {$ybig - 20.435}] [expr {$right + 2.15}] [expr {$ybig - 20.205}]
 riser sn:pgate [expr {$right + 2.0}] [expr {$ybig - 20.32}]
-rect m1 [expr {$sn_x + 16.47}] [expr {$ybig - 0.15}] [expr {$right + 3.15}] [expr {$ybig + 0.15}]
+rect m1 [expr {$sn_x + 17.615}] [expr {$ybig - 0.15}] [expr {$right + 3.15}] [expr {$ybig + 0.15}]
 riser sn:well [expr {$right + 3.0}] $ybig
 
 # DROPS AND TRACKS
@@ -321,8 +341,8 @@ foreach item $drops {
     lassign $span($net) x1 x2
     set span($net) [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
 }
-foreach {net x} [list VSS -4.0 sp:ngate -5.0 sp:pin -6.0 sp:pgate -7.0 sp:well -8.0 \
-        sn:ngate $right sn:pin [expr {$right + 1.0}] sn:pgate [expr {$right + 2.0}] sn:well [expr {$right + 3.0}]] {
+foreach item $rises {
+    lassign $item net x
     lassign $span($net) x1 x2
     set span($net) [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
 }
