@@ -4,14 +4,17 @@ snap internal
 # GEOMETRY HELPERS (um)
 proc u {v} {expr {round($v * 200.0)}}
 proc at {x1 y1 x2 y2} {box values [u $x1] [u $y1] [u $x2] [u $y2]}
-proc rect {layer x1 y1 x2 y2} {at $x1 $y1 $x2 $y2; paint $layer}
+proc rect {layer x1 y1 x2 y2} {
+    at [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    paint $layer
+}
 proc centre {x y w h} {at [expr {$x - $w/2.0}] [expr {$y - $h/2.0}] [expr {$x + $w/2.0}] [expr {$y + $h/2.0}]}
 proc mcon {x y} {centre $x $y 0.17 0.17; sky130::mcon_draw}
 proc via1 {x y {w 0.26} {h 0.26}} {centre $x $y $w $h; sky130::via1_draw}
 proc via2 {x y {w 0.3} {h 0.3}} {centre $x $y $w $h; sky130::via2_draw}
 proc via3 {x y {w 0.32} {h 0.32}} {centre $x $y $w $h; sky130::via3_draw}
 proc via4 {x y w h} {centre $x $y $w $h; paint via4; centre $x $y [expr {$w + 0.4}] [expr {$h + 0.4}]; paint m4; paint m5}
-proc place {name x y} {at $x $y $x $y; getcell $name child 0 0}
+proc place {name x y {orientation 0}} {at $x $y $x $y; getcell $name $orientation child 0 0}
 
 # DEVICE CELLS
 proc mos {name type w l nf topc botc guard} {
@@ -60,12 +63,12 @@ load flip_switch -silent
 snap internal
 
 # CHANNEL
-# Every control net has one metal3 track; terminals drop to it on metal2 from above,
-# and the switch nets rise to it on metal2 from below.
+# Every control net has one metal3 track above the switches. The control rows hang upside
+# down below it, beside the switches, and every terminal rises to its track on metal2.
 set tracks {VSS VOUT VDD well pin ngate pgate on on_inv on_buf shift_off shift_on
     wshift_off wshift_on ndrive1 ndrive2 pdrive1 pdrive2}
 set channel_bottom 67.0
-set row_bottom [expr {$channel_bottom + 0.8 * [llength $tracks] + 1.0}]
+set row_top [expr {$channel_bottom - 1.0}]
 set drops {}
 set rises {}
 
@@ -78,59 +81,59 @@ proc drop {net x y} {lappend ::drops [list $net $x $y]}
 # SMALL DEVICES
 proc device {kind x drain gate source bulk} {
     lassign $::shape($kind) sd sc gy rb hw hh
-    set y [expr {$::row_bottom + $hh}]
-    place $kind $x $y
-    via1 [expr {$x - $sd}] [expr {$y + $sc}]
-    drop $source [expr {$x - $sd}] [expr {$y + $sc}]
-    via1 [expr {$x + $sd}] [expr {$y + $sc}]
-    drop $drain [expr {$x + $sd}] [expr {$y + $sc}]
+    set y [expr {$::row_top - $hh}]
+    place $kind $x $y v
+    via1 [expr {$x - $sd}] [expr {$y - $sc}]
+    drop $source [expr {$x - $sd}] [expr {$y - $sc}]
+    via1 [expr {$x + $sd}] [expr {$y - $sc}]
+    drop $drain [expr {$x + $sd}] [expr {$y - $sc}]
     set gx [expr {$x - $sd - 0.55}]
-    via1 $x [expr {$y + $gy}]
-    rect m2 [expr {$gx - 0.15}] [expr {$y + $gy - 0.15}] $x [expr {$y + $gy + 0.15}]
-    drop $gate $gx [expr {$y + $gy}]
+    via1 $x [expr {$y - $gy}]
+    rect m2 [expr {$gx - 0.15}] [expr {$y - $gy - 0.15}] $x [expr {$y - $gy + 0.15}]
+    drop $gate $gx [expr {$y - $gy}]
     set bx [expr {$x + $sd + 0.55}]
-    mcon $bx [expr {$y + $rb}]
-    via1 $bx [expr {$y + $rb}]
-    drop $bulk $bx [expr {$y + $rb}]
+    mcon $bx [expr {$y - $rb}]
+    via1 $bx [expr {$y - $rb}]
+    drop $bulk $bx [expr {$y - $rb}]
     return [expr {$x + $hw}]
 }
 
-# MIM with its top plate led out on metal4 below the bottom plate, 1.2 um clear of it (capm.2b)
-proc capacitor {kind side x top bottom} {
+# MIM with its top plate led out on metal4 above the bottom plate, 1.2 um clear of it (capm.2b)
+proc capacitor {kind side x top bottom {depth 3.0} {tx ""}} {
     set plate [expr {$side / 2.0 + 0.2}]
-    set y [expr {$::row_bottom + 3.0 + $plate}]
+    set y [expr {$::row_top - $depth - $plate}]
     place $kind $x $y
-    set yb [expr {$y - $plate}]
+    set yt [expr {$y + $plate}]
     set bx [expr {$x + $side / 2.0 - 0.11}]
-    via2 $bx [expr {$yb + 0.45}]
-    drop $bottom $bx [expr {$yb + 0.45}]
-    set tx [expr {$x - $side / 2.0 + 0.5}]
-    rect m4 [expr {$tx - 0.3}] [expr {$yb - 2.0}] [expr {$tx + 0.3}] [expr {$yb + 0.6}]
-    via3 $tx [expr {$yb - 1.7}]
-    rect m3 [expr {$tx - 0.3}] [expr {$yb - 2.8}] [expr {$tx + 0.3}] [expr {$yb - 1.45}]
-    via2 $tx [expr {$yb - 2.5}]
-    drop $top $tx [expr {$yb - 2.5}]
+    via2 $bx [expr {$yt - 0.45}]
+    drop $bottom $bx [expr {$yt - 0.45}]
+    if {$tx eq ""} {set tx [expr {$x - $side / 2.0 + 0.5}]}
+    rect m4 [expr {$tx - 0.3}] [expr {$yt + 2.0}] [expr {$tx + 0.3}] [expr {$yt - 0.6}]
+    via3 $tx [expr {$yt + 1.7}]
+    rect m3 [expr {$tx - 0.3}] [expr {$yt + 2.8}] [expr {$tx + 0.3}] [expr {$yt + 1.45}]
+    via2 $tx [expr {$yt + 2.5}]
+    drop $top $tx [expr {$yt + 2.5}]
     return [expr {$x + $side / 2.0 + 0.93}]
 }
 
 # Input inverters with their tap, as kit cells on the logic supply
 proc inverters {side x} {
-    set y $::row_bottom
-    place sky130_fd_sc_hd__tapvpwrvgnd_1 $x $y
-    place sky130_fd_sc_hd__inv_1 [expr {$x + 0.46}] $y
-    place sky130_fd_sc_hd__inv_1 [expr {$x + 1.84}] $y
+    set y $::row_top
+    place sky130_fd_sc_hd__tapvpwrvgnd_1 $x $y v
+    place sky130_fd_sc_hd__inv_1 [expr {$x + 0.46}] $y v
+    place sky130_fd_sc_hd__inv_1 [expr {$x + 1.84}] $y v
     foreach {offset input output} [list 0.46 $side:on $side:on_inv 1.84 $side:on_inv $side:on_buf] {
         set ax [expr {$x + $offset + 0.485}]
-        mcon $ax [expr {$y + 1.195}]
-        via1 $ax [expr {$y + 1.195}]
-        drop $input $ax [expr {$y + 1.195}]
+        mcon $ax [expr {$y - 1.195}]
+        via1 $ax [expr {$y - 1.195}]
+        drop $input $ax [expr {$y - 1.195}]
         set yx [expr {$x + $offset + 0.935}]
-        mcon $yx [expr {$y + 1.7}]
-        via1 $yx [expr {$y + 1.7}]
-        drop $output $yx [expr {$y + 1.7}]
+        mcon $yx [expr {$y - 1.7}]
+        via1 $yx [expr {$y - 1.7}]
+        drop $output $yx [expr {$y - 1.7}]
     }
-    via1 [expr {$x + 0.23}] [expr {$y + 2.72}]
-    drop VDD [expr {$x + 0.23}] [expr {$y + 2.72}]
+    via1 [expr {$x + 0.23}] [expr {$y - 2.72}]
+    drop VDD [expr {$x + 0.23}] [expr {$y - 2.72}]
     rect m1 [expr {$x + 3.0}] [expr {$y - 0.24}] [expr {$x + 4.2}] [expr {$y + 0.24}]
     via1 [expr {$x + 3.8}] $y
     drop VSS [expr {$x + 3.8}] $y
@@ -165,15 +168,27 @@ proc control {side x} {
         fs_n2l ${s}pgate ${s}pdrive2 VSS VSS \
         fs_p4l ${s}pgate ${s}pdrive2 ${s}well ${s}well] {
         lassign $::shape($kind) sd sc gy rb hw hh
+        if {$kind ne "fs_p40"} {lappend gaps [expr {$x + 1.25}]}
         set x [device $kind [expr {$x + 2.5 + $hw}] $drain $gate $source $bulk]
     }
+    set short_end $x
     foreach {top bottom} [list ${s}shift_off VOUT ${s}shift_on VSS ${s}wshift_off ${s}well ${s}wshift_on VSS] {
         set x [capacitor fs_c4 4 [expr {$x + 3.0 + 2.93}] $top $bottom]
     }
-    capacitor fs_c50 50 [expr {$x + 3.0 + 25.93}] ${s}well VSS
+
+    # The reservoir sits under the short devices, with both leads rising through gaps of the row.
+    set gaps [lrange $gaps 1 end]
+    foreach gap $gaps {
+        set centre [expr {$gap - 24.89}]
+        if {$centre - 25.93 > [lindex $gaps 0] - 1.25} break
+    }
+    foreach lead $gaps {
+        if {$lead - 0.3 > $centre - 25.5} break
+    }
+    capacitor fs_c50 50 $centre ${s}well VSS 10.6 $lead
 }
 
-control sp -235.0
+control sp -182.0
 control sn 112.0
 
 # NMOS ROW

@@ -19,7 +19,7 @@ LAYERS = [
 ]
 
 
-def render(gds, png, width=1200, height=520):
+def render(gds, png, width=1200):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -36,6 +36,8 @@ def render(gds, png, width=1200, height=520):
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
     view.zoom_fit()
+    box = view.active_cellview().layout().top_cell().dbbox()
+    height = round(width * box.height() / box.width() * 1.1)
     view.save_image(png, width, height)
 
 

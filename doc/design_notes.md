@@ -28,6 +28,56 @@ Each entry is a failure met during design, with its cause and the fix that went 
   never happened read 98%. The planted fault with the SP gates swapped showed it. The bench now
   signs the ratio, and a piezo that was not inverted reads negative.
 
+### Switch matrix layout
+
+The matrix is drawn by `layout/flip_switch.tcl` from the kit's Magic device generators. The 80 NMOS
+fingers of SP and SN (30 um each) alternate in pairs in one row inside one substrate ring, and the
+PMOS of each switch is a pair of 20-finger devices in its own well, whose rings are the well tap.
+Every source and drain stripe carries metal1 and metal2 over its whole length. Four metal3 bands,
+one per net (LA, VP, LB, VN), run along the NMOS row, with metal4 over each, and each PMOS has two
+such bands. Two 6 um metal5 risers per net join the PMOS bands to the NMOS row. The level shifters,
+drivers, well selector and MIM capacitors of each switch hang upside down in one row beside the
+switches, below a channel of metal3 tracks (one per net) that runs over the whole cell. Every
+terminal rises to its track on metal2. The 50 x 50 um reservoir of each well sits under the short
+devices of its row, and its two leads rise through gaps between them.
+
+The drawn series resistance of each wire of the flip path is estimated below from its widths and
+squares, with typical sheet resistances (metal1 and metal2 0.125 ohm/sq, metal3 and metal4 0.047,
+metal5 0.0285). The extraction is capacitance only, so no simulation sees these figures. We assume
+that the pin connects at one end of its band and that all of the flip current takes the PMOS path,
+which is the longer one. A band or stripe that collects its current evenly along its length counts
+a third of its end-to-end resistance.
+
+| Wire | Band along the row | Risers | PMOS band and stripes | Total |
+|---|---|---|---|---|
+| VP to SP | 0.11 ohm | 0.08 ohm | 0.03 ohm | 0.22 ohm |
+| SP to LA | 0.11 ohm | 0.11 ohm | 0.03 ohm | 0.25 ohm |
+| LB to SN | 0.11 ohm | 0.15 ohm | 0.03 ohm | 0.29 ohm |
+| SN to VN | 0.11 ohm | 0.12 ohm | 0.03 ohm | 0.26 ohm |
+
+Every wire is below the 0.5 ohm budget. The four add about 1.0 ohm to the loop, which takes about
+1.6% off the flip efficiency (1.3 points at 80%). The NMOS path alone (band and stripes) is 0.12 to 0.15 ohm. The cell
+is 457 x 99 um (45,200 um2). The control rows and their reservoirs take about two thirds of the
+width. A first floor plan with the rows above the channel and the reservoirs at their ends took
+565 x 153 um.
+
+Failures met while drawing it:
+
+- **MIM lead too close to its bottom plate.** The top plate was led out on metal4 to a metal3 pad
+  0.55 um below the bottom plate. KLayout wants 1.2 um from the bottom plate (capm.2b_a) and Magic
+  1.34 um from the MIM (capm.11). The pad now sits 1.45 um below the plate.
+- **Fingers too far from a substrate tap.** The middle of a 30 um NMOS finger was 17 um from the
+  row's ring (Magic's LU.2 wants 15 um). A tap column now stands after every ten finger pairs.
+- **PMOS too wide for its well tap.** The middle of the 40-finger PMOS was 16 um from its ring
+  (LU.3). Each PMOS is now two 20-finger devices side by side in one well, each with its own ring.
+- **SN gate strap cut off.** The tap columns lengthened the NMOS row, but the end of the SN gate
+  strap was a fixed coordinate, so LVS found the SN fingers' gates apart from sn_ngate. The strap end
+  now follows the row.
+- **No flip at tt on the extracted cell.** In the analog configuration the flip bench gave flips = 0
+  at tt for both cell voltages, while ss_hot flipped at 78.8% and 81.4%, level with the schematic.
+  This is the flip latch race of the design review (R12), which shows with the extracted kit buffers
+  in front of flip_end, and not a fault of the matrix.
+
 ## Rectifier and polarity comparator
 
 - **Pass-device well sagged during conduction.** The cross-coupled well selector turns both devices
