@@ -171,7 +171,6 @@ proc control {side x} {
         if {$kind ne "fs_p40"} {lappend gaps [expr {$x + 1.25}]}
         set x [device $kind [expr {$x + 2.5 + $hw}] $drain $gate $source $bulk]
     }
-    set short_end $x
     foreach {top bottom} [list ${s}shift_off VOUT ${s}shift_on VSS ${s}wshift_off ${s}well ${s}wshift_on VSS] {
         set x [capacitor fs_c4 4 [expr {$x + 3.0 + 2.93}] $top $bottom]
     }
@@ -312,13 +311,14 @@ foreach centre_x [list $sp_x $sn_x] drain {LA LB} source {VP VN} {
 }
 
 # SWITCH NETS UP TO THE CHANNEL
+# from metal1 (riser) or from a metal3 band (band_riser)
 proc riser {net x y} {
     lappend ::rises [list $net $x]
     via1 $x $y
     rect m2 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [track_y $net]
     via2 $x [track_y $net]
 }
-proc riser2 {net x y} {
+proc band_riser {net x y} {
     lappend ::rises [list $net $x]
     via2 $x $y
     rect m2 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [track_y $net]
@@ -329,7 +329,7 @@ proc riser2 {net x y} {
 riser VSS -4.0 [expr {-$gy + 0.1}]
 riser sp:ngate -5.0 15.65
 rect m3 -6.3 [lindex $band(VP) 0] -1.2 [lindex $band(VP) 1]
-riser2 sp:pin -6.0 3.7
+band_riser sp:pin -6.0 3.7
 rect m1 -7.15 [expr {$ybig - 20.435}] [expr {$sp_x - 17.78}] [expr {$ybig - 20.205}]
 riser sp:pgate -7.0 [expr {$ybig - 20.32}]
 rect m1 -8.15 [expr {$ybig - 0.15}] [expr {$sp_x - 17.615}] [expr {$ybig + 0.15}]
@@ -339,7 +339,7 @@ riser sp:well -8.0 $ybig
 set right [expr {$row_end + 4.4}]
 riser sn:ngate $right -15.65
 rect m3 [expr {$row_end + 1.2}] [lindex $band(VN) 0] [expr {$right + 1.3}] [lindex $band(VN) 1]
-riser2 sn:pin [expr {$right + 1.0}] -11.1
+band_riser sn:pin [expr {$right + 1.0}] -11.1
 rect m1 [expr {$sn_x + 17.78}] [expr {$ybig - 20.435}] [expr {$right + 2.15}] [expr {$ybig - 20.205}]
 riser sn:pgate [expr {$right + 2.0}] [expr {$ybig - 20.32}]
 rect m1 [expr {$sn_x + 17.615}] [expr {$ybig - 0.15}] [expr {$right + 3.15}] [expr {$ybig + 0.15}]
@@ -378,11 +378,12 @@ pin VP metal4 40.0 3.7
 pin VN metal4 40.0 -11.1
 pin LA metal4 40.0 11.1
 pin LB metal4 40.0 -3.7
-pin VOUT metal3 [expr {[lindex $span(VOUT) 0]}] [track_y VOUT]
-pin VDD metal3 [expr {[lindex $span(VDD) 0]}] [track_y VDD]
-pin VSS metal3 [expr {[lindex $span(VSS) 0]}] [track_y VSS]
-pin ON_P metal3 [expr {[lindex $span(sp:on) 0]}] [track_y sp:on]
-pin ON_N metal3 [expr {[lindex $span(sn:on) 0]}] [track_y sn:on]
+pin VOUT metal3 [lindex $span(VOUT) 0] [track_y VOUT]
+pin VDD metal3 [lindex $span(VDD) 0] [track_y VDD]
+pin VSS metal3 [lindex $span(VSS) 0] [track_y VSS]
+pin ON_P metal3 [lindex $span(sp:on) 0] [track_y sp:on]
+pin ON_N metal3 [lindex $span(sn:on) 0] [track_y sn:on]
+
 select top cell
 save flip_switch
 gds write flip_switch
