@@ -32,12 +32,12 @@ stage, used by the logic bench and the model bench.
 
 ## Results
 
-All figures below come from the schematic netlists of the leaf cells (no layout exists yet), in
-one `signoff run signoff/haivolt.toml` in a fresh clone. Each names its bench and the corners it
-covers. In that run the bias row could not run, because its deck did not use the corner's `{vdd}`.
-The deck now loads IB_POL with the polarity comparator on VDD, and its figure below is from
-`signoff sim signoff/haivolt.toml bias` at the four corners; the whole sign-off has not been run again
-since.
+The figures in the table below come from the schematic netlists of the leaf cells, in one
+`signoff run signoff/haivolt.toml` in a fresh clone made before the switch matrix was drawn. Each
+names its bench and the corners it covers. In that run the bias row could not run, because its deck
+did not use the corner's `{vdd}`. The deck now loads IB_POL with the polarity comparator on VDD, and
+its figure below is from `signoff sim signoff/haivolt.toml bias` at the four corners; the whole
+sign-off has not been run again since.
 
 | Row of the specification | Limit | Result | Bench, corners |
 |---|---|---|---|
@@ -72,6 +72,26 @@ with the VDD power of the analog blocks.
 Only `SIGNOFF PASS` from `signoff run` is signed off. Rows that are not met stand in
 `signoff/pending` with their best figure and reason, and CI prints that list.
 
+### Drawn switch matrix
+
+The switch matrix flip_switch is drawn by one Magic script, `layout/flip_switch.tcl` (`make layout`
+builds `build/layout/flip_switch.gds`, `make layout-picture` the picture below). Its own
+configuration, `signoff/flip_switch.toml` of kind analog, holds the flip row on the extracted cell.
+`signoff run signoff/flip_switch.toml --only drc,lvs,pex,faults` passes: no DRC error in KLayout or
+Magic, an LVS match, and the planted layout fault caught by LVS. In `signoff/haivolt.toml` the flip
+bench and every bench that holds the matrix now simulate its extraction. The figures below are from
+`signoff sim` runs of the flip bench on the extracted cell, one corner at a time.
+
+| Configuration | Corner | 3.0 V cell | 3.6 V cell |
+|---|---|---|---|
+| flip_switch (kit buffers extracted) | tt | no flip (flip_end, design review R12) | no flip |
+| flip_switch | ss_cold | SS_COLD_30 | SS_COLD_36 |
+| flip_switch | ss_hot | SS_HOT_30 | SS_HOT_36 |
+| flip_switch | ff_hot | 80.8% | 82.6% |
+| haivolt (kit buffers from their SPICE netlists) | tt | 81.5% | 83.6% |
+
+![Switch matrix layout](doc/flip_switch_layout.png)
+
 ## Ports
 
 | Pin | Type | Range | Function |
@@ -96,7 +116,7 @@ On a fresh machine two commands do all the set-up and work:
 
 ```
 make harvest     # the harvest bench at typical, and doc/harvest_tt.png
-make test        # the measurement tests, then signoff run signoff/haivolt.toml
+make test        # the measurement tests, then signoff run on every configuration in signoff/
 ```
 
 `make test` is what CI runs, and both targets install their Python packages first. The last line
@@ -109,10 +129,11 @@ everything that failed is on the pending list, which `make test` prints after it
 |---|---|
 | `xschem/` | analog leaf cells |
 | `spice/` | macro top |
+| `layout/` | Magic script of the drawn switch matrix |
 | `rtl/`, `logic/`, `flow/` | sequencer, its gate-level build and its place-and-route set-up |
 | `model/` | real-number model of the power stage |
 | `benches/` | ngspice decks of the benches |
 | `scripts/` | command benches and measurement code |
 | `tests/` | measurement tests (pytest), logic benches, test inputs |
-| `signoff/` | sign-off configuration, locked limits, pending list |
+| `signoff/` | sign-off configurations, locked limits, pending list |
 | `doc/` | design notes and the design review |
