@@ -41,6 +41,8 @@ switches, below a channel of metal3 tracks (one per net) that runs over the whol
 terminal rises to its track on metal2. The 50 x 50 um reservoir of each well sits under the short
 devices of its row, and its two leads rise through gaps between them.
 
+The extraction adds 4.05 pF of wiring capacitance over the whole cell.
+
 The drawn series resistance of each wire of the flip path is estimated below from its widths and
 squares, with typical sheet resistances (metal1 and metal2 0.125 ohm/sq, metal3 and metal4 0.047,
 metal5 0.0285). The extraction is capacitance only, so no simulation sees these figures. We assume
