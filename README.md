@@ -85,8 +85,8 @@ bench and every bench that holds the matrix now simulate its extraction. The fig
 | Configuration | Corner | 3.0 V cell | 3.6 V cell |
 |---|---|---|---|
 | flip_switch (kit buffers extracted) | tt | no flip (flip_end, design review R12) | no flip |
-| flip_switch | ss_cold | SS_COLD_30 | SS_COLD_36 |
-| flip_switch | ss_hot | SS_HOT_30 | SS_HOT_36 |
+| flip_switch | ss_cold | 81.9% | 84.4% |
+| flip_switch | ss_hot | 78.8% | 81.4% |
 | flip_switch | ff_hot | 80.8% | 82.6% |
 | haivolt (kit buffers from their SPICE netlists) | tt | 81.5% | 83.6% |
 
