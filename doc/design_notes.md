@@ -78,7 +78,8 @@ Failures met while drawing it:
 - **No flip at tt on the extracted cell.** In the analog configuration the flip bench gave flips = 0
   at tt for both cell voltages, while ss_hot flipped at 78.8% and 81.4%, level with the schematic.
   This is the flip latch race of the design review (R12), which shows with the extracted kit buffers
-  in front of flip_end, and not a fault of the matrix.
+  in front of flip_end. The same extracted matrix flips at tt in the models configuration, whose
+  buffers come from the kit's SPICE netlists (81.5% and 83.6%).
 
 ## Rectifier and polarity comparator
 
