@@ -90,6 +90,10 @@ bench and every bench that holds the matrix now simulate its extraction. The fig
 | flip_switch | ff_hot | 80.8% | 82.6% |
 | haivolt (kit buffers from their SPICE netlists) | tt | 81.5% | 83.6% |
 
+The flip bench no longer simulates the schematic of the matrix, so the planted fault with the SP
+gates swapped now swaps the drawn gate wiring instead. With it the flip bench of
+`signoff/haivolt.toml` read -96.6 to -98.2% at every corner, against 78.8 to 84.4% without it.
+
 ![Switch matrix layout](doc/flip_switch_layout.png)
 
 ## Ports
