@@ -58,16 +58,16 @@ a third of its end-to-end resistance.
 | SN to VN | 0.11 ohm | 0.12 ohm | 0.03 ohm | 0.26 ohm |
 
 Every wire is below the 0.5 ohm budget. The four add about 1.0 ohm to the loop, which takes about
-1.6% off the flip efficiency (1.3 points at 80%). The NMOS path alone (band and stripes) is 0.12 to 0.15 ohm. The cell
-is 457 x 99 um (45,200 um2). The control rows and their reservoirs take about two thirds of the
+1.6% off the flip efficiency (1.3 points at 80%). The NMOS path alone (band and stripes) is 0.12 to
+0.15 ohm. The cell is 457 x 99 um (45,200 um2). The control rows and their reservoirs take about two thirds of the
 width. A first floor plan with the rows above the channel and the reservoirs at their ends took
 565 x 153 um.
 
 Failures met while drawing it:
 
 - **MIM lead too close to its bottom plate.** The top plate was led out on metal4 to a metal3 pad
-  0.55 um below the bottom plate. KLayout wants 1.2 um from the bottom plate (capm.2b_a) and Magic
-  1.34 um from the MIM (capm.11). The pad now sits 1.45 um below the plate.
+  0.55 um from the bottom plate. KLayout wants 1.2 um from the bottom plate (capm.2b_a) and Magic
+  1.34 um from the MIM (capm.11). The pad now sits 1.45 um from the plate.
 - **Fingers too far from a substrate tap.** The middle of a 30 um NMOS finger was 17 um from the
   row's ring (Magic's LU.2 wants 15 um). A tap column now stands after every ten finger pairs.
 - **PMOS too wide for its well tap.** The middle of the 40-finger PMOS was 16 um from its ring
