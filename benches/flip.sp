@@ -1,25 +1,54 @@
-Flip bench: one flip from the cell voltage and one from 0.8 V
+Flip bench: one flip of each polarity from the cell voltage, and one from 0.8 V
 
 .param pair_width=20 pair_length=0.5
+.param flip_case=0 max_step=5n
+* starting pins of each case: VP high, VN high, VP high at 0.8 V
+.param start_p={flip_case == 1 ? 0 : (flip_case == 2 ? 0.8 : vcell)}
+.param start_n={flip_case == 1 ? vcell : 0}
 
 * The logic cells switch a few fF, far below the default charge tolerance, so the
 * step control would jump over their edges and miss the latch clock.
 .option chgtol=1e-16
+* Steps of 10 ns or more flipped a kit latch in some runs with no input moving, because
+* a Newton iterate of the waking detector passed through a trip. 5 ns steps did not.
 
 * SUPPLIES
 VOUT vout 0 {vcell}
 VDD vdd 0 {vdd}
 
-* LOGIC INPUTS
-VREQ request_source 0 PWL(0 0 2u 0 2.01u {vdd} 32.53u {vdd} 32.54u 0)
-VPOL pol_source 0 PWL(0 {vdd} 1 {vdd})
-VDIS discharge_source 0 PWL(0 0 1 0)
-XREQ request_source 0 0 vdd vdd flip_req sky130_fd_sc_hd__buf_2
-XPOL pol_source 0 0 vdd vdd pol sky130_fd_sc_hd__buf_2
-XDIS discharge_source 0 0 vdd vdd discharge sky130_fd_sc_hd__buf_2
+* BIAS
+xbias vout 0 ib_flip ib_rect ib_pol ib_mon bias
+xrect_load ib_rect vout consumer
+xmon_load ib_mon vout consumer
 
-* FLIP FROM THE CELL VOLTAGE
+* consumer diode, as at the rectifier's and the monitor's IB pins
+.subckt consumer ib vout
+xp ib ib vout vout sky130_fd_pr__pfet_g5v0d10v5 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends
+
+* LOGIC INPUTS
+* FLIP_REQ is one clock period from the sequencer's flip-flop, then its kit buffer.
+* Corners every nanosecond through each 10 ns edge put breakpoints where the kit
+* buffers switch, so the solver resolves the order of the latch's events there.
+VREQ request_source 0 PWL(0 0 500n 0 501n {0.1*vdd} 502n {0.2*vdd} 503n {0.3*vdd}
++ 504n {0.4*vdd} 505n {0.5*vdd} 506n {0.6*vdd} 507n {0.7*vdd} 508n {0.8*vdd} 509n {0.9*vdd}
++ 510n {vdd} 31010n {vdd} 31011n {0.9*vdd} 31012n {0.8*vdd} 31013n {0.7*vdd} 31014n {0.6*vdd}
++ 31015n {0.5*vdd} 31016n {0.4*vdd} 31017n {0.3*vdd} 31018n {0.2*vdd} 31019n {0.1*vdd} 31020n 0)
+XREQ request_source 0 0 vdd vdd request_logic sky130_fd_sc_hd__buf_2
+XREQB request_logic 0 0 vdd vdd flip_req sky130_fd_sc_hd__buf_2
+CREQ flip_req 0 30f
+VDIS discharge_source 0 0
+XDIS discharge_source 0 0 vdd vdd discharge sky130_fd_sc_hd__buf_2
+CDIS discharge 0 30f
+
+* POLARITY
+xpolarity vp vn vout vdd 0 ib_pol pol_cell polarity
+XPOL pol_cell 0 0 vdd vdd pol sky130_fd_sc_hd__buf_2
+CPOL pol 0 40f
+
+* FLIP PATH
 XSW vp_sw vn_sw la_sw lb_sw vout vdd 0 on_p on_n flip_switch
+XFE vp vn la lb vout vdd 0 ib_flip flip_req discharge pol on_p on_n flip_end
 * pad routes to the switch matrix
 RRVP vp vp_sw 0.25
 RRVN vn vn_sw 0.25
@@ -29,14 +58,13 @@ CRVP vp_sw 0 150f
 CRVN vn_sw 0 150f
 CRLA la_sw 0 150f
 CRLB lb_sw 0 150f
-XFE vp vn la lb vout vdd 0 ib flip_req discharge pol on_p on_n flip_end
-IB ib 0 25n
 * stand-in for the rectifier's GP/GN pair
 XGP vp vn 0 0 sky130_fd_pr__nfet_g5v0d10v5 W={pair_width} L={pair_length} nf=1
 + ad={pair_width*0.29} as={pair_width*0.29} pd={2*(pair_width+0.29)} ps={2*(pair_width+0.29)}
 XGN vn vp 0 0 sky130_fd_pr__nfet_g5v0d10v5 W={pair_width} L={pair_length} nf=1
 + ad={pair_width*0.29} as={pair_width*0.29} pd={2*(pair_width+0.29)} ps={2*(pair_width+0.29)}
-IPZ vp vn 0
+
+* PIEZO AND INDUCTOR
 CPZ vp vn 23n
 CPVP vp 0 2p
 CPVN vn 0 2p
@@ -48,66 +76,113 @@ RF coil lb 4.89
 RSNUB la snub 15k
 CSNUB snub lb 5p
 
-* FLIP FROM 0.8 V
-XSWL vpl_sw vnl_sw lal_sw lbl_sw vout vdd 0 on_pl on_nl flip_switch
-* pad routes to the switch matrix
-RRVPL vpl vpl_sw 0.25
-RRVNL vnl vnl_sw 0.25
-RRLAL lal_sw lal 0.25
-RRLBL lbl_sw lbl 0.25
-CRVPL vpl_sw 0 150f
-CRVNL vnl_sw 0 150f
-CRLAL lal_sw 0 150f
-CRLBL lbl_sw 0 150f
-XFEL vpl vnl lal lbl vout vdd 0 ibl flip_req discharge pol on_pl on_nl flip_end
-IBL ibl 0 25n
-* stand-in for the rectifier's GP/GN pair
-XGPL vpl vnl 0 0 sky130_fd_pr__nfet_g5v0d10v5 W={pair_width} L={pair_length} nf=1
-+ ad={pair_width*0.29} as={pair_width*0.29} pd={2*(pair_width+0.29)} ps={2*(pair_width+0.29)}
-XGNL vnl vpl 0 0 sky130_fd_pr__nfet_g5v0d10v5 W={pair_width} L={pair_length} nf=1
-+ ad={pair_width*0.29} as={pair_width*0.29} pd={2*(pair_width+0.29)} ps={2*(pair_width+0.29)}
-IPZL vpl vnl 0
-CPZL vpl vnl 23n
-CPVPL vpl 0 2p
-CPVNL vnl 0 2p
-CPLAL lal 0 2p
-CPLBL lbl 0 2p
-LFL lal coill 220u
-RFL coill lbl 4.89
-* damped self-resonance of the inductor, as in every bench
-RSNUBL lal snubl 15k
-CSNUBL snubl lbl 5p
-
-.ic v(vp)={vcell} v(vn)=0 v(vpl)=0.8 v(vnl)=0
+.ic v(vp)={start_p} v(vn)={start_n}
+.csparam max_step={max_step}
+.csparam cell={vcell}
 .csparam half_vdd={vdd/2}
+.csparam half_cell={vcell/2}
 
 .control
-save vp vn la lb vpl vnl on_p
-tran 2n 35u
+save vp vn la lb on_p on_n lf#branch xfe.armed xfe.done
+let window = 31.4u
+let request = 0.5u
+let efficiency = vector(3)
+let flip_count = vector(3)
+let la_low = vector(3)
+let la_high = vector(3)
+let lb_low = vector(3)
+let lb_high = vector(3)
+let residue = vector(3)
+let second = vector(3)
+let blanking = vector(3)
+let trip = vector(3)
 
-* EFFICIENCY
-let piezo = v(vp) - v(vn)
-let piezo_low = v(vpl) - v(vnl)
-meas tran before find piezo at=1.9u
-meas tran after find piezo at=34.5u
-meas tran low_before find piezo_low at=1.9u
-meas tran low_after find piezo_low at=34.5u
-* A piezo that was not inverted reads negative, so it can never pass for a flip.
-let efficiency_pct = -100*after/before
-let low_efficiency_pct = -100*low_after/low_before
+* Three runs of the same sample: VP high, VN high, then VP high at 0.8 V.
+let index = 0
+while index < 3
+  if index > 0
+    alterparam flip_case = $&index
+    reset
+  end
+  tran 10n $&window 0 $&max_step
+  let piezo = v(vp) - v(vn)
+  meas tran before find piezo at=0.4u
+  meas tran after find piezo at=31.3u
+  * A piezo that was not inverted reads positive, so it can never pass for a flip.
+  let efficiency[index] = -100*after/before
+  meas tran la_min min v(la)
+  meas tran la_max max v(la)
+  meas tran lb_min min v(lb)
+  meas tran lb_max max v(lb)
+  let la_low[index] = la_min
+  let la_high[index] = la_max
+  let lb_low[index] = lb_min
+  let lb_high[index] = lb_max
+  * Inductor current when the switch on the low pin opens, and when the other follows,
+  * positive against the flip current.
+  * Voltage across the sensed switch when the detector ends the flip, positive once
+  * the current has reversed.
+  if index = 1
+    meas tran first_open when v(on_n)=half_vdd fall=1
+    meas tran second_open when v(on_p)=half_vdd fall=1
+    let across = v(lb) - v(vn)
+    let flip_sign = -1
+  else
+    meas tran first_open when v(on_p)=half_vdd fall=1
+    meas tran second_open when v(on_n)=half_vdd fall=1
+    let across = v(la) - v(vp)
+    let flip_sign = 1
+  end
+  meas tran trip_at when v(xfe.done)=half_vdd rise=1
+  meas tran trip_v find across at=trip_at
+  let trip[index] = 1e3*trip_v
+  meas tran first_current find lf#branch at=first_open
+  meas tran second_current find lf#branch at=second_open
+  let residue[index] = -1e3*flip_sign*first_current
+  let second[index] = -1e3*flip_sign*second_current
+  * rising edges of ON_P
+  let on_high = v(on_p) gt half_vdd
+  let points = length(on_high)
+  let steps = on_high[1,points-1] - on_high[0,points-2]
+  let flip_count[index] = mean(steps gt 0)*length(steps)
+  meas tran armed_at when v(xfe.armed)=half_cell rise=1
+  let blanking[index] = 1e6*(armed_at - request)
+  let index = index + 1
+end
 
-* INDUCTOR PINS
-meas tran la_min_v min v(la)
-meas tran la_max_v max v(la)
-meas tran lb_min_v min v(lb)
-meas tran lb_max_v max v(lb)
-
-* RISING EDGES OF ON_P
-let on_high = v(on_p) gt half_vdd
-let points = length(on_high)
-let steps = on_high[1,points-1] - on_high[0,points-2]
-let flips = mean(steps gt 0)*length(steps)
-
-print efficiency_pct low_efficiency_pct flips
+* FIGURES
+let efficiency_p_pct = efficiency[0]
+let efficiency_n_pct = efficiency[1]
+let low_efficiency_pct = efficiency[2]
+let efficiency_pct = vecmin(efficiency[0,1])
+let flips = flip_count[0]
+if abs(flip_count[1] - 1) > abs(flips - 1)
+  let flips = flip_count[1]
+end
+if abs(flip_count[2] - 1) > abs(flips - 1)
+  let flips = flip_count[2]
+end
+let la_min_v = vecmin(la_low[0,1])
+let la_max_v = vecmax(la_high[0,1])
+let lb_min_v = vecmin(lb_low[0,1])
+let lb_max_v = vecmax(lb_high[0,1])
+let la_headroom_v = cell + 1.0 - la_max_v
+let lb_headroom_v = cell + 1.0 - lb_max_v
+let low_la_min_v = la_low[2]
+let low_lb_min_v = lb_low[2]
+print efficiency_pct efficiency_p_pct efficiency_n_pct low_efficiency_pct flips
+let residue_p_ma = residue[0]
+let residue_n_ma = residue[1]
+let low_residue_ma = residue[2]
+let second_p_ma = second[0]
+let second_n_ma = second[1]
+let blanking_us = vecmin(blanking)
+print blanking_us
+let trip_p_mv = trip[0]
+let trip_n_mv = trip[1]
+let low_trip_mv = trip[2]
+print residue_p_ma residue_n_ma low_residue_ma second_p_ma second_n_ma
+print trip_p_mv trip_n_mv low_trip_mv
+print la_min_v la_max_v lb_min_v lb_max_v la_headroom_v lb_headroom_v low_la_min_v low_lb_min_v
 .endc
 .end

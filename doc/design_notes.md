@@ -5,25 +5,63 @@ Each entry is a failure met during design, with its cause and the fix that went 
 ## Flip path
 
 - **Flip latch never set.** FLIP_REQ released the reset of the latch flip-flop and clocked it at the
-  same instant, which violated its recovery time. The clock now passes four delay cells (2 to 4 ns).
+  same instant, which violated its recovery time. Four delay cells (2 to 4 ns) on the clock fixed it
+  on the kit's SPICE cells only. With the bench's buffers taken from their Magic extraction, the
+  slower FLIP_REQ edge lost the race at tt and the flip bench read flips = 0 and -100%. The reset is
+  now asserted only while FLIP_REQ is low and the latch is still set, so it is released microseconds
+  before the next rising edge, and the delay cells are gone. The detector ends the flip through a
+  separate done latch, and the switches follow the latch while done is low and FLIP_REQ is high.
+- **Both switches closed again at the fall of FLIP_REQ.** A first version of that fix cleared the
+  flip-flop through its reset when the detector tripped. The master then held 0 with D high and CLK
+  high, and the fall of FLIP_REQ raced D through to Q. Both switches closed for 2 to 4 ns in some
+  mismatch samples (flips = 2). The done latch (set by the detector, held until FLIP_REQ and the latch
+  are both low) leaves the flip-flop holding its D at every clock edge.
 - **Logic edges stepped over.** The kit cells in flip_end switch a few fF, far below ngspice's
   default charge tolerance, so a 2 ns step jumped over the latch clock. Decks that carry flip_end set
-  `chgtol=1e-16`.
+  `chgtol=1e-16`. Larger steps brought more traps. With steps of 10 ns or more, trapezoidal or Gear,
+  a kit flip-flop or the done latch flipped in some runs with no input moving, which read as a flip
+  ended at 30 mA. A Newton iterate of the detector waking from its high common mode passed through a
+  trip, and the latch, whose own capacitance is far too small to resist a 10 ns step, kept it. A
+  coarse step over the fall of FLIP_REQ also let done fall before the latch and closed both switches
+  for 0.3 ns. FLIP_REQ now enters the gate that forms the flip signal, and the flip bench runs
+  trapezoidal steps of at most 5 ns with breakpoints every nanosecond through each FLIP_REQ edge.
 - **Slow, late detector.** A mirror of x160 to x320 straight off the 25 nA bias settled in
   microseconds, and the detector took 200 to 300 ns. A bias chain switched by the latch (100 nA,
   400 nA, then 8 uA) replaced it.
 - **Detector offset of 5 to 13 mV, growing with temperature.** Unequal drain voltages on the source
-  followers and the output swing reaching the input pair caused it. Cascoding both sides brought it
-  under 0.8 mV, and a 12% wider device on the pin side now sets the intended early trip of about
-  5 mV. A 9 mV early trip had cut the 0.8 V flip short.
+  followers and the output swing reaching the input pair caused it. Cascoding both sides brought the
+  systematic part under 0.8 mV.
+- **Detector mismatch of 10 mV at 3 sigma.** The input pair was 12 and 13.4 um by 1 um, about 3.3 mV
+  of sigma. The pair is now 60 um by 2 um on each side (1.1 mV of pair sigma), drawn as separate
+  devices, and the 8 uA sources are 40 um by 4 um, so their mismatch adds little.
+- **Trip point.** The detector used to trip about 5 mV early, on purpose. With its own delay (190 ns,
+  2 to 2.7 mA of inductor current at the cell voltage) that left anything from forward to reverse
+  current at the opening, depending on the part. The two inputs are now equal. The delay alone then
+  leaves current flowing against the flip, more than the 1.7 mA that a 5 mV offset across the 3 ohm
+  of switch and routes can take away, so the residue always has the same sign. It goes upward,
+  into the PMOS drain-to-well junction, and never into the substrate.
 - **Ring on the low pin after opening.** Opening the switch on the high pin first left the pad on
-  the low side ringing through the inductor, down to -0.52 V. The switch on the low pin now opens
-  first and the other 150 ns later. This sends the residue upward into the PMOS drain-to-well
-  junction instead (see the design review, R8).
+  the low side ringing through the inductor, down to -0.52 V. The switch on the low pin opens first.
+- **Second switch opened with current flowing.** The switch on the high pin followed 150 ns after
+  the first, but the residue decays through the well junction at only about 6 mA/us, so it opened
+  with 1.3 to 3 mA and kicked its own pin. It now opens about 1.9 us later, from the blanking RC.
+  The flip bench reads under 0.1 uA at that opening at every corner.
+- **Low pin above VOUT + 1.0 V (open).** Once the first switch opens, its pin rings about the other
+  pin toward twice the piezo voltage, so it always reaches the well junction. With 2 to 2.7 mA of
+  residue, LA and LB peak at VOUT + 1.0 to 1.4 V at every corner. Below -0.3 V, 0.13 mA of forward
+  current is already too much. Above, the junction holds VOUT + 1.0 V only up to about 1.4 mA at
+  tt and less at -40 C. That window is narrower than the detector's spread, so no trip point holds
+  it. A clamp path sized for about 4 mA at VOUT + 0.9 V at -40 C is still missing.
 - **Charge injection.** The 1200 um NMOS turning off pushed LA to -0.45 V, and fast turn-on edges
   pushed the floating piezo to -0.43 V. Weak final driver stages now give edges of about 20 ns.
-- **Blanking of 2.7 us.** The MIM capacitor was larger than estimated. It is now 5 x 5 um, for about
-  1.2 us.
+- **Blanking of 2.7 us.** The MIM capacitor was larger than estimated. It was cut to 5 x 5 um, for
+  about 1.2 us.
+- **Blanking followed the bias.** The blanking ramp was charged from the bias current (18.7 nA at
+  ss_cold to 32.8 nA at ff_hot), so it fell to about 0.9 us at ff_hot, and a detector 4.7 mV early
+  cleared the latch at once on a first flip from 0.8 V. An RC of 1 Mohm of res_high_po and a 2 pF
+  MIM capacitor, charged from the level-shifted flip signal, now sets it. The flip bench, fed from
+  the bias cell, reads 1.04 us at ff_hot, 1.25 us at tt and 1.70 us at ss_hot, and the flip from
+  0.8 V inverts at every corner.
 - **A missed flip read as a good one.** The flip bench took |V after| / |V before|, so a flip that
   never happened read 98%. The planted fault with the SP gates swapped showed it. The bench now
   signs the ratio, and a piezo that was not inverted reads negative.
@@ -106,3 +144,9 @@ Each entry is a failure met during design, with its cause and the fix that went 
 - **Bias row could not run in the sign-off.** The bias deck fed only VOUT, so it never used the
   corner's `{vdd}` and the sign-off refused the row, although `signoff sim` had printed its figures.
   The deck now loads IB_POL with the polarity comparator, its real next stage, on VDD.
+- **Flip bench too slow for a mismatch row.** Two instances at a 2 ns maximum step took about 80
+  CPU-seconds a run, and the mismatch rows need 240 runs. The bench now runs its three flips one
+  after the other on one instance (`alterparam` and `reset` keep the sample's mismatch), at a 10 ns
+  maximum step with breakpoints only through the FLIP_REQ edges. A run takes 25 to 35 CPU-seconds on
+  this machine. Against 2 ns steps at tt and 3.6 V, the efficiency moves by 0.05 point, the current
+  at the opening by 0.02 mA and the LA peak by 10 mV.
