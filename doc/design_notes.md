@@ -34,12 +34,12 @@ Each entry is a failure met during design, with its cause and the fix that went 
 - **Detector mismatch of 10 mV at 3 sigma.** The input pair was 12 and 13.4 um by 1 um, about 3.3 mV
   of sigma. The pair is now 60 um by 2 um on each side (1.1 mV of pair sigma), drawn as separate
   devices, and the 8 uA sources are 40 um by 4 um, so their mismatch adds little.
-- **Trip point.** The detector used to trip about 5 mV early, on purpose. With its own delay (190 ns,
-  2 to 2.7 mA of inductor current at the cell voltage) that left anything from forward to reverse
-  current at the opening, depending on the part. The two inputs are now equal. The delay alone then
-  leaves current flowing against the flip, more than the 1.7 mA that a 5 mV offset across the 3 ohm
-  of switch and routes can take away, so the residue always has the same sign. It goes upward,
-  into the PMOS drain-to-well junction, and never into the substrate.
+- **Trip point.** The detector used to trip about 5 mV early, on purpose. With its own delay (about
+  190 ns) that left anything from forward to reverse current at the opening, depending on the part.
+  The two inputs are now equal, and the delay alone leaves 1.9 to 2.8 mA flowing against the flip at
+  the cell voltage. That is about what a 5 mV offset across the 2.3 ohm of switch and routes (2.2 mA)
+  can take away, so the residue keeps one sign. It goes upward, into the PMOS drain-to-well
+  junction, rather than into the substrate.
 - **Ring on the low pin after opening.** Opening the switch on the high pin first left the pad on
   the low side ringing through the inductor, down to -0.52 V. The switch on the low pin opens first.
 - **Second switch opened with current flowing.** The switch on the high pin followed 150 ns after
@@ -47,7 +47,7 @@ Each entry is a failure met during design, with its cause and the fix that went 
   with 1.3 to 3 mA and kicked its own pin. It now opens about 1.9 us later, from the blanking RC.
   The flip bench reads under 0.1 uA at that opening at every corner.
 - **Low pin above VOUT + 1.0 V (open).** Once the first switch opens, its pin rings about the other
-  pin toward twice the piezo voltage, so it always reaches the well junction. With 2 to 2.7 mA of
+  pin toward twice the piezo voltage, so it always reaches the well junction. With 1.9 to 2.8 mA of
   residue, LA and LB peak at VOUT + 1.0 to 1.4 V at every corner. Below -0.3 V, 0.13 mA of forward
   current is already too much. Above, the junction holds VOUT + 1.0 V only up to about 1.4 mA at
   tt and less at -40 C. That window is narrower than the detector's spread, so no trip point holds
@@ -146,7 +146,8 @@ Each entry is a failure met during design, with its cause and the fix that went 
   The deck now loads IB_POL with the polarity comparator, its real next stage, on VDD.
 - **Flip bench too slow for a mismatch row.** Two instances at a 2 ns maximum step took about 80
   CPU-seconds a run, and the mismatch rows need 240 runs. The bench now runs its three flips one
-  after the other on one instance (`alterparam` and `reset` keep the sample's mismatch), at a 10 ns
-  maximum step with breakpoints only through the FLIP_REQ edges. A run takes 25 to 35 CPU-seconds on
-  this machine. Against 2 ns steps at tt and 3.6 V, the efficiency moves by 0.05 point, the current
-  at the opening by 0.02 mA and the LA peak by 10 mV.
+  after the other on one instance (`alterparam` and `reset` keep the sample's mismatch), at a 5 ns
+  maximum step with breakpoints only through the FLIP_REQ edges. That is 45 to 55 CPU-seconds a run
+  on this machine, so the 240 runs take over three CPU-hours. Against 2 ns steps at ss_cold and
+  3.6 V, the efficiency moves by 0.01 point, the current at the opening by 0.02 mA and the LA peak
+  by 15 mV. Larger steps are cheaper but flip latches (see the flip path).
