@@ -25,6 +25,10 @@ Each entry is a failure met during design, with its cause and the fix that went 
   coarse step over the fall of FLIP_REQ also let done fall before the latch and closed both switches
   for 0.3 ns. FLIP_REQ now enters the gate that forms the flip signal, and the flip bench runs
   trapezoidal steps of at most 5 ns with breakpoints every nanosecond through each FLIP_REQ edge.
+  Two of 30 mismatch samples still show the done latch falling in a 0.8 ns step at the fall of
+  FLIP_REQ while its inputs hold it high (open). A 50 fF capacitor on its 1 fF node removed that in
+  both samples, but the stand-in run with extracted buffers then closed the switches twice at tt and
+  ss_hot at 3.0 V, which is not understood yet, so it is not in.
 - **Slow, late detector.** A mirror of x160 to x320 straight off the 25 nA bias settled in
   microseconds, and the detector took 200 to 300 ns. A bias chain switched by the latch (100 nA,
   400 nA, then 8 uA) replaced it.
@@ -33,7 +37,10 @@ Each entry is a failure met during design, with its cause and the fix that went 
   systematic part under 0.8 mV.
 - **Detector mismatch of 10 mV at 3 sigma.** The input pair was 12 and 13.4 um by 1 um, about 3.3 mV
   of sigma. The pair is now 60 um by 2 um on each side (1.1 mV of pair sigma), drawn as separate
-  devices, and the 8 uA sources are 40 um by 4 um, so their mismatch adds little.
+  devices, and the 8 uA sources are 40 um by 4 um, so their mismatch adds little. The mismatch run
+  at tt and 3.0 V still spreads the trip point by 1.9 to 2.1 mV at 1 sigma (open). The SP and SN
+  detectors move together, so the rest comes from the shared bias chain: its small devices on the
+  25 nA input set the detector current, and the current sets how late a slow ramp trips it.
 - **Trip point.** The detector used to trip about 5 mV early, on purpose. With its own delay (about
   190 ns) that left anything from forward to reverse current at the opening, depending on the part.
   The two inputs are now equal, and the delay alone leaves 1.9 to 2.8 mA flowing against the flip at
