@@ -22,13 +22,18 @@ build/xschem/%.spice: xschem/%.sch
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/flip_switch.gds
+layout: build/layout/flip_switch.gds build/layout/flip_switch.spice
 
 build/layout/flip_switch.gds: layout/flip_switch.tcl
 	@rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > magic.log 2>&1
 	@! grep -q '^Error' build/layout/magic.log || (grep '^Error' build/layout/magic.log; rm -f $@; exit 1)
 	@test -f $@ || (tail build/layout/magic.log; exit 1)
+
+build/layout/flip_switch.spice: build/layout/flip_switch.gds layout/extract.tcl
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract.tcl > extract.log 2>&1
+	sed 's/^\.subckt flip_switch_flat /.subckt flip_switch /' build/layout/flip_switch_flat.spice > $@
+	@grep -q '^\.subckt flip_switch ' $@ || (tail build/layout/extract.log; rm -f $@; exit 1)
 
 layout-picture: doc/flip_switch_layout.png
 
@@ -96,9 +101,10 @@ REVIEW_RUNS := start_low amplitude_step full_while_harvesting reset_while_harves
 review-runs: all
 	@mkdir -p build/review
 	for run in $(REVIEW_RUNS); do \
-	    signoff sim signoff/haivolt.toml review_$$run --corner tt > build/review/$$run.txt 2>&1 & \
+	    signoff sim signoff/haivolt.toml review_$$run --corner tt -j 1 --out build/review/$$run \
+	        > build/review/$$run.txt 2>&1 & \
 	done; wait
-	@echo "# Written by make review-runs: signoff sim of each review bench at tt." > doc/review_runs.txt
+	@echo "# Written by make review-runs: signoff sim of each review bench at tt, on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')." > doc/review_runs.txt
 	for run in $(REVIEW_RUNS); do echo "## $$run" >> doc/review_runs.txt; cat build/review/$$run.txt >> doc/review_runs.txt; done
 
 # CROSSED CORNERS

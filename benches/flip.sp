@@ -184,5 +184,6 @@ let low_trip_mv = trip[2]
 print residue_p_ma residue_n_ma low_residue_ma second_p_ma second_n_ma
 print trip_p_mv trip_n_mv low_trip_mv
 print la_min_v la_max_v lb_min_v lb_max_v la_headroom_v lb_headroom_v low_la_min_v low_lb_min_v
+rusage time
 .endc
 .end

@@ -42,5 +42,6 @@ let vdd_part = -idd_avg * 1e6
 echo "total_ua = $&total"
 echo "vout_ua = $&vout_part"
 echo "vdd_ua = $&vdd_part"
+rusage time
 .endc
 .end
