@@ -22,18 +22,13 @@ build/xschem/%.spice: xschem/%.sch
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/flip_switch.gds build/layout/flip_switch.spice
+layout: build/layout/flip_switch.gds
 
 build/layout/flip_switch.gds: layout/flip_switch.tcl
 	@rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > magic.log 2>&1
 	@! grep -q '^Error' build/layout/magic.log || (grep '^Error' build/layout/magic.log; rm -f $@; exit 1)
 	@test -f $@ || (tail build/layout/magic.log; exit 1)
-
-build/layout/flip_switch.spice: build/layout/flip_switch.gds layout/extract.tcl
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract.tcl > extract.log 2>&1
-	sed 's/^\.subckt flip_switch_flat /.subckt flip_switch /' build/layout/flip_switch_flat.spice > $@
-	@grep -q '^\.subckt flip_switch ' $@ || (tail build/layout/extract.log; rm -f $@; exit 1)
 
 layout-picture: doc/flip_switch_layout.png
 
