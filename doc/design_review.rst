@@ -5,7 +5,7 @@ The plan was reviewed before circuit design against the specification alone, and
 cases was raised later from the plan and the specification. Each fault that held is listed below
 with the case that shows it, the fix, and the test or run that would fail if it came back.
 Severity is *blocking* (a row of the specification cannot be met), *margin* (a row is met with less
-margin or a device is stressed) or *minor*.
+margin or a device is stressed), *minor* or *budget* (verification time).
 
 Where a run is named, the logic bench is ``tests/logic/tb_sequence.sv`` on the real-number model
 (bench ``logic``, rows ``logic_bench`` and the two quarter-code rows), and the transistor benches are
@@ -121,3 +121,63 @@ not been run to the end yet.
      - Logic bench: "reset during a flip" checks DISCHARGE at once and for four clocks, and the
        Icarus reset test checks the reset values. On transistors the review bench
        ``review_reset_while_harvesting`` resets at a fixed time, not yet at the peak flip current.
+   * - R12
+     - The flip latch was clocked by FLIP_REQ through four delay cells while the same edge released
+       its reset. With the bench's kit buffers taken from their extraction (kind analog), tt gave
+       no flip at all (flips = 0, -100%).
+     - blocking
+     - The latch is a flip-flop set by the rising edge of FLIP_REQ with no delay cells. Its reset is
+       asserted only while FLIP_REQ is low and the latch is set, so it is released microseconds
+       before the next edge. The detector sets a separate done latch, and the switches follow latch
+       and not done and FLIP_REQ.
+     - Bench ``flip`` in ``signoff/haivolt.toml`` (kind models) and ``signoff/flip_switch.toml``
+       (kind analog, extracted matrix and buffers), every corner, rows ``flip_efficiency``,
+       ``flip_flips`` and ``flip_efficiency_extracted``.
+   * - R13
+     - A detector 10 mV early at 3 sigma opened the low-side switch with about 4 mA still flowing,
+       and no bench had detector mismatch or the second polarity.
+     - margin
+     - The input pair is 60 by 2 um a side, drawn as separate devices, with 40 by 4 um sources. The
+       two inputs are equal, so the detector's own delay leaves the current reversed at the opening,
+       always with one sign. The bench runs both polarities and the flip from 0.8 V.
+     - Bench ``flip`` with 30 mismatch samples at tt and 3.0 V, rows ``flip_mismatch_*``. The
+       trip point still spreads 5.2 to 6.2 mV at 3 sigma (pending ``mismatch_detector``).
+   * - R14
+     - LA reached VOUT + 1.008 V at ss_cold and 3.6 V on a nominal part, and the second switch
+       opened 150 ns after the first with 1.3 to 3 mA left.
+     - margin
+     - The second switch now opens about 1.9 us after the first, from the blanking RC, with under
+       0.1 uA left. The residue at the first opening (1.9 to 2.8 mA) still lifts the low pin onto
+       the PMOS drain-to-well junction.
+     - Rows ``flip_la_high`` and ``flip_lb_high`` at every corner and their mismatch rows. Open
+       while LA and LB exceed VOUT + 1.0 V (see ``signoff/pending``).
+   * - R15
+     - Blanking was a ramp from the bias current, about 0.9 us at ff_hot, and the flip bench fed
+       flip_end from an ideal 25 nA.
+     - margin
+     - Blanking is an RC of 1 Mohm of res_high_po and a 2 pF MIM capacitor, charged from the
+       level-shifted flip signal. Every bench feeds flip_end from the bias cell.
+     - Bench ``flip`` prints ``blanking_us`` (1.04 us at ff_hot to 1.70 us at ss_hot) and the flip
+       from 0.8 V at every corner, row ``flip_low_flip``.
+   * - R16
+     - Four clocks of DISCHARGE left about 2 mA in a 10 ohm loop, and both switches opened on it.
+     - margin
+     - DISCHARGE lasts eight clock periods, which leave 0.15 to 0.17 mA at tt.
+     - Logic bench checks every discharge for exactly eight clocks. Bench ``discharge`` empties a
+       piezo charged to 3.6 V, rows ``discharge_pin_low`` and ``discharge_pin_high``. The pins
+       still dip to about -0.5 V from the switches' turn-off charge (pending).
+   * - R17
+     - A discharge during conduction drove the active diode in reverse, because RECT_EN stayed high.
+     - margin
+     - RECT_EN is low whenever DISCHARGE is high, including the discharge that reset starts.
+     - Logic bench and reset test. Bench ``discharge``, copy conducting when DISCHARGE rises, row
+       ``discharge_reverse_charge`` (at most 0.1 nC).
+   * - R18
+     - CI took 68 minutes on 8 cores, with 35 to 40 minutes a harvest corner and 15 to 22 minutes a
+       build-up run.
+     - budget
+     - The build-up bench starts in conduction from the cell, with FLIP_REQ and RECT_EN from a small
+       co-simulated timer that follows the logic after COND falls. The harvest bench runs the clock
+       as a digital event, seven periods from rest, averaged over the last two. Every bench prints
+       its CPU time, and ``doc/bench_times.md`` holds the table from a sign-off run.
+     - ``.ci/run`` wall time, and ``doc/bench_times.md``.

@@ -128,7 +128,13 @@ Failures met while drawing it:
   at tt for both cell voltages, while ss_hot flipped at 78.8% and 81.4%, level with the schematic.
   This is the flip latch race of the design review (R12), which shows with the extracted kit buffers
   in front of flip_end. The same extracted matrix flips at tt in the models configuration, whose
-  buffers come from the kit's SPICE netlists (81.5% and 83.6%).
+  buffers come from the kit's SPICE netlists (81.5% and 83.6%). With the edge-set latch of flip_end
+  the extracted cell flips at every corner.
+- **Merged fingers moved the pin peak.** A flat extraction of our own with Magic's parallel fingers
+  merged (`ext2spice merge aggressive`, 66 devices) ran the flip bench in about 60% of the time of
+  signoff's extraction, one device a finger. At tt and 3.6 V it gave the same efficiency (82.46%
+  against 82.49%) but an LA peak of 5.37 V against 4.85 V, where the schematic reads 4.88 V. The
+  benches keep signoff's extraction, and the merged netlist was dropped.
 
 ## Rectifier and polarity comparator
 
