@@ -161,7 +161,7 @@ xlogic VDD 0 CLK RST_N pol cond full 0 0 0 0 0 0 0 0 0 0
 .options klu chgtol=1e-16
 .tran {max_step:.6e} {stop + RUN_MARGIN:.6e}
 .control
-save time v(VP) v(VN) v(LA) v(LB) i(vcell) i(vdd) v(flip_req) v(rect_en) v(cond) v(discharge) v(full)
+save time v(VP) v(VN) v(LA) v(LB) v(VOUT) i(vcell) i(vdd) v(flip_req) v(rect_en) v(cond) v(discharge) v(full)
 run
 wrdata {data} {" ".join(signals)}
 .endc
