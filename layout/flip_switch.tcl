@@ -48,6 +48,74 @@ mos fs_p40 pfet_g5v0d10v5 40 0.5 1 1 0 1
 mim fs_c4 4 4
 mim fs_c50 50 50
 
+# Clamp: 8 x 8 vertical PNPs with emitters on a metal3 plate and bases on a metal1/metal2 grid
+# that leaves at the top edge. Unit pitch is the generator's 6.44 um.
+proc clamp {name} {
+    load $name -silent
+    box values 0 0 0 0
+    set p [sky130::sky130_fd_pr__pnp_05v5_W3p40L3p40_defaults]
+    dict set p nx 8
+    dict set p ny 8
+    sky130::sky130_fd_pr__pnp_05v5_W3p40L3p40_draw $p
+    set step 6.44
+    set size [expr {6.7 + 7 * $step}]
+
+    # emitters
+    for {set i 0} {$i < 8} {incr i} {
+        for {set j 0} {$j < 8} {incr j} {
+            set ux [expr {$i * $step}]
+            set uy [expr {$j * $step}]
+            at [expr {$ux + 1.975}] [expr {$uy + 1.975}] [expr {$ux + 4.725}] [expr {$uy + 4.725}]
+            sky130::via1_draw
+            rect m2 [expr {$ux + 1.825}] [expr {$uy + 1.825}] [expr {$ux + 4.875}] [expr {$uy + 4.875}]
+            at [expr {$ux + 2.0}] [expr {$uy + 2.0}] [expr {$ux + 4.7}] [expr {$uy + 4.7}]
+            sky130::via2_draw
+            foreach {x1 y1 x2 y2} {1.04 1.6 1.21 5.1  5.49 1.6 5.66 5.1  1.6 1.04 5.1 1.21  1.6 5.49 5.1 5.66} {
+                at [expr {$ux + $x1}] [expr {$uy + $y1}] [expr {$ux + $x2}] [expr {$uy + $y2}]
+                sky130::mcon_draw
+            }
+        }
+    }
+    rect m3 0.5 0.5 [expr {$size - 0.5}] [expr {$size - 0.6}]
+
+    # base grid over the base rings
+    for {set k 0} {$k <= 8} {incr k} {
+        set lo [expr {$k == 0 ? 0.945 : ($k - 1) * $step + 5.395}]
+        set hi [expr {$k == 8 ? 7 * $step + 5.755 : $k * $step + 1.305}]
+        foreach layer {m1 m2} {
+            rect $layer $lo 0.945 $hi [expr {$size - 0.945}]
+            rect $layer 0.945 $lo [expr {$size - 0.945}] $hi
+        }
+        rect m2 $lo [expr {$size - 0.945}] $hi [expr {$size + 0.6}]
+        if {$k == 0 || $k == 8} continue
+        for {set j 0} {$j < 8} {incr j} {
+            centre [expr {($lo + $hi) / 2.0}] [expr {$j * $step + 3.35}] 1.2 2.4
+            sky130::via1_draw
+        }
+    }
+    rect m2 0.945 [expr {$size + 0.6}] [expr {$size - 0.945}] [expr {$size + 2.2}]
+    at 1.5 [expr {$size + 0.75}] [expr {$size - 1.5}] [expr {$size + 2.05}]
+    sky130::via2_draw
+    rect m3 0.945 [expr {$size + 0.6}] [expr {$size - 0.945}] [expr {$size + 2.2}]
+
+    # collector ring
+    foreach {x1 y1 x2 y2} [list 0.13 0.13 0.625 [expr {$size - 0.13}] \
+            [expr {$size - 0.625}] 0.13 [expr {$size - 0.13}] [expr {$size - 0.13}] \
+            0.13 0.13 [expr {$size - 0.13}] 0.625 \
+            0.13 [expr {$size - 0.625}] [expr {$size - 0.13}] [expr {$size - 0.13}]] {
+        rect m1 $x1 $y1 $x2 $y2
+    }
+    foreach {x1 y1 x2 y2} [list 0.29 0.8 0.46 [expr {$size - 0.8}] \
+            [expr {$size - 0.46}] 0.8 [expr {$size - 0.29}] [expr {$size - 0.8}] \
+            0.8 0.29 [expr {$size - 0.8}] 0.46 \
+            0.8 [expr {$size - 0.46}] [expr {$size - 0.8}] [expr {$size - 0.29}]] {
+        at $x1 $y1 $x2 $y2
+        sky130::mcon_draw
+    }
+    save $name
+}
+clamp fs_clamp
+
 # Measured from the generated cells: stripe offset, stripe centre, gate pad, ring bottom, half width, half height
 array set shape {
     fs_n4  {0.395 -0.155 2.12 -2.81 1.39 3.135}
@@ -308,6 +376,38 @@ foreach centre_x [list $sp_x $sn_x] drain {LA LB} source {VP VN} {
     set wx [expr {$centre_x + $side * 17.615}]
     rect mcon [expr {$wx - 0.085}] [expr {$ybig - 15.0}] [expr {$wx + 0.085}] [expr {$ybig + 15.0}]
     rect m1 [expr {$wx - 0.115}] [expr {$ybig - 15.06}] [expr {$wx + 0.115}] [expr {$ybig + 15.06}]
+}
+
+# CLAMPS
+# One clamp array per switch under the NMOS row. Emitters rise to LA and LB on metal5,
+# bases share a metal4 bus with a metal5 riser to the VOUT track, and the collector rings
+# join the NMOS guard ring.
+set clamp_top -20.0
+set clamp_size [expr {6.7 + 7 * 6.44}]
+set clamp_y [expr {$clamp_top - $clamp_size}]
+place fs_clamp -3.0 $clamp_y
+place fs_clamp 50.0 $clamp_y
+foreach x {5.0 25.0 45.0 56.0 76.0 96.0} {
+    rect m1 [expr {$x - 0.25}] [expr {$clamp_top - 0.6}] [expr {$x + 0.25}] -17.2
+}
+rect m4 -2.055 [expr {$clamp_top + 0.6}] [expr {50.0 + $clamp_size - 0.945}] [expr {$clamp_top + 2.2}]
+foreach x0 {-3.0 50.0} {
+    at [expr {$x0 + 1.5}] [expr {$clamp_top + 0.75}] [expr {$x0 + $clamp_size - 1.5}] [expr {$clamp_top + 2.05}]
+    sky130::via3_draw
+}
+rect m5 47.0 [expr {$clamp_top + 0.6}] 53.0 [expr {[track_y VOUT] + 0.8}]
+via4 50.0 [expr {$clamp_top + 1.4}] 1.2 1.2
+via4 50.0 [track_y VOUT] 1.2 1.2
+via3 50.0 [track_y VOUT]
+lappend rises [list VOUT 50.0]
+foreach x {41.0 59.0} net {LA LB} {
+    lassign $band($net) y1 y2
+    set landing [expr {$clamp_y + $clamp_size / 2.0}]
+    rect m5 [expr {$x - 2.5}] $landing [expr {$x + 2.5}] [expr {($y1 + $y2) / 2.0}]
+    via4 $x [expr {($y1 + $y2) / 2.0}] 5.0 5.0
+    via4 $x $landing 5.0 5.0
+    at [expr {$x - 2.4}] [expr {$landing - 2.4}] [expr {$x + 2.4}] [expr {$landing + 2.4}]
+    sky130::via3_draw
 }
 
 # SWITCH NETS UP TO THE CHANNEL

@@ -357,3 +357,13 @@ C {lab_pin.sym} 380 2880 0 1 {name=l73_G sig_type=std_logic lab=sn_pdrive2}
 C {lab_pin.sym} 420 2850 0 0 {name=l73_S sig_type=std_logic lab=sn_well}
 C {lab_pin.sym} 420 2880 0 0 {name=l73_B sig_type=std_logic lab=sn_well}
 T {weak on purpose, slow turn-off to the well level} 430 2810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pnp_05v5.sym} 2400 0 0 0 {name=QSPC model=pnp_05v5_W3p40L3p40 m=64 spiceprefix=X}
+C {lab_pin.sym} 2420 -30 0 0 {name=l90_E sig_type=std_logic lab=LA}
+C {lab_pin.sym} 2380 0 0 1 {name=l90_B sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 2420 30 0 0 {name=l90_C sig_type=std_logic lab=VSS}
+T {clamp on LA, 5.4 mA at VOUT + 0.9 V at ss and -40 C, mostly into the substrate} 2430 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pnp_05v5.sym} 2400 1680 0 0 {name=QSNC model=pnp_05v5_W3p40L3p40 m=64 spiceprefix=X}
+C {lab_pin.sym} 2420 1650 0 0 {name=l91_E sig_type=std_logic lab=LB}
+C {lab_pin.sym} 2380 1680 0 1 {name=l91_B sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 2420 1710 0 0 {name=l91_C sig_type=std_logic lab=VSS}
+T {clamp on LB, as QSPC} 2430 1610 0 0 0.2 0.2 {}

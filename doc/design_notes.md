@@ -53,12 +53,22 @@ Each entry is a failure met during design, with its cause and the fix that went 
   the first, but the residue decays through the well junction at only about 6 mA/us, so it opened
   with 1.3 to 3 mA and kicked its own pin. It now opens about 1.9 us later, from the blanking RC.
   The flip bench reads under 0.1 uA at that opening at every corner.
-- **Low pin above VOUT + 1.0 V (open).** Once the first switch opens, its pin rings about the other
-  pin toward twice the piezo voltage, so it always reaches the well junction. With 1.9 to 2.8 mA of
-  residue, LA and LB peak at VOUT + 1.0 to 1.4 V at every corner. Below -0.3 V, 0.13 mA of forward
-  current is already too much. Above, the junction holds VOUT + 1.0 V only up to about 1.4 mA at
+- **Low pin above VOUT + 1.0 V.** Once the first switch opens, its pin rings about the other pin
+  toward twice the piezo voltage, so it always reaches the well junction. With 1.9 to 2.8 mA of
+  residue, LA and LB peaked at VOUT + 1.0 to 1.4 V at every corner. Below -0.3 V, 0.13 mA of forward
+  current is already too much. Above, the junction held VOUT + 1.0 V only up to about 1.4 mA at
   tt and less at -40 C. That window is narrower than the detector's spread, so no trip point holds
-  it. A clamp path sized for about 4 mA at VOUT + 0.9 V at -40 C is still missing.
+  it. Each pin now has a clamp of 64 vertical PNPs (pnp_05v5_W3p40L3p40) with the emitter on the pin,
+  the base on VOUT and the collector on the substrate. It passes 5.4 mA at VOUT + 0.9 V at ss and
+  -40 C, about a tenth of it into VOUT and the rest into VSS, and it is reverse-biased whenever the
+  pin lies between -0.3 V and VOUT. The results are in the table below.
+- **Clamp diode stalled the simulator.** The first clamp was a p+ to n-well diode
+  (diode_pd2nw_05v5) of 19,600 um2 per pin. Every flip run with it stopped with "timestep too small"
+  just after the switches closed, and a diode of that size on its own, charged through 300 ohm
+  toward VOUT, stopped the same way while still reverse-biased. The kit's model gives the diode an
+  internal series resistance of 600 ohm um2 over its area (0.03 ohm here). With that parameter set
+  to zero, or to 1e-6, the same deck runs, so the trouble lies in that internal node. The PNP array
+  takes about an eighth of the diode's footprint for the same current, and its model runs cleanly.
 - **Charge injection.** The 1200 um NMOS turning off pushed LA to -0.45 V, and fast turn-on edges
   pushed the floating piezo to -0.43 V. Weak final driver stages now give edges of about 20 ns.
 - **Blanking of 2.7 us.** The MIM capacitor was larger than estimated. It was cut to 5 x 5 um, for
@@ -77,6 +87,22 @@ Each entry is a failure met during design, with its cause and the fix that went 
   never happened read 98%. The planted fault with the SP gates swapped showed it. The bench now
   signs the ratio, and a piezo that was not inverted reads negative.
 
+The flip bench on the extracted matrix with the clamps, nominal parts, gave the figures below. The
+highest pin is given above VOUT. Before the clamps the same bench read VOUT + 1.0 to 1.4 V.
+
+| Corner | VOUT | Highest LA | Highest LB | Lowest LA or LB | Efficiency, SP / SN | Residue |
+|---|---|---|---|---|---|---|
+| ss_cold | 3.0 V | +0.883 V | +0.883 V | -0.06 V | 80.7% / 80.8% | 2.56 mA |
+| ss_cold | 3.6 V | +0.887 V | +0.886 V | -0.07 V | 83.3% / 83.3% | 2.81 mA |
+| tt | 3.0 V | +0.774 V | +0.773 V | -0.08 V | 80.4% / 80.4% | 2.43 mA |
+| tt | 3.6 V | +0.777 V | +0.776 V | -0.08 V | 82.5% / 82.5% | 2.71 mA |
+| ss_hot | 3.0 V | +0.640 V | +0.642 V | -0.20 V | 78.0% / 78.0% | 1.98 mA |
+| ss_hot | 3.6 V | +0.647 V | +0.646 V | -0.26 V | 80.5% / 80.6% | 2.30 mA |
+| ff_hot | 3.0 V | +0.629 V | +0.627 V | -0.08 V | 79.8% / 79.8% | 2.01 mA |
+| ff_hot | 3.6 V | +0.633 V | +0.633 V | -0.09 V | 81.7% / 81.7% | 2.31 mA |
+
+Every case flipped once. The worst margin is 113 mV, at ss_cold and 3.6 V.
+
 ### Switch matrix layout
 
 The matrix is drawn by `layout/flip_switch.tcl` from the kit's Magic device generators. The 80 NMOS
@@ -89,6 +115,13 @@ drivers, well selector and MIM capacitors of each switch hang upside down in one
 switches, below a channel of metal3 tracks (one per net) that runs over the whole cell. Every
 terminal rises to its track on metal2. The 50 x 50 um reservoir of each well sits under the short
 devices of its row, and its two leads rise through gaps between them.
+
+Each clamp is an 8 x 8 array of the kit's fixed PNP cell (51.8 um square) under the NMOS row, SP's
+under its left half and SN's under its right half. There a 5 um metal5 riser drops straight from
+the LA or LB band onto the metal3 plate that joins the emitters, without crossing the other bands.
+The bases are joined by a metal1 and metal2 grid over the base rings and leave at the top edge on
+a metal4 bus, which a 6 um metal5 riser between the two PMOS takes up to the VOUT track. The
+collector rings are tied to the NMOS ring's metal1 by short metal1 straps.
 
 The extraction adds 4.05 pF of wiring capacitance over the whole cell.
 
@@ -108,7 +141,14 @@ a third of its end-to-end resistance.
 
 Every wire is below the 0.5 ohm budget. The four add about 1.0 ohm to the loop, which takes about
 1.6% off the flip efficiency (1.3 points at 80%). The NMOS path alone (band and stripes) is 0.12 to
-0.15 ohm. The cell is 457 x 99 um (45,200 um2). The control rows and their reservoirs take about two thirds of the
+0.15 ohm. The clamp riser to LA is about 0.3 ohm and the one to LB 0.25 ohm. The collector current, nine tenths
+of the clamp current, returns through the NMOS ring's 0.23 um metal1, the 0.3 um metal2 riser at its
+left end and the VSS track, which adds up to about 100 ohm for the SN clamp. A 4 mA pulse of about
+100 ns can therefore lift the ring by up to 0.4 V, less where the substrate shares the current. A wide metal1 plate between the clamps and the
+ring, and a wider VSS riser, would remove most of it. They are not drawn yet, and no run sees the
+figure, because the extraction is capacitance only.
+
+The cell is 458 x 153 um (70,000 um2) with the clamps, and 457 x 99 um (45,200 um2) without them. The control rows and their reservoirs take about two thirds of the
 width. A first floor plan with the rows above the channel and the reservoirs at their ends took
 565 x 153 um.
 
