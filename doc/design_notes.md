@@ -45,8 +45,8 @@ Each entry is a failure met during design, with its cause and the fix that went 
   190 ns) that left anything from forward to reverse current at the opening, depending on the part.
   The two inputs are now equal, and the delay alone leaves 1.9 to 2.8 mA flowing against the flip at
   the cell voltage. That is about what a 5 mV offset across the 2.3 ohm of switch and routes (2.2 mA)
-  can take away, so the residue keeps one sign. It goes upward, into the PMOS drain-to-well
-  junction, rather than into the substrate.
+  can take away, so the residue keeps one sign. It drives the pin upward, into the clamp, rather
+  than down into the NMOS drain-to-substrate junction.
 - **Ring on the low pin after opening.** Opening the switch on the high pin first left the pad on
   the low side ringing through the inductor, down to -0.52 V. The switch on the low pin opens first.
 - **Second switch opened with current flowing.** The switch on the high pin followed 150 ns after
