@@ -123,7 +123,7 @@ The bases are joined by a metal1 and metal2 grid over the base rings and leave a
 a metal4 bus, which a 6 um metal5 riser between the two PMOS takes up to the VOUT track. The
 collector rings are tied to the NMOS ring's metal1 by short metal1 straps.
 
-The extraction adds 4.05 pF of wiring capacitance over the whole cell.
+The extraction adds 5.14 pF of wiring capacitance over the whole cell (4.05 pF without the clamps).
 
 The drawn series resistance of each wire of the flip path is estimated below from its widths and
 squares, with typical sheet resistances (metal1 and metal2 0.125 ohm/sq, metal3 and metal4 0.047,
