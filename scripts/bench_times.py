@@ -18,8 +18,8 @@ def run_seconds(log_text):
 
 
 def collect(folder):
-    """{bench: {run: seconds or None}} from folder/spec/BENCH/RUN/run.log."""
-    logs = sorted(Path(folder).glob("spec/*/*/run.log"))
+    """{bench: {run: seconds or None}} from folder/spec/BENCH/RUN/run.log, or command.log for a command bench."""
+    logs = sorted(Path(folder).glob("spec/*/*/run.log")) + sorted(Path(folder).glob("spec/*/*/command.log"))
     if not logs:
         raise FileNotFoundError(f"no run logs under {folder}/spec")
     benches = {}

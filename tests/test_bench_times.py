@@ -12,8 +12,8 @@ DECK_LOG = "No. of Data Rows : 17682\nefficiency_pct = 8.1e+01\nTotal analysis t
 COMMAND_LOG = "net_power_uw = 27.0\ncpu_time_s = 612.5\n"
 
 
-def write_run(folder, bench, run, text):
-    log = folder / "spec" / bench / run / "run.log"
+def write_run(folder, bench, run, text, name="run.log"):
+    log = folder / "spec" / bench / run / name
     log.parent.mkdir(parents=True)
     log.write_text(text)
 
@@ -36,7 +36,7 @@ def test_sums_per_bench_and_sorts_the_costliest_first(tmp_path):
     write_run(tmp_path, "bias", "tt", "Total analysis time (seconds) = 600\n")
     write_run(tmp_path, "polarity", "ss_cold", "Total analysis time (seconds) = 48\n")
     write_run(tmp_path, "polarity", "tt", "Total analysis time (seconds) = 24\n")
-    write_run(tmp_path, "harvest", "tt", "no time here\n")
+    write_run(tmp_path, "harvest", "tt", "no time here\n", "command.log")
     benches = bench_times.collect(tmp_path)
     assert benches["flip"] == {"tt_vcell_3.0": 30.0, "tt_vcell_3.6": 90.0}
     rows = bench_times.table(benches).splitlines()[2:]
