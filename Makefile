@@ -95,11 +95,12 @@ REVIEW_RUNS := start_low amplitude_step full_while_harvesting reset_while_harves
 
 review-runs: all
 	@mkdir -p build/review
+	@echo "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')" > build/review/commit
 	for run in $(REVIEW_RUNS); do \
 	    signoff sim signoff/haivolt.toml review_$$run --corner tt -j 1 --out build/review/$$run \
 	        > build/review/$$run.txt 2>&1 & \
 	done; wait
-	@echo "# Written by make review-runs: signoff sim of each review bench at tt, on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')." > doc/review_runs.txt
+	@echo "# Written by make review-runs: signoff sim of each review bench at tt, on commit $$(cat build/review/commit)." > doc/review_runs.txt
 	for run in $(REVIEW_RUNS); do echo "## $$run" >> doc/review_runs.txt; cat build/review/$$run.txt >> doc/review_runs.txt; done
 
 # CROSSED CORNERS
