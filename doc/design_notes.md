@@ -101,7 +101,9 @@ highest pin is given above VOUT. Before the clamps the same bench read VOUT + 1.
 | ff_hot | 3.0 V | +0.629 V | +0.627 V | -0.08 V | 79.8% / 79.8% | 2.01 mA |
 | ff_hot | 3.6 V | +0.633 V | +0.633 V | -0.09 V | 81.7% / 81.7% | 2.31 mA |
 
-Every case flipped once. The worst margin is 113 mV, at ss_cold and 3.6 V.
+Every case flipped once. The worst margin is 113 mV, at ss_cold and 3.6 V. The 30-sample mismatch
+run at tt and 3.0 V keeps LA at VOUT + 0.76 to 0.78 V and LB at VOUT + 0.76 to 0.78 V, with residues
+of 1.5 to 4.4 mA and efficiencies of 78.2 to 81.1%. Before the clamps it read VOUT + 1.09 to 1.48 V.
 
 ### Switch matrix layout
 
