@@ -147,10 +147,12 @@ not been run to the end yet.
        opened 150 ns after the first with 1.3 to 3 mA left.
      - margin
      - The second switch now opens about 1.9 us after the first, from the blanking RC, with under
-       0.1 uA left. The residue at the first opening (1.9 to 2.8 mA) still lifts the low pin onto
-       the PMOS drain-to-well junction.
-     - Rows ``flip_la_high`` and ``flip_lb_high`` at every corner and their mismatch rows. Open
-       while LA and LB exceed VOUT + 1.0 V (see ``signoff/pending``).
+       0.1 uA left. The residue at the first opening (1.9 to 2.8 mA) goes into a clamp of 64
+       vertical PNPs on each of LA and LB (emitter on the pin, base on VOUT), which passes 5.4 mA
+       at VOUT + 0.9 V at ss and -40 C and is reverse-biased while the pin lies between -0.3 V and
+       VOUT.
+     - Rows ``flip_la_high``, ``flip_lb_high``, ``flip_la_low`` and ``flip_lb_low`` at every corner
+       and both cell voltages, and their mismatch rows at tt.
    * - R15
      - Blanking was a ramp from the bias current, about 0.9 us at ff_hot, and the flip bench fed
        flip_end from an ideal 25 nA.
