@@ -77,9 +77,17 @@ setup:
 # lists what is not met yet.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# The configurations run side by side, so that one fills the cores that the other's long runs leave idle.
 test: setup all
 	$(PYTHON) -m pytest -q tests
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    (signoff run $$config > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.status) & \
+	done; wait
+	status=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); cat build/$$name.signoff.log; \
+	    [ "$$(cat build/$$name.signoff.status)" = 0 ] || status=1; \
+	done; \
 	echo "--- signoff/pending ---"; cat signoff/pending; exit $$status
 
 # MAIN JOB

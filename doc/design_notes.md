@@ -82,7 +82,9 @@ Each entry is a failure met during design, with its cause and the fix that went 
 - **Flips missed or cut short in the new benches.** Besides the missed flips of the harvest deck
   (see Benches), a trial start of the build-up bench with the piezo open 12 mV above VOUT and 3 uA
   of piezo current (tt, 3.6 V) opened SP 3.3 us into the flip, where VP and VN cross, and kept 28%
-  of the voltage. Neither is analysed or fixed yet, and both are on the pending list.
+  of the voltage. Both were met with the earlier latch. With the edge-set latch the harvest deck at
+  a 10 us step still took one flip of the logic's own inside its window at ss_cold (see Benches),
+  and the build-up trial has not been run again. Both stand on the pending list.
 - **A missed flip read as a good one.** The flip bench took |V after| / |V before|, so a flip that
   never happened read 98%. The planted fault with the SP gates swapped showed it. The bench now
   signs the ratio, and a piezo that was not inverted reads negative.
@@ -296,7 +298,10 @@ Failures met while drawing it:
   review, R12), which the step history before the FLIP_REQ edge can tip either way. The deck keeps
   the 1 us limit until that set no longer races. At 1 us it takes 12.1 CPU-minutes at tt (8.3 for
   the co-simulated macro, 3.9 for the gate-level logic) and gives 27.03 uW net, against 27.0 uW
-  from the old eight-period deck, and ss_cold flipped every time (27.72 uW gross).
+  from the old eight-period deck, and ss_cold flipped every time (27.72 uW gross). With the
+  edge-set latch of flip_end and the extracted matrix, the seven-period deck at 10 us harvested
+  24.50 uW net at ff_hot with no flip of its own in the window, but at ss_cold it took one (21.86 uW
+  net), so the deck still runs at 1 us.
 - **Pins below -0.3 V at the end of a discharge.** The discharge bench takes VP, VN, LA and LB to
   -0.45 to -0.53 V at tt when the switches open, with only 0.15 mA left in the inductor, and the
   lowest pin to -0.41 V at ss_hot and ff_hot and -0.63 V at ss_cold. Both pins
