@@ -78,7 +78,8 @@ meas tran piezo_before find piezo at=$&flip_time
 meas tran piezo_after find piezo at=$&buildup_end
 meas tran piezo_flipped find piezo at=$&flip_end
 let flip_pct = -100 * piezo_flipped / piezo_before
-let ratio_pct = abs(piezo_after) / cell * 100
+* A piezo left uninverted reads negative, so a missed flip can never pass for a build-up.
+let ratio_pct = -100 * piezo_after * piezo_before / abs(piezo_before) / cell
 
 * PINS DURING THE BUILD-UP
 meas tran la_min_v min v(LA) from=$&flip_time to=$&buildup_end

@@ -32,70 +32,66 @@ stage, used by the logic bench and the model bench.
 
 ## Results
 
-The figures in the table below come from the schematic netlists of the leaf cells, in one
-`signoff run signoff/haivolt.toml` in a fresh clone made before the switch matrix was drawn. Each
-names its bench and the corners it covers. In that run the bias row could not run, because its deck
-did not use the corner's `{vdd}`. The deck now loads IB_POL with the polarity comparator on VDD, and
-its figure below is from `signoff sim signoff/haivolt.toml bias` at the four corners; the whole
-sign-off has not been run again since.
+The switch matrix flip_switch is drawn, and every bench that holds it simulates signoff's extraction
+of the layout. The other analog cells are schematics, and the sequencer is co-simulated from its RTL
+or simulated as synthesised kit cells. Unless a row names another run, each figure below comes from
+one `bash .ci/run` in a fresh clone on commit @COMMIT@, which runs `signoff run` on both
+configurations in `signoff/`.
 
 | Row of the specification | Limit | Result | Bench, corners |
 |---|---|---|---|
-| Flip efficiency from the cell voltage | at least 65% | 78.5% worst (ss_hot, 3.0 V), up to 84.1% | flip, all four corners at 3.0 and 3.6 V |
-| Piezo after one flip and a quarter period, share of the cell | at least 70% | 105.7% worst (ff_hot, 3.6 V), up to 112.2% | buildup, all four corners at 3.0 and 3.6 V |
-| Rising VOUT threshold error, mean +/- 3 sigma | within 60 mV | -13.1 to +19.9 mV (tt), 20.6 mV worst (ss_cold) | hysteresis, 30 mismatch samples at each corner |
-| Falling VOUT threshold error, mean +/- 3 sigma | within 60 mV | -18.3 to +14.7 mV (tt), 18.8 mV worst (ss_cold) | hysteresis, 30 mismatch samples at each corner |
-| Control quiescent current, VOUT and VDD | at most 1.5 uA | 0.33 uA | quiescent, tt, synthesised logic as kit cells |
-| Net power into 3.3 V at 1 V amplitude | at least 9.18 uW (tt), 3.06 uW (corners) | 27.0 uW at tt; 22.2 uW worst (ss_hot), 25.0 uW at ff_hot, 27.6 uW at ss_cold | harvest, all four corners |
-| Bias settling after 2 us and 2 ms VOUT ramps | at most 200 us | 2.78 us worst (ss_cold, 2 us ramp) | bias, all four corners, from `signoff sim` after its deck was changed (see above) |
-| Model net power over the ideal bridge | at least 3x | 9.03x | model, tt |
-| Model flip efficiency against the transistors | within 3 points | 0.046 points worst (ff_hot) | model, all four corners |
-| Quarter code against period / 4, normal mode | within 1 LSB | 0.70 LSB | logic, RTL on the real-number model |
-| Quarter code against forced period / 4, test mode | within 1 LSB | 0.50 LSB | logic, RTL on the real-number model |
-| Failed checks of the logic bench | 0 | 0 | logic |
-| Unknown outputs after reset (Icarus) | 0 | 0 | logic |
-| Routing violations after the OpenROAD flow | 0 | 0 | flow |
-| Worst setup and hold slack, slow and fast corners, 5% derate | not negative | 18304 ns and 0.160 ns | flow |
+@TABLE@
+
+Rows of the project's own stand beside these in `signoff/haivolt.toml`: the flip's pin range and
+switch closures on nominal parts at every corner, the same with 30 mismatch samples at tt and 3.0 V,
+the discharge bench and the harvest bench's steady window. What is not met stands in `signoff/pending`
+with its best figure and reason, and CI prints that list. Only `SIGNOFF PASS` from `signoff run` is
+signed off.
 
 ![Harvest bench at tt](doc/harvest_tt.png)
 
-The plot is the harvest bench at tt from the same run: the open piezo swings about zero during
-acquisition, the first flip lands on a peak, one pumping flip follows, and from 28 ms every flip is
-started by the end of conduction. The spikes in the cell current are the level shifters and the
-monitor's sampling drawing from VOUT.
+The plot is the harvest bench at tt from an earlier eight-period run of the whole macro on the
+schematic matrix: the open piezo swings about zero during acquisition, the first flip lands on a
+peak, one pumping flip follows, and from 28 ms every flip is started by the end of conduction. The
+spikes in the cell current are the level shifters and the monitor's sampling drawing from VOUT.
 
-The harvest bench simulates the whole macro from rest for six vibration periods with the
+The harvest bench simulates the whole macro from rest for seven vibration periods with the
 sequencer co-simulated from its RTL, and averages the power into the cell over the last two, where
-every flip follows the end of conduction. It then simulates the synthesised sequencer as kit cells
-at the same corner and subtracts its supply power, with the VDD power of the analog blocks. The
-plot above comes from the earlier eight-period deck.
-
-Only `SIGNOFF PASS` from `signoff run` is signed off. Rows that are not met stand in
-`signoff/pending` with their best figure and reason, and CI prints that list.
+every flip must follow the end of conduction. It then simulates the synthesised sequencer as kit
+cells at the same corner and subtracts its supply power, with the VDD power of the analog blocks.
 
 ### Drawn switch matrix
 
-The switch matrix flip_switch is drawn by one Magic script, `layout/flip_switch.tcl` (`make layout`
-builds `build/layout/flip_switch.gds`, `make layout-picture` the picture below). Its own
-configuration, `signoff/flip_switch.toml` of kind analog, holds the flip row on the extracted cell.
-`signoff run signoff/flip_switch.toml --only drc,lvs,pex,faults` passes: no DRC error in KLayout or
-Magic, an LVS match, and the planted layout fault caught by LVS. In `signoff/haivolt.toml` the flip
-bench and every bench that holds the matrix now simulate its extraction. The figures below are from
-`signoff sim` runs of the flip bench on the extracted cell, one corner at a time.
+The switch matrix is drawn by one Magic script, `layout/flip_switch.tcl` (`make layout` builds
+`build/layout/flip_switch.gds`, `make layout-picture` the picture below). The NMOS fingers of SP and
+SN alternate in one row, each PMOS pair sits in its own well, and 64 vertical PNPs on each of LA and
+LB clamp the inductor pins to VOUT. Its configuration, `signoff/flip_switch.toml` of kind analog,
+holds the flip row on the extracted cell with the bench's kit buffers extracted too. It passes DRC
+in KLayout and Magic and LVS, and its planted layout fault is caught by LVS.
 
-| Configuration | Corner | 3.0 V cell | 3.6 V cell |
-|---|---|---|---|
-| flip_switch (kit buffers extracted) | tt | no flip (flip_end, design review R12) | no flip |
-| flip_switch | ss_cold | 81.9% | 84.4% |
-| flip_switch | ss_hot | 78.8% | 81.4% |
-| flip_switch | ff_hot | 80.8% | 82.6% |
-| haivolt (kit buffers from their SPICE netlists) | tt | 81.5% | 83.6% |
+| Corner | Extracted, 3.0 V cell | Extracted, 3.6 V cell | Schematic, 3.0 V | Schematic, 3.6 V |
+|---|---|---|---|---|
+@FLIPTABLE@
 
-The flip bench no longer simulates the schematic of the matrix, so the planted fault with the SP
-gates swapped now swaps the drawn gate wiring instead. With it the flip bench of
-`signoff/haivolt.toml` read -96.6 to -98.2% at every corner, against 78.8 to 84.4% without it.
+The extracted figures come from `signoff/flip_switch.toml` in the CI run above, the schematic ones
+from `signoff sim signoff/haivolt.toml flip --schematic --samples 0` at each corner on commit
+@SCHCOMMIT@. The limit is 65%. The row stays open in `signoff/pending` only because flip_end, bias
+and polarity, which the bench holds, are not drawn.
 
 ![Switch matrix layout](doc/flip_switch_layout.png)
+
+### Runs outside CI
+
+- `make crossed` runs each block's shortest bench (flip, rectifier, polarity, hysteresis, bias) on
+  nominal parts at six crossings of process, supply, temperature and passives, and records them in
+  `doc/crossed_corners.txt`. Every row held there. The lowest flip efficiency from the cell voltage
+  was 78.2% (ss at 105 C and 1.62 V with low passives, 3.0 V cell), the highest inductor pin
+  VOUT + 0.89 V (ff at -40 C and 1.98 V with high passives, 3.6 V cell), and the lowest -0.26 V.
+- `make review-runs` runs four mode changes of the whole macro at tt and records them, failures
+  too, in `doc/review_runs.txt`. They ran before the LA and LB clamps. Three runs resumed
+  harvesting but took the pins outside their range, and a start from 0.8 V into a 3.55 V cell
+  never flipped (see `signoff/pending`).
+- `doc/bench_times.md` gives the CPU time of every bench in the CI run above.
 
 ## Ports
 

@@ -307,6 +307,9 @@ Failures met while drawing it:
   lowest pin to -0.41 V at ss_hot and ff_hot and -0.63 V at ss_cold. Both pins
   are then near 0 V, GP and GN are off, and only the pads hold the common mode, so the charge that
   the switch gates release on turn-off pulls all four pins into the junctions. This is not fixed.
+- **Mode-change runs lost at the last step.** The first `make review-runs` with the faster harvest
+  deck simulated 13 CPU-minutes and then stopped at `wrdata` with "no such vector VOUT", because the
+  deck saves only the vectors it names and VOUT was not among them. The deck now saves VOUT too.
 - **Flip bench too slow for a mismatch row.** Two instances at a 2 ns maximum step took about 80
   CPU-seconds a run, and the mismatch rows need 240 runs. The bench now runs its three flips one
   after the other on one instance (`alterparam` and `reset` keep the sample's mismatch), at a 5 ns
