@@ -28,14 +28,16 @@ xreset reset_source 0 0 bench_vdd bench_vdd RST_N sky130_fd_sc_hd__buf_2
 
 xmacro VP VN LA LB VOUT VDD 0 VREF CLK RST_N 0 0 0 0 0 0 0 0 0 0 q6 q5 q4 q3 q2 q1 q0 haivolt
 
-* One whole monitor sampling period of 32 clocks, after the reset discharge.
-.options klu
-.tran 1u 1.3m
+* One whole monitor sampling period of 32 clocks, after the eight-clock discharge that reset starts.
+* The kit cells in flip_end switch a few fF, below the default charge tolerance.
+.options klu chgtol=1e-16
+.tran 1u 1.45m
 .control
 save time i(vout) i(vdd)
 run
-meas tran iout_avg avg i(vout) from=0.3m to=1.2765625m
-meas tran idd_avg avg i(vdd) from=0.3m to=1.2765625m
+meas tran iout_avg avg i(vout) from=0.45m to=1.4265625m
+meas tran idd_avg avg i(vdd) from=0.45m to=1.4265625m
+meas tran idd_early avg i(vdd) from=0.3m to=0.45m
 let total = -(iout_avg + idd_avg) * 1e6
 let vout_part = -iout_avg * 1e6
 let vdd_part = -idd_avg * 1e6

@@ -35,12 +35,27 @@ stage, used by the logic bench and the model bench.
 The switch matrix flip_switch is drawn, and every bench that holds it simulates signoff's extraction
 of the layout. The other analog cells are schematics, and the sequencer is co-simulated from its RTL
 or simulated as synthesised kit cells. Unless a row names another run, each figure below comes from
-one `bash .ci/run` in a fresh clone on commit @COMMIT@, which runs `signoff run` on both
+one `bash .ci/run` in a fresh clone on commit aa516cd, which runs `signoff run` on both
 configurations in `signoff/`.
 
 | Row of the specification | Limit | Result | Bench, corners |
 |---|---|---|---|
-@TABLE@
+| Flip efficiency from the cell voltage | at least 65% | 78.0% worst (ss_hot, 3.0 V), up to 83.3% | flip, all four corners at 3.0 and 3.6 V |
+| Flip efficiency, extracted matrix and kit buffers | at least 65% | 78.0% worst (ss_hot, 3.0 V), up to 83.3% (open, see below) | flip in `signoff/flip_switch.toml`, all four corners |
+| Piezo after one flip and a quarter period, share of the cell | at least 70% | 104.9% worst (ff_hot, 3.6 V), up to 111.5% | buildup, all four corners at 3.0 and 3.6 V |
+| Rising VOUT threshold error, mean +/- 3 sigma | within 60 mV | 20.6 mV worst (ss_cold) | hysteresis, 30 mismatch samples at each corner |
+| Falling VOUT threshold error, mean +/- 3 sigma | within 60 mV | -18.8 mV worst (ss_cold) | hysteresis, 30 mismatch samples at each corner |
+| Control quiescent current, VOUT and VDD | at most 1.5 uA | 0.48 uA (22.4 uA in the CI run, before the deck fix in the design notes) | quiescent, tt, synthesised logic as kit cells, `signoff sim` on the final commit |
+| Net power into 3.3 V at 1 V amplitude | at least 9.18 uW (tt), 3.06 uW (corners) | 24.7 uW at tt; 24.5 uW worst (ff_hot), up to 27.2 uW | harvest, all four corners |
+| Bias settling after 2 us and 2 ms VOUT ramps | at most 200 us | 2.78 us worst (ss_cold) | bias, all four corners |
+| Model net power over the ideal bridge | at least 3x | 9.12x | model, tt |
+| Model flip efficiency against the transistors | within 3 points | 1.18 points worst (ss_cold) | model, all four corners |
+| Quarter code against period / 4, normal mode | within 1 LSB | 0.70 LSB | logic, RTL on the real-number model |
+| Quarter code against forced period / 4, test mode | within 1 LSB | 0.50 LSB | logic, RTL on the real-number model |
+| Failed checks of the logic bench | 0 | 0 | logic |
+| Unknown outputs after reset (Icarus) | 0 | 0 | logic |
+| Routing violations after the OpenROAD flow | 0 | 0 | flow |
+| Worst setup and hold slack, slow and fast corners, 5% derate | not negative | 18305 ns and 0.154 ns | flow |
 
 Rows of the project's own stand beside these in `signoff/haivolt.toml`: the flip's pin range and
 switch closures on nominal parts at every corner, the same with 30 mismatch samples at tt and 3.0 V,
@@ -71,11 +86,14 @@ in KLayout and Magic and LVS, and its planted layout fault is caught by LVS.
 
 | Corner | Extracted, 3.0 V cell | Extracted, 3.6 V cell | Schematic, 3.0 V | Schematic, 3.6 V |
 |---|---|---|---|---|
-@FLIPTABLE@
+| tt | 80.4% | 82.5% | 80.1% | 82.2% |
+| ss_cold | 80.7% | 83.3% | 80.6% | 83.1% |
+| ss_hot | 78.0% | 80.5% | 77.8% | 80.3% |
+| ff_hot | 79.8% | 81.7% | 79.6% | 81.4% |
 
 The extracted figures come from `signoff/flip_switch.toml` in the CI run above, the schematic ones
 from `signoff sim signoff/haivolt.toml flip --schematic --samples 0` at each corner on commit
-@SCHCOMMIT@. The limit is 65%. The row stays open in `signoff/pending` only because flip_end, bias
+74422e8. The limit is 65%. The row stays open in `signoff/pending` only because flip_end, bias
 and polarity, which the bench holds, are not drawn.
 
 ![Switch matrix layout](doc/flip_switch_layout.png)

@@ -307,6 +307,14 @@ Failures met while drawing it:
   lowest pin to -0.41 V at ss_hot and ff_hot and -0.63 V at ss_cold. Both pins
   are then near 0 V, GP and GN are off, and only the pads hold the common mode, so the charge that
   the switch gates release on turn-off pulls all four pins into the junctions. This is not fixed.
+- **Quiescent bench read 22.4 uA.** With the eight-clock discharge and the extracted matrix, the
+  quiescent bench gave 22.4 uA at tt, 18.8 uA of it from VDD, against 0.33 uA before. Its window
+  also began inside the discharge that reset now starts, and the deck was the one bench holding
+  flip_end without `chgtol=1e-16`. At the operating point the polarity comparator's output and the
+  monitor's latch sat at mid-rail with VP equal to VN, and with the default charge tolerance they
+  stayed there, so their kit buffers conducted through. The deck now sets the same tolerance and
+  averages one sampling period from 0.45 ms, after the discharge, and reads 0.48 uA at tt. Why the
+  default tolerance held the latches at balance was not analysed further.
 - **Mode-change runs lost at the last step.** The first `make review-runs` with the faster harvest
   deck simulated 13 CPU-minutes and then stopped at `wrdata` with "no such vector VOUT", because the
   deck saves only the vectors it names and VOUT was not among them. The deck now saves VOUT too.
