@@ -66,17 +66,20 @@ def powers(cell_current, cell_voltage, analog_vdd_current, logic_vdd_current, vd
     return gross, control, gross - control
 
 
+def crossings(values, threshold, rising=True):
+    """Mask over samples 1 to n of the rising (or falling) crossings of threshold."""
+    above = values > threshold
+    return above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1]
+
+
 def count_edges(values, threshold):
     """Rising crossings of threshold."""
-    above = values > threshold
-    return int(np.count_nonzero(above[1:] & ~above[:-1]))
+    return int(np.count_nonzero(crossings(values, threshold)))
 
 
 def edge_times(time, values, threshold, rising=True):
     """Times of the samples just after each rising (or falling) crossing of threshold."""
-    above = values > threshold
-    crossing = above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1]
-    return time[1:][crossing]
+    return time[1:][crossings(values, threshold, rising)]
 
 
 def own_flips(time, flip_req, cond, threshold, latency):
