@@ -37,7 +37,6 @@ save time i(vout) i(vdd)
 run
 meas tran iout_avg avg i(vout) from=0.45m to=1.4265625m
 meas tran idd_avg avg i(vdd) from=0.45m to=1.4265625m
-meas tran idd_early avg i(vdd) from=0.3m to=0.45m
 let total = -(iout_avg + idd_avg) * 1e6
 let vout_part = -iout_avg * 1e6
 let vdd_part = -idd_avg * 1e6
