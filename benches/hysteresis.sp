@@ -42,7 +42,9 @@ xload full 0 0 vdd vdd full_sync sky130_fd_sc_hd__buf_2
 
 .control
 save v(vout) v(full) vcell#branch
-tran 0.1u 3.02m 0 0.1u
+* VOUT moves 0.25 mV a microsecond, and the thresholds are read by interpolation at FULL's edge:
+* a 1 us step moved them by 0.011 mV at tt against a 0.1 us step.
+tran 0.1u 3.02m 0 1u
 let half = vdd/2
 
 * THRESHOLDS

@@ -19,7 +19,7 @@ VCELL = 3.3
 CLOCK = 32768.0
 PERIODS = 7
 WINDOW_PERIODS = 2
-MAX_STEP = 1e-6                 # at 10 us ss_cold took a flip of its own inside the window
+MAX_STEP = 2e-6                 # at 10 us ss_cold took a flip of its own inside the window
 FLIP_LATENCY = 4 / CLOCK
 RUN_MARGIN = 20e-6              # past the last window, which ends on a rounded stop time
 LOGIC_START = 0.3e-3
@@ -201,13 +201,27 @@ wrdata logic.data i(vdd)
 
 
 def simulate(folder, name, text):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", deck.name, "-o", f"{name}.log"], cwd=folder)
-    log = (folder / f"{name}.log").read_text(errors="replace")
-    errors = [line for line in log.splitlines() if re.match(r"\s*(error|.*simulation interrupted)", line, re.I)]
-    if done.returncode or errors:
-        raise RuntimeError(f"{name}: ngspice failed: {'; '.join(errors[:3]) or done.returncode}")
+    simulate_together(folder, {name: text})
+
+
+def simulate_together(folder, decks):
+    """Run ngspice on each deck (name: text) at once, one process each, and fail if any run failed.
+
+    The gate-level logic deck spends minutes expanding its kit cells' device models, so it runs beside the
+    analog decks rather than after them; the CPU time is the same."""
+    runs = {}
+    for name, text in decks.items():
+        (folder / f"{name}.sp").write_text(text)
+        runs[name] = subprocess.Popen(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"], cwd=folder)
+    codes = {name: run.wait() for name, run in runs.items()}
+    failures = []
+    for name, code in codes.items():
+        log = (folder / f"{name}.log").read_text(errors="replace")
+        errors = [line for line in log.splitlines() if re.match(r"\s*(error|.*simulation interrupted)", line, re.I)]
+        if code or errors:
+            failures.append(f"{name}: ngspice failed: {'; '.join(errors[:3]) or code}")
+    if failures:
+        raise RuntimeError("; ".join(failures))
 
 
 def main():
@@ -217,8 +231,7 @@ def main():
     stop = PERIODS / FREQUENCY
     start = stop - WINDOW_PERIODS / FREQUENCY
 
-    simulate(folder, "harvest", cosim_deck(header, netlist, vdd, stop))
-    simulate(folder, "logic", logic_deck(header, vdd))
+    simulate_together(folder, {"harvest": cosim_deck(header, netlist, vdd, stop), "logic": logic_deck(header, vdd)})
 
     run = read_columns(folder / "harvest.data", ["vpiezo", "icell", "ivdd", "flip_req", "rect_en", "cond"])
     logic = read_columns(folder / "logic.data", ["ivdd"])

@@ -148,24 +148,26 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     vcell = float(os.environ["SIGNOFF_VCELL"])
 
+    # BLOCK SIMULATIONS, side by side: the switches' resistance, the idle analog blocks, the gate-level
+    # logic and the transistor flip for the comparison
+    harvest.simulate_together(folder, {
+        "switch": resistance_deck(header, netlist, vdd, vcell),
+        "idle": idle_deck(header, netlist, vdd, harvest.VCELL),
+        "logic": harvest.logic_deck(header, vdd),
+        "flip": flip_deck(header, netlist, vdd, vcell),
+    })
+
     # PARAMETERS FROM THE BLOCKS
-    harvest.simulate(folder, "switch", resistance_deck(header, netlist, vdd, vcell))
     sweep = harvest.read_columns(folder / "switch.data", ["sp", "sn"])
     levels = sweep["time"]
     loop = (weighted_resistance(levels, sweep["sp"] / TEST_CURRENT, vcell)
             + weighted_resistance(levels, sweep["sn"] / TEST_CURRENT, vcell) + INDUCTOR_RESISTANCE)
     eta = flip_efficiency(loop)
-
-    harvest.simulate(folder, "idle", idle_deck(header, netlist, vdd, harvest.VCELL))
     idle = harvest.read_columns(folder / "idle.data", ["iout", "ivdd"])
-    harvest.simulate(folder, "logic", harvest.logic_deck(header, vdd))
     logic = harvest.read_columns(folder / "logic.data", ["ivdd"])
     control = (-harvest.average(idle["time"], idle["iout"], IDLE_START, IDLE_STOP) * harvest.VCELL
                - harvest.average(idle["time"], idle["ivdd"], IDLE_START, IDLE_STOP) * vdd
                - harvest.average(logic["time"], logic["ivdd"], harvest.LOGIC_START, harvest.LOGIC_STOP) * vdd)
-
-    # TRANSISTOR FLIP FOR THE COMPARISON
-    harvest.simulate(folder, "flip", flip_deck(header, netlist, vdd, vcell))
     transistor = flip_figure((folder / "flip.log").read_text(errors="replace"))
 
     net = model_power(folder, eta, control)

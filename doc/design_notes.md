@@ -302,6 +302,23 @@ Failures met while drawing it:
   edge-set latch of flip_end and the extracted matrix, the seven-period deck at 10 us harvested
   24.50 uW net at ff_hot with no flip of its own in the window, but at ss_cold it took one (21.86 uW
   net), so the deck still runs at 1 us.
+- **Harvest deck at a 2 us step.** The CI run's seven-period deck took 18 to 20 CPU-minutes a corner
+  at 1 us, with the gate-level logic run after it, and the harvest bench was the longest job of CI.
+  At 2 us the four corners gave the same net power to 0.01 uW at ss_cold, ss_hot and ff_hot, with
+  every flip in the window after a COND fall, and the deck took about a fifth less. At tt the 1 us
+  run had read 24.73 uW because its last flip in the window stopped 3.5 us in, at -0.29 V, and
+  ended at 0.80 V from -3.31 V. The 2 us run completed that flip and reads 26.39 uW. A rerun of the
+  1 us deck with more nodes saved followed another path from 28 ms on (the co-simulated clock and
+  the analog steps can meet in a different order), so the cut flip was not caught in the act. The
+  rerun showed something else at tt: at the fall of FLIP_REQ the done latch (the a21o fed back on
+  itself) dropped within one step while its inputs held it, and ON_P and ON_N both rose for about
+  45 ns. It is the event behind the mismatch row's double flips (see the pending list), here on a
+  nominal part. The deck now runs at 2 us, and the gate-level logic deck runs beside it.
+- **Gate-level logic deck dominated by netlist expansion.** The deck for the synthesised sequencer
+  spends about five minutes in ngspice's subcircuit and parameter expansion before its first step
+  (297 s of 302 s for a 10 us run), because every kit transistor is a subcircuit that carries its
+  own 48 model bins. The time grows faster than the cell count (8 s for 80 cells, 40 s for 160,
+  297 s for all 333). The harvest and model benches now start it beside their other decks.
 - **Pins below -0.3 V at the end of a discharge.** The discharge bench takes VP, VN, LA and LB to
   -0.45 to -0.53 V at tt when the switches open, with only 0.15 mA left in the inductor, and the
   lowest pin to -0.41 V at ss_hot and ff_hot and -0.63 V at ss_cold. Both pins
