@@ -6,7 +6,7 @@ PYTHON    ?= python3
 PYTHON_EXE ?= $(PYTHON)
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists logic layout layout-picture logic-bench test harvest review-runs crossed clean
+.PHONY: all setup netlists logic layout layout-picture logic-bench test harvest review-runs crossed sweeps flip-curves clean
 
 all: netlists logic layout build/tests/tb_model_power.vvp
 
@@ -128,6 +128,12 @@ crossed: all
 	    echo "## $$bench at $$corner" >> doc/crossed_corners.txt; \
 	    grep -v '^Not a sign-off' build/crossed/$$bench.$$corner.txt >> doc/crossed_corners.txt; \
 	done; done
+
+# FLIP CURVES
+# The flip bench at every corner and cell voltage, schematic and extracted, for the datasheet. It
+# takes about an hour of CPU, so it stays outside CI.
+flip-curves: setup all
+	$(PYTHON_EXE) scripts/flip_curves.py
 
 # LOGIC BENCH ON THE MODEL
 MODEL := model/haivolt_model.sv

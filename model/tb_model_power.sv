@@ -7,10 +7,12 @@ module tb_model_power;
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
   logic       pol, cond, full, flip_req, discharge, rect_en, sample;
+  logic       test_mode = 1'b0;
+  logic [8:0] test_period = 9'd0;
   logic [6:0] quarter;
 
   harvest_ctrl control (
-      .clk, .rst_n, .pol, .cond, .full, .test_mode(1'b0), .test_period(9'd0),
+      .clk, .rst_n, .pol, .cond, .full, .test_mode, .test_period,
       .flip_req, .discharge, .rect_en, .sample, .quarter
   );
 
@@ -18,23 +20,35 @@ module tb_model_power;
 
   always #(HALF_CLOCK_NS) clk = ~clk;
 
-  real eta = 0.8, vcell = 3.3, amplitude = 1.0, settle = 0.04, window = 0.06;
+  real eta = 0.8, vcell = 3.3, amplitude = 1.0, frequency = 133.0, settle = 0.04, window = 0.06;
   real charge_start;
+  int  forced_period, flips_start;
 
   initial begin
     void'($value$plusargs("eta=%f", eta));
     void'($value$plusargs("vcell=%f", vcell));
     void'($value$plusargs("amplitude=%f", amplitude));
+    void'($value$plusargs("frequency=%f", frequency));
+    void'($value$plusargs("settle=%f", settle));
+    void'($value$plusargs("window=%f", window));
+    if ($value$plusargs("test_period=%d", forced_period)) begin
+      test_mode   = 1'b1;
+      test_period = forced_period[8:0];
+    end
     model.eta       = eta;
     model.vcell     = vcell;
     model.amplitude = amplitude;
+    model.frequency = frequency;
 
     #1000 rst_n = 1'b0;
     #40000 rst_n = 1'b1;
     #(settle * 1e9);
     charge_start = model.charge;
+    flips_start  = model.flips;
     #(window * 1e9);
     $display("model_power_w = %.6e", (model.charge - charge_start) * vcell / window);
+    $display("quarter_code = %0d", quarter);
+    $display("flips_in_window = %0d", model.flips - flips_start);
     $finish;
   end
 
