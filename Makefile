@@ -133,7 +133,7 @@ crossed: all
 # The flip bench at every corner and cell voltage, schematic and extracted, for the datasheet. It
 # takes about an hour of CPU, so it stays outside CI.
 flip-curves: setup all
-	$(PYTHON_EXE) scripts/flip_curves.py
+	$(PYTHON) scripts/flip_curves.py
 
 # LOGIC BENCH ON THE MODEL
 MODEL := model/haivolt_model.sv
