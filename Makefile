@@ -129,6 +129,14 @@ crossed: all
 	    grep -v '^Not a sign-off' build/crossed/$$bench.$$corner.txt >> doc/crossed_corners.txt; \
 	done; done
 
+# MODEL SWEEPS
+# The real-number model over amplitude, cell voltage, flip efficiency, period and build-up, with the
+# transistor figures of a sign-off run beside it. Outside CI.
+VALUES ?= build/signoff/haivolt/spec/values.csv
+
+sweeps: setup build/tests/tb_model_power.vvp
+	$(PYTHON) scripts/model_sweeps.py $(VALUES)
+
 # FLIP CURVES
 # The flip bench at every corner and cell voltage, schematic and extracted, for the datasheet. It
 # takes about an hour of CPU, so it stays outside CI.

@@ -21,6 +21,7 @@ module tb_model_power;
   always #(HALF_CLOCK_NS) clk = ~clk;
 
   real eta = 0.8, vcell = 3.3, amplitude = 1.0, frequency = 133.0, settle = 0.04, window = 0.06;
+  real test_from = 0.0;  // after reset, s
   real charge_start;
   int  forced_period, flips_start;
 
@@ -31,10 +32,8 @@ module tb_model_power;
     void'($value$plusargs("frequency=%f", frequency));
     void'($value$plusargs("settle=%f", settle));
     void'($value$plusargs("window=%f", window));
-    if ($value$plusargs("test_period=%d", forced_period)) begin
-      test_mode   = 1'b1;
-      test_period = forced_period[8:0];
-    end
+    void'($value$plusargs("test_from=%f", test_from));
+    if ($value$plusargs("test_period=%d", forced_period)) test_period = forced_period[8:0];
     model.eta       = eta;
     model.vcell     = vcell;
     model.amplitude = amplitude;
@@ -42,13 +41,29 @@ module tb_model_power;
 
     #1000 rst_n = 1'b0;
     #40000 rst_n = 1'b1;
+
+    // Test mode entered later waits for the end of a build-up. A shorter forced period that arrives
+    // mid build-up is never reached by the timer, so the rectifier stays off until the lost-period limit.
+    if ($test$plusargs("test_period"))
+      fork
+        begin
+          if (test_from > 0.0) begin
+            #(test_from * 1e9);
+            @(posedge rect_en);
+          end
+          test_mode = 1'b1;
+        end
+      join_none
+
     #(settle * 1e9);
     charge_start = model.charge;
     flips_start  = model.flips;
+    model.peak   = 0.0;
     #(window * 1e9);
     $display("model_power_w = %.6e", (model.charge - charge_start) * vcell / window);
     $display("quarter_code = %0d", quarter);
     $display("flips_in_window = %0d", model.flips - flips_start);
+    $display("peak_v = %.4f", model.peak);
     $finish;
   end
 
