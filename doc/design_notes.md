@@ -248,6 +248,23 @@ Failures met while drawing it:
   peak and 0.66 nC out of the cell in the first 20 us. RECT_EN is now low for every discharge,
   including the one that reset starts, and rises with the fall of DISCHARGE. The same bench reads
   0.007 nC, and the logic bench and the reset test check both rules.
+- **Test mode entered during a build-up held the rectifier off (open).** The model testbench first
+  switched to test mode at an arbitrary clock. With a forced period of 224 (9% below the true 246 at
+  133 Hz) entered 58 clocks into a build-up, the timer had already passed the new quarter code of 56,
+  so BUILDUP never ended. RECT_EN stayed low for 11.9 ms until the lost-period limit, and the model's
+  piezo reached 4.46 V on a 3.3 V cell. Ending the build-up on `timer >= quarter_time - 1` would close
+  it, but the sequencer has not been changed yet. The model sweeps enter test mode at the end of a
+  build-up.
+- **Test mode from reset harvests only near the true period.** In the model at 133 Hz, eta 0.8 and
+  3.3 V, a forced period from reset gave no power for build-ups of 15% to 35% and of 70% to 75% of
+  the half period (forced periods of 0.70 times the true one or less, or 1.40 times or more). The
+  pump timeout is half the forced period, so the pumping flips fall out of step with the vibration
+  and never pump the piezo up. Entered while harvesting, every forced period from 20% to 75%
+  harvested the same 26.97 uW, but build-ups of 70% and 75% took the piezo to 4.28 V and 4.39 V
+  against VOUT + 1.0 V. At 15% the pump timeout (28% of the half period) fires before conduction
+  starts, about 37% of the half period after the flip, so the logic pumps and then discharges. No
+  fix, because test mode is specified for a still piezo or a forced period within 10% of the true
+  one.
 
 ## Logic flow
 
