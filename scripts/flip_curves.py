@@ -2,6 +2,7 @@
 """Flip efficiency against cell voltage at every corner, schematic and extracted switch matrix."""
 import argparse
 import csv
+import math
 import re
 import resource
 import subprocess
@@ -34,6 +35,8 @@ def read_efficiencies(text, corner, voltages):
         if len(values) != 1:
             raise ValueError(f"no single efficiency_pct for {corner} at {voltage:.1f} V")
         found[voltage] = float(values[0])
+        if not math.isfinite(found[voltage]):
+            raise ValueError(f"efficiency_pct reads {values[0]} for {corner} at {voltage:.1f} V")
     return found
 
 
@@ -126,6 +129,11 @@ def main():
         plot(read_table(arguments.table), arguments.plot)
         return
 
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                            cwd=ROOT).stdout.strip()
+    if subprocess.run(["git", "diff", "--quiet", "HEAD"], cwd=ROOT).returncode:
+        commit += " with uncommitted changes"
+
     folder = ROOT / arguments.runs
     folder.mkdir(parents=True, exist_ok=True)
     rows, total = [], 0.0
@@ -138,8 +146,6 @@ def main():
             rows += [{"corner": corner, "vcell_v": voltage, "netlist": netlist, "efficiency_pct": value}
                      for voltage, value in efficiencies.items()]
 
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
-                            cwd=ROOT).stdout.strip()
     heading = (f"Written by make flip-curves (scripts/flip_curves.py) on commit {commit}: signoff sim "
                f"signoff/haivolt.toml flip --samples 0, {total / 60:.1f} CPU-minutes")
     Path(arguments.table).parent.mkdir(parents=True, exist_ok=True)

@@ -2,6 +2,7 @@
 """Sweeps of the real-number model with the RTL sequencer, for the datasheet's curves and tables."""
 import argparse
 import csv
+import math
 import re
 import subprocess
 import sys
@@ -82,6 +83,8 @@ def parse_model_output(text):
         if len(found) != 1:
             raise ValueError(f"{len(found)} lines of {name} in the model's output, expected one")
         figures[name] = kind(found[0])
+        if not math.isfinite(figures[name]):
+            raise ValueError(f"the model printed {name} = {found[0]}")
     return figures
 
 
@@ -117,7 +120,10 @@ def pick(records, row, where):
     netlist = found[0]["netlist"]
     if netlist not in NETLISTS:
         raise ValueError(f"{row} at {where} is marked {netlist!r}, not schematic or extracted")
-    return float(found[0]["value"]), netlist
+    value = float(found[0]["value"])
+    if not math.isfinite(value):
+        raise ValueError(f"{row} at {where} reads {found[0]['value']}")
+    return value, netlist
 
 
 def transistor_points(records):

@@ -21,6 +21,7 @@ def test_efficiencies_are_read_for_each_cell_voltage():
     (PRINTED, "ss_hot", [3.0, 3.9]),
     (PRINTED + PRINTED.splitlines()[0] + "\n", "ss_hot", VOLTAGES),
     (PRINTED.replace("efficiency_pct=78.007", "efficiency_pct=7a.0"), "ss_hot", VOLTAGES),
+    (PRINTED.replace("efficiency_pct=78.007", "efficiency_pct=nan"), "ss_hot", VOLTAGES),
     (PRINTED.replace(" efficiency_pct=79.25,", ""), "ss_hot", VOLTAGES),
     ("", "ss_hot", VOLTAGES),
 ])

@@ -75,6 +75,7 @@ def test_model_output_is_read():
     GOOD.replace("quarter_code = 62\n", ""),
     GOOD + "model_power_w = 1e-05\n",
     GOOD.replace("2.703860e-05", "nan?"),
+    GOOD.replace("2.703860e-05", "nan"),
     GOOD.replace("= 16", "= x"),
 ])
 def test_model_output_missing_or_garbled_fails(text):
@@ -101,7 +102,7 @@ def test_transistor_points_from_the_values_table():
 
 
 @pytest.mark.parametrize("name", ["values_no_harvest.csv", "values_bad_netlist.csv", "values_bad_number.csv",
-                                  "flip_sim_print.txt"])
+                                  "values_nan.csv", "flip_sim_print.txt"])
 def test_values_table_missing_or_garbled_fails(name):
     with pytest.raises(ValueError):
         model_sweeps.transistor_points(model_sweeps.read_values(CASES / name))

@@ -110,6 +110,25 @@ and polarity, which the bench holds, are not drawn.
   harvesting but took the pins outside their range, and a start from 0.8 V into a 3.55 V cell
   never flipped (see `signoff/pending`).
 - `doc/bench_times.md` gives the CPU time of every bench in the CI run above.
+- `make sweeps` runs the real-number model with the RTL sequencer over amplitude, cell voltage, flip
+  efficiency, vibration period and build-up length (test mode), and writes the tables and plots in
+  `doc/curves/`. The harvest bench's net power and the flip bench's efficiencies are placed beside
+  the model from the values table of a sign-off run (`VALUES=`, by default
+  `build/signoff/haivolt/spec/values.csv`), and the target fails if the table or a figure is
+  missing. That table marks these figures schematic because their benches still hold undrawn cells,
+  although the switch matrix in them is the extracted one.
+- `make flip-curves` runs the flip bench at every corner for 3.0, 3.3 and 3.6 V cells, on the
+  extracted and on the schematic matrix, and writes `doc/curves/flip_efficiency.csv` and its plot.
+
+The model follows the charge balance 2 f Cp Vcell (2 Voc - (1 - eta) Vcell) within 0.2 to 0.5% over
+every sweep in which it harvests, always below it (26.97 uW against 27.05 uW at 1 V, 3.3 V and
+eta = 0.8). Each flip starts about 2.6 clocks (80 us) after the current zero, because COND passes
+two synchroniser stages and FLIP_REQ is registered, so the piezo has already given back
+Voc (1 - cos wt) of its voltage. With a delay of 2.65 clocks that term matches the gap at all 46
+harvesting points within 0.03% of the power, including its growth from 0.21% at 9 ms to 0.49% at
+6 ms. In test mode the model harvests the same power for
+any build-up from 20% to 75% of the half period once it is harvesting, and the limits of test mode
+are in the design notes (Sequencer).
 
 ## Ports
 
