@@ -42,8 +42,7 @@ module tb_model_power;
     #1000 rst_n = 1'b0;
     #40000 rst_n = 1'b1;
 
-    // Test mode entered later waits for the end of a build-up. A shorter forced period that arrives
-    // mid build-up is never reached by the timer, so the rectifier stays off until the lost-period limit.
+    // test mode entered later waits for the end of a build-up
     if ($test$plusargs("test_period"))
       fork
         begin

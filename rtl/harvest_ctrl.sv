@@ -185,7 +185,8 @@ module harvest_ctrl (
           LOW:
             if (full_now) state <= HOLD;
           BUILDUP:
-            if (timer == {2'b0, quarter_time} - 9'd1) begin
+            // at or past the code, so a shorter period forced during the build-up still ends it
+            if ({1'b0, timer} + 10'd1 >= {3'b0, quarter_time}) begin
               state   <= CONDUCT;
               rect_en <= 1'b1;
             end

@@ -24,6 +24,7 @@ module tb_sequence;
   int  failures = 0;
   real normal_error = 0.0;
   real test_error = 0.0;
+  realtime entered;
 
   task automatic check(input bit ok, input string what);
     if (!ok) begin
@@ -189,6 +190,23 @@ module tb_sequence;
     model.amplitude = 1.0;
     harvest(50e-3, 20e-3, watts);
     check(watts > 10e-6, "no harvest after the vibration restarted");
+
+    // TEST MODE ENTERED DURING A BUILD-UP
+    // A forced period 9% short arrives after the timer has passed its quarter code.
+    start(1.0, 3.3, 133.0, 0.0, 0.80);
+    wait_s(40e-3);
+    @(negedge flip_req);
+    repeat (58) @(posedge clk);
+    test_period = 9'd224;
+    test_mode = 1'b1;
+    model.peak = 0.0;
+    entered = $realtime;
+    @(posedge rect_en);
+    check($realtime - entered < 0.1e6, "build-up not ended at once after test mode was entered");
+    wait_s(20e-3);
+    $display("note: highest pin after test mode entered in a build-up %.3f V", model.peak);
+    check(model.peak <= 3.3 + 1.0, "pin above VOUT + 1.0 V after test mode entered in a build-up");
+    test_mode = 1'b0;
 
     // CHARGED PIEZO AT RESET
     start(1.0, 3.3, 133.0, 0.0, 0.80);

@@ -248,12 +248,14 @@ Failures met while drawing it:
   peak and 0.66 nC out of the cell in the first 20 us. RECT_EN is now low for every discharge,
   including the one that reset starts, and rises with the fall of DISCHARGE. The same bench reads
   0.007 nC, and the logic bench and the reset test check both rules.
-- **Test mode entered during a build-up held the rectifier off (open).** The model testbench first
+- **Test mode entered during a build-up held the rectifier off.** The model testbench first
   switched to test mode at an arbitrary clock. With a forced period of 224 (9% below the true 246 at
   133 Hz) entered 58 clocks into a build-up, the timer had already passed the new quarter code of 56,
   so BUILDUP never ended. RECT_EN stayed low for 11.9 ms until the lost-period limit, and the model's
-  piezo reached 4.46 V on a 3.3 V cell. Ending the build-up on `timer >= quarter_time - 1` would close
-  it, but the sequencer has not been changed yet. The model sweeps enter test mode at the end of a
+  piezo reached 4.46 V on a 3.3 V cell. The build-up now ends once the timer reaches the code or has
+  passed it. The logic bench enters a forced period of 224 58 clocks into a build-up and checks that
+  RECT_EN rises within 0.1 ms and the pins stay below VOUT + 1.0 V. Against the old sequencer it
+  failed both checks (4.63 V), and now reads 3.67 V. The model sweeps enter test mode at the end of a
   build-up.
 - **Test mode from reset harvests only near the true period.** In the model at 133 Hz, eta 0.8 and
   3.3 V, a forced period from reset gave no power for build-ups of 15% to 35% and of 70% to 75% of
