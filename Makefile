@@ -6,7 +6,7 @@ PYTHON    ?= python3
 PYTHON_EXE ?= $(PYTHON)
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists logic layout layout-picture logic-bench test harvest review-runs crossed sweeps flip-curves clean
+.PHONY: all setup netlists logic layout layout-picture logic-bench test harvest review-runs crossed sweeps flip-curves bias-curve clean
 
 all: netlists logic layout build/tests/tb_model_power.vvp
 
@@ -94,7 +94,8 @@ test: setup all
 # The harvest bench at the typical corner, with a plot of its waveforms.
 harvest: setup all
 	signoff sim signoff/haivolt.toml harvest --corner tt
-	$(PYTHON) scripts/plot_harvest.py build/signoff/haivolt.sim.harvest/spec/harvest/tt/harvest.data doc/harvest_tt.png
+	$(PYTHON) scripts/plot_harvest.py build/signoff/haivolt.sim.harvest/spec/harvest/tt/harvest.data doc/harvest_tt.png \
+	    "Harvest bench at tt, extracted switch matrix, 1 V amplitude into 3.3 V"
 
 # REVIEW RUNS
 # Mode changes of the whole macro at the typical corner, too long for CI. The results, failures
@@ -142,6 +143,13 @@ sweeps: setup build/tests/tb_model_power.vvp
 # takes about 31 CPU-minutes, so it stays outside CI.
 flip-curves: setup all
 	$(PYTHON) scripts/flip_curves.py
+
+# BIAS START-UP CURVE
+# The bias bench at its slowest corner, for the datasheet's start-up and restart plot.
+bias-curve: setup all
+	signoff sim signoff/haivolt.toml bias --corner ss_cold
+	$(PYTHON) scripts/plot_bias.py build/signoff/haivolt.sim.bias/spec/bias/ss_cold/bias.data \
+	    doc/curves/bias_ss_cold.png "Bias bench at ss_cold (schematic): output current at the monitor's IB pin"
 
 # LOGIC BENCH ON THE MODEL
 MODEL := model/haivolt_model.sv

@@ -59,6 +59,7 @@ vm_zero load_zero mon_zero 0
 .control
 save vm_fast#branch vm_slow#branch vm_zero#branch vsup_fast#branch v(xzero.x)
 tran 0.5u $&tend 0 0.5u
+wrdata bias.data vm_fast#branch vm_slow#branch vm_zero#branch
 let tfinal = tend - 50u
 
 * SETTLING AFTER EACH RAMP

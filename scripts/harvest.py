@@ -1,10 +1,13 @@
 #!/usr/bin/env python3
 """Harvest bench: the whole macro from rest into a 3.3 V cell, then the gate-level logic's supply power."""
+import fcntl
 import math
 import os
 import re
 import subprocess
 import sys
+import tempfile
+import time
 from pathlib import Path
 
 import numpy as np
@@ -24,6 +27,7 @@ FLIP_LATENCY = 4 / CLOCK
 RUN_MARGIN = 20e-6              # past the last window, which ends on a rounded stop time
 LOGIC_START = 0.3e-3
 LOGIC_STOP = LOGIC_START + 32 / CLOCK
+LOGIC_SLOTS = 3
 
 
 # MEASUREMENT
@@ -204,16 +208,40 @@ def simulate(folder, name, text):
     simulate_together(folder, {name: text})
 
 
-def simulate_together(folder, decks):
+def logic_slot():
+    """Hold one of LOGIC_SLOTS machine-wide locks until the returned file is closed.
+
+    Each gate-level logic deck takes about 2.2 GB while ngspice expands its kit cells, and nine at once
+    ran a 24 GB machine out of memory, so the benches that run one take turns."""
+    folder = Path(tempfile.gettempdir()) / "haivolt-logic-slots"
+    folder.mkdir(exist_ok=True)
+    while True:
+        for index in range(LOGIC_SLOTS):
+            handle = open(folder / f"slot{index}.lock", "w")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                return handle
+            except BlockingIOError:
+                handle.close()
+        time.sleep(2)
+
+
+def simulate_together(folder, decks, gated=("logic",)):
     """Run ngspice on each deck (name: text) at once, one process each, and fail if any run failed.
 
     The gate-level logic deck spends minutes expanding its kit cells' device models, so it runs beside the
-    analog decks rather than after them; the CPU time is the same."""
-    runs = {}
-    for name, text in decks.items():
-        (folder / f"{name}.sp").write_text(text)
+    analog decks rather than after them, once it holds a logic slot; the CPU time is the same."""
+    runs, slots = {}, {}
+    for name in sorted(decks, key=lambda name: name in gated):
+        (folder / f"{name}.sp").write_text(decks[name])
+        if name in gated:
+            slots[name] = logic_slot()
         runs[name] = subprocess.Popen(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"], cwd=folder)
-    codes = {name: run.wait() for name, run in runs.items()}
+    codes = {}
+    for name in sorted(runs, key=lambda name: name not in gated):
+        codes[name] = runs[name].wait()
+        if name in slots:
+            slots[name].close()
     failures = []
     for name, code in codes.items():
         log = (folder / f"{name}.log").read_text(errors="replace")

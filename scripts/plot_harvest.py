@@ -12,7 +12,7 @@ from harvest import read_columns  # noqa: E402
 SIGNALS = ["vpiezo", "icell", "ivdd", "flip_req", "rect_en", "cond"]
 
 
-def plot(source, target):
+def plot(source, target, title):
     run = read_columns(source, SIGNALS)
     time = run["time"] * 1e3
     figure, axes = plt.subplots(3, 1, sharex=True, figsize=(7, 5), dpi=90)
@@ -28,10 +28,10 @@ def plot(source, target):
     axes[2].set_yticks([0.5, 1.7, 2.9], ["FLIP_REQ", "RECT_EN", "COND"])
     axes[2].set_xlabel("time (ms)")
 
-    figure.suptitle("Harvest bench at tt (schematic), 1 V amplitude into 3.3 V")
+    figure.suptitle(title, fontsize=9)
     figure.tight_layout()
     figure.savefig(target)
 
 
 if __name__ == "__main__":
-    plot(*sys.argv[1:3])
+    plot(*sys.argv[1:4])

@@ -337,7 +337,10 @@ Failures met while drawing it:
   spends about five minutes in ngspice's subcircuit and parameter expansion before its first step
   (297 s of 302 s for a 10 us run), because every kit transistor is a subcircuit that carries its
   own 48 model bins. The time grows faster than the cell count (8 s for 80 cells, 40 s for 160,
-  297 s for all 333). The harvest and model benches now start it beside their other decks.
+  297 s for all 333), and it holds about 2.2 GB meanwhile. The harvest and model benches now start
+  it beside their other decks. The first CI trial of that ran nine of them at once and the kernel
+  killed ngspice runs for memory on the 24 GB machine, so a bench now takes one of three machine-wide
+  logic slots (lock files in the temporary folder) before it starts its logic deck.
 - **Pins below -0.3 V at the end of a discharge.** The discharge bench takes VP, VN, LA and LB to
   -0.45 to -0.53 V at tt when the switches open, with only 0.15 mA left in the inductor, and the
   lowest pin to -0.41 V at ss_hot and ff_hot and -0.63 V at ss_cold. Both pins

@@ -1,0 +1,193 @@
+# Haivolt datasheet
+
+Haivolt is a SKY130 hard macro that charges a 3.0 to 3.6 V reserve cell from a piezo transducer. It
+is a bias-flip rectifier. At each zero of the piezo current the macro inverts the piezo voltage
+through an off-chip 220 uH inductor, leaves the piezo open for a quarter of the measured vibration
+period, and then connects it to the cell through an active rectifier until the current reverses.
+The flip is ended by the inductor current itself, and the build-up is counted on a 32.768 kHz clock.
+At 1 V open-circuit amplitude into a 3.3 V cell it delivers about eight times the power of an ideal
+full bridge.
+
+```
+                      VOUT (cell, 3.0 to 3.6 V)
+          +--------------+---------------------------+
+          |              |                           |
+     rectifier      vout_monitor --FULL-->   +---------------+
+    (PP, PN, GP,         |                   | harvest_ctrl  |<-- CLK, RST_N
+     GN, COND) --COND--> | ----------------> | (sequencer)   |<-- TEST_MODE,
+          |            bias                  |               |    TEST_PERIOD
+   VP ----+----[ flip_switch SP ]---- LA     |               |--> QUARTER
+   piezo  |                            220 uH|               |
+   VN ----+----[ flip_switch SN ]---- LB     +---------------+
+          |                                    |   |    |
+      polarity --POL----------------------->   |   |    |
+      flip_end <--FLIP_REQ, DISCHARGE----------+   |    |
+      rectifier <--RECT_EN-------------------------+    |
+      vout_monitor <--SAMPLE----------------------------+
+```
+
+| Block | Function |
+|---|---|
+| flip_switch | SP and SN, transmission gates of 5 V devices, with level shifters from VDD to VOUT and clamps from LA and LB to VOUT |
+| flip_end | flip latch, zero-current detector across the switch on the pin that ends low, blanking |
+| rectifier | two active diodes (PMOS pass devices driven by common-gate comparators) and the cross-coupled GP/GN pair |
+| polarity | comparator VP against VN with about 10 mV of hysteresis |
+| vout_monitor | sampled comparator on a res_high_po divider against VREF, 3.60 V rising and 3.50 V falling |
+| bias | beta multiplier with start-up, mirrored to every block |
+| harvest_ctrl | sequencer on VDD: period counter, flip requests, build-up timer, test mode |
+
+## Pins
+
+| Pin | Type | Range | Function |
+|---|---|---|---|
+| VP, VN | analog | -0.3 V to VOUT + 1.0 V | piezo |
+| LA, LB | analog | -0.3 V to VOUT + 1.0 V | off-chip inductor |
+| VOUT | supply | 3.0 to 3.6 V | reserve cell and control supply |
+| VDD | supply | 1.62 to 1.98 V | logic supply |
+| VSS | ground | | |
+| VREF | analog in | 1.20 V through 10 kohm | threshold reference |
+| CLK | digital in | VDD | 32.768 kHz clock |
+| RST_N | digital in | VDD | asynchronous reset, active low |
+| TEST_MODE, TEST_PERIOD[8:0] | digital in | VDD | forced period code |
+| QUARTER[6:0] | digital out | VDD | quarter-period code |
+
+## Operating conditions
+
+| Parameter | Minimum | Typical | Maximum |
+|---|---|---|---|
+| Cell voltage VOUT | 3.0 V | 3.3 V | 3.6 V |
+| Logic supply VDD | 1.62 V | 1.8 V | 1.98 V |
+| Temperature | -40 C | 27 C | 105 C |
+| Piezo capacitance | | 23 nF | |
+| Vibration period | 6 ms | 7.52 ms (133 Hz) | 9 ms |
+| Open-circuit amplitude | 0.8 V | 1.0 V | 1.2 V |
+| Inductor | | 220 uH, Q of 20 at 70.8 kHz (4.89 ohm) | |
+
+The four corners of every bench are tt (1.8 V, 27 C, cell 3.3 V), ss_cold (1.62 V, -40 C, 3.0 V),
+ss_hot (1.62 V, 105 C, 3.0 V) and ff_hot (1.98 V, 105 C, 3.6 V), with high resistors and capacitors
+at ss and low at ff.
+
+## Electrical characteristics
+
+Unless a row says otherwise, each figure comes from one `bash .ci/run` in a fresh clone on commit
+{{COMMIT}}, which runs `signoff run` on both configurations in `signoff/`. Minimum and maximum are
+over the four corners, and typical is tt. Netlist names the source of the figure: the switch matrix
+is drawn and extracted in every bench that holds it, and the other analog cells are schematics.
+
+{{TABLE}}
+
+## Typical curves
+
+Net power against amplitude and cell voltage comes from the real-number model (`make sweeps`),
+which runs the sequencer's RTL on the model at the model's efficiency. The model's power is the power
+into the cell before the control power is taken off, which is 0.1 uW at tt and 0.9 uW at ff_hot.
+The transistor points beside it are the harvest bench's net power at each corner.
+
+![Model power against amplitude](curves/model_amplitude.png)
+
+![Model power against cell voltage](curves/model_cell_voltage.png)
+
+The model follows the charge balance of the technique,
+
+P = 2 f Cp Vcell (2 Voc - (1 - eta) Vcell),
+
+to within 0.2% to 0.5% below it. The difference is the flip's delay after the current zero, about
+2.65 clock periods through the COND synchroniser and the registered FLIP_REQ, during which the piezo
+loses Voc (1 - cos 2 pi f t) of its voltage.
+
+![Model against the charge balance](curves/model_equation.png)
+
+Flip efficiency from the cell voltage rises with the cell voltage, because the switches' gate drive
+rises with it. The extracted matrix reads 0.2 to 0.3 points above the schematic
+(`make flip-curves`, `signoff sim` of the flip bench on commit af41e15).
+
+![Flip efficiency against cell voltage](curves/flip_efficiency.png)
+
+![Harvest bench at tt](harvest_tt.png)
+
+The harvest waveform is the harvest bench at tt in the CI run named above. The open piezo swings
+about zero during acquisition, the first flip lands on a peak, and from then on every flip follows
+the end of conduction.
+
+![Quarter code against period](curves/quarter_code.png)
+
+## Sequence
+
+1. Reset holds DISCHARGE for eight clock periods. SP and SN close with the detector masked and empty
+   the piezo through the inductor, and RECT_EN is low meanwhile.
+2. The sequencer counts the clock periods between rising edges of POL (197 to 295 for 6 to 9 ms).
+3. The first flip is requested at the open piezo's next peak, midway between a rising and a falling
+   POL edge.
+4. FLIP_REQ is high for one clock period. Its rising edge sets the flip latch, stores POL and closes
+   SP and SN. After about 1 us of blanking the detector watches the switch on the pin that will end
+   low and opens the switches when the current through it reverses, half a ring (7.07 us) after the
+   start. The other switch opens about 1.9 us later.
+5. RECT_EN stays low for a quarter of the measured period, the build-up.
+6. RECT_EN rises, the active diode on the high pin conducts into the cell, and when COND falls the
+   next flip is requested.
+7. With no conduction within half a period of a flip, the sequencer flips again, which pumps the
+   piezo up at start-up. After eight such flips it returns to step 1.
+8. While FULL is set no flip is requested and RECT_EN stays high. Entering FULL discharges the piezo
+   once.
+
+The quarter code is the period count shifted right by two after adding two, so it is within half an
+LSB of a quarter of the count. QUARTER reads it back at any time.
+
+### Test mode
+
+With TEST_MODE high the period register takes TEST_PERIOD, QUARTER reads back its quarter code, and
+FULL is ignored, so a tester can time a flip at any cell voltage. A build-up in progress ends at once
+when the timer has already passed the forced code. Test mode is meant for a still piezo or a forced
+period within 10% of the true one. A much longer forced period stretches the build-up past the
+current's reversal, and a pin can then reach eta Vcell + 2 Voc. In the model, a forced period 0.7
+times the true one or shorter, or 1.4 times or longer, harvests nothing from reset.
+
+## Feedback loops, stability and start-up
+
+The bias cell is the one block that closes a linear loop. The comparators (rectifier, polarity,
+detector, monitor) run open loop, and the level shifters and latches are bistable by design.
+
+The bias bench ramps VOUT in 2 us and in 2 ms and restarts the loop from its zero-current state with
+VOUT already up. At ss_cold, its slowest corner, the output settles within 10% 2.8 us after the fast
+ramp with an undershoot of 3% and no ringing, and the restart settles in 5.9 us (`make bias-curve`,
+`signoff sim signoff/haivolt.toml bias --corner ss_cold`, schematic). Over the four corners the
+settling is {{BIAS}}.
+
+![Bias start-up and restart](curves/bias_ss_cold.png)
+
+## Drawn switch matrix
+
+flip_switch is drawn by one Magic script (`layout/flip_switch.tcl`) on the kit's device generators.
+The cell is 458 x 153 um (70,002 um2). The NMOS fingers of SP and SN alternate in one row, each PMOS
+pair sits in its own well and guard ring, the level shifters and drivers are placed beside the
+switches, and 64 vertical PNPs on each of LA and LB clamp the pins to VOUT. DRC (KLayout and Magic)
+and LVS pass in `signoff/flip_switch.toml`.
+
+![Switch matrix layout](flip_switch_layout.png)
+
+## Choosing the inductor
+
+The flip is half a ring of the inductor with the piezo capacitance, so
+
+eta = exp(-pi R / (2 Z0)), Z0 = sqrt(L / Cp),
+
+where R is the whole loop: the inductor's series resistance, both switches and the wiring. With 220
+uH and 23 nF, Z0 is 97.8 ohm, the half ring lasts 7.07 us and the peak current is Vcell / Z0, 37 mA
+at 3.6 V. The switches and wiring take about 7 ohm, so the inductor's own resistance sets most of the
+remaining loss. A Q of 20 at 70.8 kHz (4.89 ohm) keeps the extracted flip above 78% at every corner.
+
+- Pick an inductor rated well above 37 mA (saturation and heating) with the lowest DCR that fits.
+  Every ohm costs about 1.3 points of efficiency at 220 uH and 80%.
+- A larger inductance raises Z0 and the efficiency for the same resistance, but lengthens the flip.
+  The half ring must stay well inside one clock period (30.5 us), because the fall of FLIP_REQ ends
+  every flip, and well above the blanking of 1.0 to 1.7 us.
+- The detector opens the switches about 200 ns after the current reverses. The current then left in
+  the inductor rises with a shorter ring, and the LA and LB clamps take it to VOUT.
+
+Only 220 uH has been simulated. The other values above follow from the equations.
+
+## Limitations
+
+What is not met stands in `signoff/pending` with its best figure. In short:
+
+{{LIMITS}}
