@@ -98,6 +98,38 @@ and polarity, which the bench holds, are not drawn.
 
 ![Switch matrix layout](doc/flip_switch_layout.png)
 
+### Planted faults
+
+Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the
+project. The copy is rebuilt, and the row that must catch the fault is simulated alone at every
+corner that it has.
+
+| Patch | Fault | Caught by |
+|---|---|---|
+| `sp_gates_swapped.patch` | gate straps of SP swapped in the drawn matrix | flip_efficiency (no value in any of its eight runs) |
+| `sn_gate_strap_dropped.patch` | SN gate contacts drawn at the wrong end of the fingers | LVS in `signoff/flip_switch.toml` |
+| `cond_rise_for_fall.patch` | sequencer flips on the rise of COND instead of its fall | logic_bench (22 failed checks) |
+| `detector_pair_unequal.patch` | SN detector input pair drawn 40 um against 60 um | model_agreement (9.1 to 10.8 points) |
+
+The detector fault makes the SN detector trip late (16.5 to 24.8 mV of reversed switch voltage
+against 5.3 to 6.0 mV), so the inductor current reverses before the switches open. The switch
+resistance sweep that sets the model's efficiency does not see it, and the transistor flip from VN
+falls 9 to 11 points below the model at every corner. At each corner's own cell voltage it stays
+above the 65% limit of the flip efficiency row.
+
+| Corner | Cell | Model efficiency | Transistor flip from VN, clean / faulty | Error, clean | Error, faulty |
+|---|---|---|---|---|---|
+| tt | 3.3 V | 82.7% | 81.6% / 72.5% | 1.14 pts | 10.25 pts |
+| ss_cold | 3.0 V | 81.9% | 80.8% / 72.8% | 1.18 pts | 9.13 pts |
+| ss_hot | 3.0 V | 78.8% | 78.0% / 68.7% | 0.83 pts | 10.18 pts |
+| ff_hot | 3.6 V | 82.6% | 81.7% / 71.8% | 0.92 pts | 10.80 pts |
+
+These come from `signoff sim signoff/haivolt.toml model --corner CORNER` at each corner on commit
+c4a5588 and on a copy of it with the patch applied. The logic fault's figure is the patched
+logic bench inside `signoff run signoff/haivolt.toml --only faults`, which was stopped before its
+clean rerun of the whole spec table, so the fault check itself has not run to its end for the two
+new faults.
+
 ### Runs outside CI
 
 - `make crossed` runs each block's shortest bench (flip, rectifier, polarity, hysteresis, bias) on

@@ -325,3 +325,12 @@ Failures met while drawing it:
   on this machine, so the 240 runs take over three CPU-hours. Against 2 ns steps at ss_cold and
   3.6 V, the efficiency moves by 0.01 point, the current at the opening by 0.02 mA and the LA peak
   by 15 mV. Larger steps are cheaper but flip latches (see the flip path).
+- **A detector that never trips voids the flip run.** A first version of the planted detector fault
+  drew both detector input pairs 40 um against 60 um. At ff_hot the flip from 0.8 V then never
+  reached the SP detector's trip point, so the switches stayed closed until FLIP_REQ fell and the
+  piezo ended at +0.21 V, not inverted. The measures of the trip and of the second opening found
+  nothing, and the model bench stopped on ngspice's errors instead of printing an efficiency. Such a
+  run fails its rows as not measured and never shows the model's figure moving. The planted fault
+  now offsets the SN detector alone, which leaves the flip from 0.8 V, sensed on SP, as built. The
+  flip bench itself is unchanged. With that fault at tt and 3.3 V the flip from VP also read lower
+  (77.3% against 81.6%) with two switch closures, which has not been analysed.
