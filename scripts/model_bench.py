@@ -26,6 +26,7 @@ BRIDGE_POWER = PIEZO_CAPACITANCE * harvest.FREQUENCY * harvest.AMPLITUDE ** 2
 TEST_CURRENT = 20e-3
 ROUTE_RESISTANCE = 0.25
 IDLE_START, IDLE_STOP = 0.3e-3, 1.3e-3
+NET_POWER_CORNERS = ("tt",)
 
 
 # MODEL EQUATIONS
@@ -148,36 +149,39 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     vcell = float(os.environ["SIGNOFF_VCELL"])
 
-    # BLOCK SIMULATIONS, side by side: the switches' resistance, the idle analog blocks, the gate-level
-    # logic and the transistor flip for the comparison
-    harvest.simulate_together(folder, {
-        "switch": resistance_deck(header, netlist, vdd, vcell),
-        "idle": idle_deck(header, netlist, vdd, harvest.VCELL),
-        "logic": harvest.logic_deck(header, vdd),
-        "flip": flip_deck(header, netlist, vdd, vcell),
-    })
+    # BLOCK SIMULATIONS, side by side
+    # The model's net power is judged at typical only, so the control-power decks (the idle analog
+    # blocks and the gate-level logic, which alone takes minutes) run only there.
+    net_power_here = os.environ["SIGNOFF_CORNER"] in NET_POWER_CORNERS
+    decks = {"switch": resistance_deck(header, netlist, vdd, vcell), "flip": flip_deck(header, netlist, vdd, vcell)}
+    if net_power_here:
+        decks["idle"] = idle_deck(header, netlist, vdd, harvest.VCELL)
+        decks["logic"] = harvest.logic_deck(header, vdd)
+    harvest.simulate_together(folder, decks)
 
-    # PARAMETERS FROM THE BLOCKS
+    # FLIP EFFICIENCY, MODEL AGAINST TRANSISTORS
     sweep = harvest.read_columns(folder / "switch.data", ["sp", "sn"])
     levels = sweep["time"]
     loop = (weighted_resistance(levels, sweep["sp"] / TEST_CURRENT, vcell)
             + weighted_resistance(levels, sweep["sn"] / TEST_CURRENT, vcell) + INDUCTOR_RESISTANCE)
     eta = flip_efficiency(loop)
+    transistor = flip_figure((folder / "flip.log").read_text(errors="replace"))
+    print(f"loop_resistance_ohm = {loop:.3f}")
+    print(f"model_efficiency_pct = {eta * 100:.3f}")
+    print(f"flip_error_pts = {abs(eta * 100 - transistor):.3f}")
+    if not net_power_here:
+        return
+
+    # NET POWER
     idle = harvest.read_columns(folder / "idle.data", ["iout", "ivdd"])
     logic = harvest.read_columns(folder / "logic.data", ["ivdd"])
     control = (-harvest.average(idle["time"], idle["iout"], IDLE_START, IDLE_STOP) * harvest.VCELL
                - harvest.average(idle["time"], idle["ivdd"], IDLE_START, IDLE_STOP) * vdd
                - harvest.average(logic["time"], logic["ivdd"], harvest.LOGIC_START, harvest.LOGIC_STOP) * vdd)
-    transistor = flip_figure((folder / "flip.log").read_text(errors="replace"))
-
     net = model_power(folder, eta, control)
-    print(f"loop_resistance_ohm = {loop:.3f}")
-    print(f"model_efficiency_pct = {eta * 100:.3f}")
-    print(f"flip_error_pts = {abs(eta * 100 - transistor):.3f}")
     print(f"model_control_power_uw = {control * 1e6:.4f}")
     print(f"model_net_power_uw = {net * 1e6:.4f}")
     print(f"net_power_ratio = {net / BRIDGE_POWER:.4f}")
-
 
 if __name__ == "__main__":
     try:
