@@ -108,6 +108,7 @@ corner that it has.
 |---|---|---|
 | `sp_gates_swapped.patch` | gate straps of SP swapped in the drawn matrix | flip_efficiency (no value in any of its eight runs) |
 | `sn_gate_strap_dropped.patch` | SN gate contacts drawn at the wrong end of the fingers | LVS in `signoff/flip_switch.toml` |
+| `bias_startup_to_vbp.patch` | drain of the bias start-up device on VBP instead of VBN | bias_startup (no current at any corner) |
 | `cond_rise_for_fall.patch` | sequencer flips on the rise of COND instead of its fall | logic_bench (22 failed checks) |
 | `detector_pair_unequal.patch` | SN detector input pair drawn 40 um against 60 um | model_agreement (9.1 to 10.8 points) |
 
