@@ -106,7 +106,7 @@ corner that it has.
 
 | Patch | Fault | Caught by |
 |---|---|---|
-| `sp_gates_swapped.patch` | gate straps of SP swapped in the drawn matrix | flip_efficiency (no value in any of its eight runs) |
+| `sp_gates_swapped.patch` | gate straps of SP swapped in the drawn matrix | LVS in `signoff/flip_switch.toml` (the flip bench also gave no value in any of its eight runs, when it was the flip row's fault) |
 | `sn_gate_strap_dropped.patch` | SN gate contacts drawn at the wrong end of the fingers | LVS in `signoff/flip_switch.toml` |
 | `bias_startup_to_vbp.patch` | drain of the bias start-up device on VBP instead of VBN | bias_startup (no current at any corner) |
 | `cond_rise_for_fall.patch` | sequencer flips on the rise of COND instead of its fall | logic_bench (22 failed checks) |

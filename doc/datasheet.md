@@ -5,8 +5,8 @@ is a bias-flip rectifier. At each zero of the piezo current the macro inverts th
 through an off-chip 220 uH inductor, leaves the piezo open for a quarter of the measured vibration
 period, and then connects it to the cell through an active rectifier until the current reverses.
 The flip is ended by the inductor current itself, and the build-up is counted on a 32.768 kHz clock.
-At 1 V open-circuit amplitude into a 3.3 V cell it delivers about eight times the power of an ideal
-full bridge.
+At 1 V open-circuit amplitude into a 3.3 V cell it delivers 26.4 uW net at typical, 8.6 times the
+optimum of an ideal full bridge.
 
 ```
                       VOUT (cell, 3.0 to 3.6 V)
@@ -74,7 +74,29 @@ Unless a row says otherwise, each figure comes from one `bash .ci/run` in a fres
 over the four corners, and typical is tt. Netlist names the source of the figure: the switch matrix
 is drawn and extracted in every bench that holds it, and the other analog cells are schematics.
 
-{{TABLE}}
+| Parameter | Condition | Minimum | Typical | Maximum | Unit | Limit | Netlist, bench |
+|---|---|---|---|---|---|---|---|
+| Flip efficiency from the cell voltage, worse polarity | cell 3.0 V / 3.6 V | 78.0 (ss_hot, 3.0 V) | 80.4 / 82.5 | 83.3 (ss_cold, 3.6 V) | % | at least 65 | extracted matrix, flip |
+| Flip efficiency, 30 mismatch samples | tt, cell 3.0 V | 78.2 | | 80.9 | % | at least 65 | extracted matrix, flip |
+| Flip efficiency from 0.8 V | cell 3.0 V / 3.6 V | 81.4 (ss_hot, 3.0 V) | 83.0 / 84.1 | 84.6 (ss_cold, 3.6 V) | % | inverted | extracted matrix, flip |
+| Highest LA or LB during a flip, above VOUT | cell 3.0 V / 3.6 V | 0.63 (ff_hot, 3.0 V) | 0.77 / 0.78 | 0.89 (ss_cold, 3.6 V) | V | at most 1.0 | extracted matrix, flip |
+| Lowest LA or LB during a flip | cell 3.0 V / 3.6 V | -0.26 (ss_hot, 3.6 V) | -0.08 / -0.08 | -0.06 (ss_cold, 3.0 V) | V | at least -0.3 | extracted matrix, flip |
+| Inductor current when the first switch opens | cell 3.0 V / 3.6 V | 1.96 (ss_hot, 3.0 V) | 2.43 / 2.71 | 2.81 (ss_cold, 3.6 V) | mA | | extracted matrix, flip |
+| Detector blanking | cell 3.0 V / 3.6 V | 1.03 (ff_hot, 3.6 V) | 1.30 / 1.25 | 1.70 (ss_hot, 3.0 V) | us | | extracted matrix, flip |
+| Piezo after one flip and a quarter period, share of the cell | cell 3.0 V / 3.6 V | 104.9 (ff_hot, 3.6 V) | 111.1 / 107.4 | 111.4 (ss_cold, 3.0 V) | % | at least 70 | extracted matrix, buildup |
+| Net power into the cell | 1 V amplitude, 3.3 V cell | 24.50 (ff_hot) | 26.39 | 27.19 (ss_cold) | uW | at least 9.18 (tt), 3.06 | extracted matrix, logic as kit cells, harvest |
+| Gross power into the cell | 1 V amplitude, 3.3 V cell | 25.10 (ss_hot) | 26.49 | 27.25 (ss_cold) | uW | | extracted matrix, harvest |
+| Control power while harvesting | 1 V amplitude, 3.3 V cell | 0.057 (ss_cold) | 0.096 | 0.90 (ff_hot) | uW | | logic as kit cells, harvest |
+| Control quiescent current, VOUT and VDD | 3.3 V, 27 C, no vibration | | 0.42 | | uA | at most 1.5 | logic as kit cells, quiescent |
+| VOUT rising threshold error, mean +/- 3 sigma | 30 mismatch samples a corner | -13.5 | | 20.6 (ss_cold) | mV | within 60 | schematic, hysteresis |
+| VOUT falling threshold error, mean +/- 3 sigma | 30 mismatch samples a corner | -18.8 (ss_cold) | | 15.3 | mV | within 60 | schematic, hysteresis |
+| Bias settling within 10% after a 2 us VOUT ramp | | 1.65 (tt) | 1.65 | 2.78 (ss_cold) | us | at most 200 | schematic, bias |
+| Lowest pin after a discharge from 3.6 V | cell 3.6 V | -0.62 (ss_cold) | -0.53 | -0.40 (ff_hot) | V | at least -0.3, not met | extracted matrix, discharge |
+| Charge out of the cell, discharge during conduction | first 20 us | | 0.012 | 0.024 (ss_hot) | nC | at most 0.1 | extracted matrix, discharge |
+| Model net power over the ideal bridge | 1 V amplitude, 3.3 V cell | | 9.12 | | x | at least 3 | model, model |
+| Model flip efficiency against the transistors | | 0.83 (ss_hot) | 1.14 | 1.18 (ss_cold) | points | at most 3 | model and extracted matrix, model |
+| Quarter code against period / 4, 6 to 9 ms | normal / test mode | | 0.70 / 0.50 | | LSB | at most 1 | RTL on the model, logic |
+| Setup and hold slack of the routed sequencer | slow and fast corners, 5% derate | | 18305 / 0.159 | | ns | not negative | gate level, flow |
 
 ## Typical curves
 
@@ -151,7 +173,8 @@ The bias bench ramps VOUT in 2 us and in 2 ms and restarts the loop from its zer
 VOUT already up. At ss_cold, its slowest corner, the output settles within 10% 2.8 us after the fast
 ramp with an undershoot of 3% and no ringing, and the restart settles in 5.9 us (`make bias-curve`,
 `signoff sim signoff/haivolt.toml bias --corner ss_cold`, schematic). Over the four corners the
-settling is {{BIAS}}.
+settling after the fast ramp is 1.65 us (tt) to 2.78 us (ss_cold), and after the slow ramp the
+current is within 10% by the end of the ramp at every corner.
 
 ![Bias start-up and restart](curves/bias_ss_cold.png)
 
@@ -190,4 +213,15 @@ Only 220 uH has been simulated. The other values above follow from the equations
 
 What is not met stands in `signoff/pending` with its best figure. In short:
 
-{{LIMITS}}
+- Only the switch matrix is drawn. flip_end, the rectifier, the comparators, the monitor and the
+  bias cell are simulated as schematics, so the flip row on the extracted matrix stays open.
+- After a discharge from 3.6 V the pins dip to -0.40 to -0.62 V when the switches open, below the
+  -0.3 V of the pin range.
+- In one of the 30 mismatch samples the switches close a second time for about 0.5 ns at the fall of
+  FLIP_REQ. The done latch, a kit gate fed back on itself, drops in a single simulator step there,
+  and the same drop appeared once on a nominal part in a harvest run.
+- The detector opens the switches about 200 ns after the current reverses, and its trip point
+  spreads by 5.2 to 6.2 mV at 3 sigma, against the plan's 150 ns and 5 mV.
+- The flip's mismatch rows run at tt and a 3.0 V cell only.
+- The mode-change runs (`make review-runs`, `doc/review_runs.txt`) are recorded with their results,
+  failures too.

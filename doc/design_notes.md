@@ -333,6 +333,12 @@ Failures met while drawing it:
   itself) dropped within one step while its inputs held it, and ON_P and ON_N both rose for about
   45 ns. It is the event behind the mismatch row's double flips (see the pending list), here on a
   nominal part. The deck now runs at 2 us, and the gate-level logic deck runs beside it.
+- **Planted faults at the end of the sign-off.** signoff runs the planted faults after every row, so
+  their runs form the tail of CI. With the detector fault's four model runs and the SP gate fault's
+  eight flip runs at once, the tail took 7.5 minutes of a 36-minute run. The SP gate fault, a slip in
+  the layout script that LVS also reports, now belongs to the drawn cell's configuration and is
+  caught by LVS there in under a minute, which leaves the flip row of the whole macro without a
+  planted fault of its own.
 - **Gate-level logic deck dominated by netlist expansion.** The deck for the synthesised sequencer
   spends about five minutes in ngspice's subcircuit and parameter expansion before its first step
   (297 s of 302 s for a 10 us run), because every kit transistor is a subcircuit that carries its
