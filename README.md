@@ -32,21 +32,22 @@ stage, used by the logic bench and the model bench.
 
 ## Results
 
-The switch matrix flip_switch is drawn, and every bench that holds it simulates signoff's extraction
-of the layout. The other analog cells are schematics, and the sequencer is co-simulated from its RTL
-or simulated as synthesised kit cells. Unless a row names another run, each figure below comes from
-one `bash .ci/run` in a fresh clone on commit aa516cd, which runs `signoff run` on both
-configurations in `signoff/`.
+The datasheet, `doc/datasheet.md`, gives the macro's pins, conditions, electrical table, curves and
+inductor choice. The switch matrix flip_switch is drawn, and every bench that holds it simulates
+signoff's extraction of the layout. The other analog cells are schematics, so signoff marks these
+figures "schematic". The sequencer is co-simulated from its RTL or simulated as synthesised kit
+cells. Unless a row names another run, each figure below comes from one `bash .ci/run` in a fresh
+clone on commit 97577c6, which runs `signoff run` on both configurations in `signoff/`.
 
 | Row of the specification | Limit | Result | Bench, corners |
 |---|---|---|---|
 | Flip efficiency from the cell voltage | at least 65% | 78.0% worst (ss_hot, 3.0 V), up to 83.3% | flip, all four corners at 3.0 and 3.6 V |
 | Flip efficiency, extracted matrix and kit buffers | at least 65% | 78.0% worst (ss_hot, 3.0 V), up to 83.3% (open, see below) | flip in `signoff/flip_switch.toml`, all four corners |
-| Piezo after one flip and a quarter period, share of the cell | at least 70% | 104.9% worst (ff_hot, 3.6 V), up to 111.5% | buildup, all four corners at 3.0 and 3.6 V |
+| Piezo after one flip and a quarter period, share of the cell | at least 70% | 104.9% worst (ff_hot, 3.6 V), up to 111.4% | buildup, all four corners at 3.0 and 3.6 V |
 | Rising VOUT threshold error, mean +/- 3 sigma | within 60 mV | 20.6 mV worst (ss_cold) | hysteresis, 30 mismatch samples at each corner |
 | Falling VOUT threshold error, mean +/- 3 sigma | within 60 mV | -18.8 mV worst (ss_cold) | hysteresis, 30 mismatch samples at each corner |
-| Control quiescent current, VOUT and VDD | at most 1.5 uA | 0.48 uA (22.4 uA in the CI run, before the deck fix in the design notes) | quiescent, tt, synthesised logic as kit cells, `signoff sim` on the final commit |
-| Net power into 3.3 V at 1 V amplitude | at least 9.18 uW (tt), 3.06 uW (corners) | 24.7 uW at tt; 24.5 uW worst (ff_hot), up to 27.2 uW | harvest, all four corners |
+| Control quiescent current, VOUT and VDD | at most 1.5 uA | 0.42 uA | quiescent, tt, synthesised logic as kit cells |
+| Net power into 3.3 V at 1 V amplitude | at least 9.18 uW (tt), 3.06 uW (corners) | 26.39 uW at tt; 24.50 uW worst (ff_hot), up to 27.19 uW | harvest, all four corners |
 | Bias settling after 2 us and 2 ms VOUT ramps | at most 200 us | 2.78 us worst (ss_cold) | bias, all four corners |
 | Model net power over the ideal bridge | at least 3x | 9.12x | model, tt |
 | Model flip efficiency against the transistors | within 3 points | 1.18 points worst (ss_cold) | model, all four corners |
@@ -55,25 +56,25 @@ configurations in `signoff/`.
 | Failed checks of the logic bench | 0 | 0 | logic |
 | Unknown outputs after reset (Icarus) | 0 | 0 | logic |
 | Routing violations after the OpenROAD flow | 0 | 0 | flow |
-| Worst setup and hold slack, slow and fast corners, 5% derate | not negative | 18305 ns and 0.154 ns | flow |
+| Worst setup and hold slack, slow and fast corners, 5% derate | not negative | 18305 ns and 0.159 ns | flow |
 
 Rows of the project's own stand beside these in `signoff/haivolt.toml`: the flip's pin range and
 switch closures on nominal parts at every corner, the same with 30 mismatch samples at tt and 3.0 V,
 the discharge bench and the harvest bench's steady window. What is not met stands in `signoff/pending`
 with its best figure and reason, and CI prints that list. Only `SIGNOFF PASS` from `signoff run` is
-signed off.
+signed off. In that run both configurations ended `SIGNOFF OPEN`, with every planted fault caught.
 
 ![Harvest bench at tt](doc/harvest_tt.png)
 
-The plot is the harvest bench at tt from an earlier eight-period run of the whole macro on the
-schematic matrix: the open piezo swings about zero during acquisition, the first flip lands on a
-peak, one pumping flip follows, and from 28 ms every flip is started by the end of conduction. The
-spikes in the cell current are the level shifters and the monitor's sampling drawing from VOUT.
+The plot is the harvest bench at tt in the CI run above. The open piezo swings about zero during
+acquisition, the first flip lands on a peak, one pumping flip follows, and from then on every flip is
+started by the end of conduction. The spikes in the cell current are the level shifters and the
+monitor's sampling drawing from VOUT.
 
 The harvest bench simulates the whole macro from rest for seven vibration periods with the
 sequencer co-simulated from its RTL, and averages the power into the cell over the last two, where
-every flip must follow the end of conduction. It then simulates the synthesised sequencer as kit
-cells at the same corner and subtracts its supply power, with the VDD power of the analog blocks.
+every flip must follow the end of conduction. Beside it, the synthesised sequencer runs as kit cells
+at the same corner, and its supply power is subtracted with the VDD power of the analog blocks.
 
 ### Drawn switch matrix
 
@@ -82,7 +83,7 @@ The switch matrix is drawn by one Magic script, `layout/flip_switch.tcl` (`make 
 SN alternate in one row, each PMOS pair sits in its own well, and 64 vertical PNPs on each of LA and
 LB clamp the inductor pins to VOUT. Its configuration, `signoff/flip_switch.toml` of kind analog,
 holds the flip row on the extracted cell with the bench's kit buffers extracted too. It passes DRC
-in KLayout and Magic and LVS, and its planted layout fault is caught by LVS.
+in KLayout and Magic and LVS, and its two planted layout faults are caught by LVS.
 
 | Corner | Extracted, 3.0 V cell | Extracted, 3.6 V cell | Schematic, 3.0 V | Schematic, 3.6 V |
 |---|---|---|---|---|
@@ -126,10 +127,10 @@ above the 65% limit of the flip efficiency row.
 | ff_hot | 3.6 V | 82.6% | 81.7% / 71.8% | 0.92 pts | 10.80 pts |
 
 These come from `signoff sim signoff/haivolt.toml model --corner CORNER` at each corner on commit
-c4a5588 and on a copy of it with the patch applied. The logic fault's figure is the patched
-logic bench inside `signoff run signoff/haivolt.toml --only faults`, which was stopped before its
-clean rerun of the whole spec table, so the fault check itself has not run to its end for the two
-new faults.
+c4a5588 and on a copy of it with the patch applied. In the CI run named above every planted fault
+was caught: the bias fault at 600 to 2598 us of settling, the logic fault with 22 failed checks, the
+detector fault at 9.1 to 10.8 points, and the SP gate fault by the flip row, where it then stood
+(8 of 8 runs without a value). The two layout faults of `signoff/flip_switch.toml` fail LVS.
 
 ### Runs outside CI
 
@@ -149,7 +150,10 @@ new faults.
   the model from the values table of a sign-off run (`VALUES=`, by default
   `build/signoff/haivolt/spec/values.csv`), and the target fails if the table or a figure is
   missing. That table marks these figures schematic because their benches still hold undrawn cells,
-  although the switch matrix in them is the extracted one.
+  although the switch matrix in them is the extracted one. The committed curves took the table of
+  the CI run above.
+- `make bias-curve` runs the bias bench at ss_cold and plots the output current after both VOUT
+  ramps and the restart from zero current (`doc/curves/bias_ss_cold.png`).
 - `make flip-curves` runs the flip bench at every corner for 3.0, 3.3 and 3.6 V cells, on the
   extracted and on the schematic matrix, and writes `doc/curves/flip_efficiency.csv` and its plot.
   It took 31 CPU-minutes. The efficiency ranged from 78.0% (ss_hot, 3.0 V, extracted) to 83.3%
@@ -162,9 +166,8 @@ eta = 0.8). Each flip starts about 2.6 clocks (80 us) after the current zero, be
 two synchroniser stages and FLIP_REQ is registered, so the piezo has already given back
 Voc (1 - cos wt) of its voltage. With a delay of 2.65 clocks that term matches the gap at all 46
 harvesting points within 0.03% of the power, including its growth from 0.21% at 9 ms to 0.49% at
-6 ms. In test mode the model harvests the same power for
-any build-up from 20% to 75% of the half period once it is harvesting, and the limits of test mode
-are in the design notes (Sequencer).
+6 ms. In test mode the model harvests the same power for any build-up from 20% to 75% of the half
+period once it is harvesting, and the limits of test mode are in the design notes (Sequencer).
 
 ## Ports
 

@@ -70,7 +70,7 @@ at ss and low at ff.
 ## Electrical characteristics
 
 Unless a row says otherwise, each figure comes from one `bash .ci/run` in a fresh clone on commit
-{{COMMIT}}, which runs `signoff run` on both configurations in `signoff/`. Minimum and maximum are
+97577c6, which runs `signoff run` on both configurations in `signoff/`. Minimum and maximum are
 over the four corners, and typical is tt. Netlist names the source of the figure: the switch matrix
 is drawn and extracted in every bench that holds it, and the other analog cells are schematics.
 
@@ -102,8 +102,11 @@ is drawn and extracted in every bench that holds it, and the other analog cells 
 
 Net power against amplitude and cell voltage comes from the real-number model (`make sweeps`),
 which runs the sequencer's RTL on the model at the model's efficiency. The model's power is the power
-into the cell before the control power is taken off, which is 0.1 uW at tt and 0.9 uW at ff_hot.
-The transistor points beside it are the harvest bench's net power at each corner.
+into the cell before the control power is taken off, which the harvest bench puts at 0.1 uW at tt
+and 0.9 uW at ff_hot.
+The transistor point beside it is the harvest bench's net power at tt from the CI run named above,
+which signoff marks schematic because the bench still holds undrawn cells beside the extracted
+matrix.
 
 ![Model power against amplitude](curves/model_amplitude.png)
 
@@ -128,8 +131,8 @@ rises with it. The extracted matrix reads 0.2 to 0.3 points above the schematic
 ![Harvest bench at tt](harvest_tt.png)
 
 The harvest waveform is the harvest bench at tt in the CI run named above. The open piezo swings
-about zero during acquisition, the first flip lands on a peak, and from then on every flip follows
-the end of conduction.
+about zero during acquisition, the first flip lands on a peak, one pumping flip follows, and from
+then on every flip follows the end of conduction.
 
 ![Quarter code against period](curves/quarter_code.png)
 
