@@ -226,5 +226,6 @@ What is not met stands in `signoff/pending` with its best figure. In short:
 - The detector opens the switches about 200 ns after the current reverses, and its trip point
   spreads by 5.2 to 6.2 mV at 3 sigma, against the plan's 150 ns and 5 mV.
 - The flip's mismatch rows run at tt and a 3.0 V cell only.
-- The mode-change runs (`make review-runs`, `doc/review_runs.txt`) are recorded with their results,
-  failures too.
+- In the mode-change runs at tt (`make review-runs`), a start from 0.8 V into a 3.55 V cell never
+  flipped, and the pins fell to -0.47 to -0.51 V after FULL or a reset while harvesting.
+- The full CI run takes about 36 minutes against the 30-minute aim.
