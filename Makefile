@@ -78,16 +78,11 @@ setup:
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # The configurations run side by side, so that one fills the cores that the other's long runs leave idle.
-# The others run at a lower priority than the macro's own, whose harvest runs set the wall time.
-MAIN_CONFIG := signoff/haivolt.toml
-
 test: setup all
 	$(PYTHON) -m pytest -q tests
 	for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
-	    priority=$$([ $$config = $(MAIN_CONFIG) ] && echo 0 || echo 10); \
-	    (nice -n $$priority signoff run $$config > build/$$name.signoff.log 2>&1; \
-	     echo $$? > build/$$name.signoff.status) & \
+	    (signoff run $$config > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.status) & \
 	done; wait
 	status=0; for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); cat build/$$name.signoff.log; \

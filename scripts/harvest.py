@@ -226,15 +226,7 @@ def logic_slot():
         time.sleep(2)
 
 
-def raise_priority():
-    """Run ahead of the sign-off's other jobs where the machine allows it."""
-    try:
-        os.nice(-5)
-    except PermissionError:
-        pass
-
-
-def simulate_together(folder, decks, gated=("logic",), urgent=()):
+def simulate_together(folder, decks, gated=("logic",)):
     """Run ngspice on each deck (name: text) at once, one process each, and fail if any run failed.
 
     The gate-level logic deck spends minutes expanding its kit cells' device models, so it runs beside the
@@ -244,8 +236,7 @@ def simulate_together(folder, decks, gated=("logic",), urgent=()):
         (folder / f"{name}.sp").write_text(decks[name])
         if name in gated:
             slots[name] = logic_slot()
-        runs[name] = subprocess.Popen(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"], cwd=folder,
-                                      preexec_fn=raise_priority if name in urgent else None)
+        runs[name] = subprocess.Popen(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"], cwd=folder)
     codes = {}
     for name in sorted(runs, key=lambda name: name not in gated):
         codes[name] = runs[name].wait()
@@ -268,9 +259,7 @@ def main():
     stop = PERIODS / FREQUENCY
     start = stop - WINDOW_PERIODS / FREQUENCY
 
-    # The harvest deck is the longest run of the sign-off, so it goes ahead of the others.
-    simulate_together(folder, {"harvest": cosim_deck(header, netlist, vdd, stop), "logic": logic_deck(header, vdd)},
-                      urgent=("harvest",))
+    simulate_together(folder, {"harvest": cosim_deck(header, netlist, vdd, stop), "logic": logic_deck(header, vdd)})
 
     run = read_columns(folder / "harvest.data", ["vpiezo", "icell", "ivdd", "flip_req", "rect_en", "cond"])
     logic = read_columns(folder / "logic.data", ["ivdd"])
