@@ -339,10 +339,11 @@ Failures met while drawing it:
   the layout script that LVS also reports, now belongs to the drawn cell's configuration and is
   caught by LVS there in under a minute, which leaves the flip row of the whole macro without a
   planted fault of its own.
-- **Priorities starved the drawn cell's runs.** A trial that ran the drawn cell's configuration at
-  nice 10 and the harvest deck at nice -5 took 39 minutes instead of 36, and seven of the eight flip
-  runs of the drawn cell's configuration waited past signoff's 30-minute time-out and gave no value.
-  Both configurations run at the same priority again.
+- **Priorities starved the drawn cell's runs.** The fresh-clone runs on 97577c6 and 7a743c7 ran the
+  drawn cell's configuration at nice 10, and the second also ran the harvest deck at nice -5. It took
+  39 minutes against 36, and seven of the eight flip runs of the drawn cell's configuration waited
+  past signoff's 30-minute time-out and gave no value. Both configurations and the harvest deck run
+  at the same priority again.
 - **Gate-level logic deck dominated by netlist expansion.** The deck for the synthesised sequencer
   spends about five minutes in ngspice's subcircuit and parameter expansion before its first step
   (297 s of 302 s for a 10 us run), because every kit transistor is a subcircuit that carries its
