@@ -6,9 +6,9 @@ PYTHON    ?= python3
 PYTHON_EXE ?= $(PYTHON)
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists logic layout layout-picture logic-bench test harvest review-runs crossed sweeps flip-curves bias-curve clean
+.PHONY: all setup netlists logic osdi layout layout-picture logic-bench test harvest review-runs crossed sweeps flip-curves bias-curve clean
 
-all: netlists logic layout build/tests/tb_model_power.vvp
+all: netlists logic layout osdi build/tests/tb_model_power.vvp
 
 # SCHEMATICS
 netlists: $(NETLISTS)
@@ -18,6 +18,16 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/xschem $< > build/xschem/$*.log 2>&1
 	@grep -q '^\*\*\.subckt $* ' $@ || (echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1)
 	@! grep -Eq '\bnet[0-9]+\b' $@ || (echo "$@ has an unconnected pin (netN)"; exit 1)
+
+# BENCH DEVICES
+# Verilog-A helpers of the benches, compiled for ngspice; signoff loads them ([spice] osdi).
+OSDI := build/osdi/step_bound.osdi
+
+osdi: $(OSDI)
+
+build/osdi/%.osdi: benches/%.va
+	@mkdir -p build/osdi
+	openvaf $< -o $@ > build/osdi/$*.log 2>&1 || (cat build/osdi/$*.log; rm -f $@; exit 1)
 
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -78,12 +88,17 @@ setup:
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # The configurations run side by side, so that one fills the cores that the other's long runs leave idle.
+# Each runs as many simulations at once as the machine has cores (signoff's -j), except the drawn cell's,
+# whose eight short flip runs take two at a time beside the macro's and leave it the cores at the start.
+JOBS_flip_switch := 2
+config_name = $(basename $(notdir $(1)))
+config_jobs = $(or $(JOBS_$(call config_name,$(1))),$(shell nproc))
+
 test: setup all
 	$(PYTHON) -m pytest -q tests
-	for config in $(CONFIGS); do \
-	    name=$$(basename $$config .toml); \
-	    (signoff run $$config > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.status) & \
-	done; wait
+	$(foreach config,$(CONFIGS), \
+	    (signoff run -j $(call config_jobs,$(config)) $(config) > build/$(call config_name,$(config)).signoff.log 2>&1; \
+	     echo $$? > build/$(call config_name,$(config)).signoff.status) & ) wait
 	status=0; for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); cat build/$$name.signoff.log; \
 	    [ "$$(cat build/$$name.signoff.status)" = 0 ] || status=1; \

@@ -110,7 +110,7 @@ let zero_start_na = i_zero_start*1e9
 print zero_start_na
 print startup_v
 print restart_us
-rusage time
+shell bash $ROOT/scripts/deck_cpu_time.sh
 .endc
 
 .end

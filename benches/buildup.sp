@@ -90,6 +90,6 @@ meas tran vp_over_vout_v max vp_over_vout from=$&flip_time to=$&buildup_end
 meas tran vn_over_vout_v max vn_over_vout from=$&flip_time to=$&buildup_end
 
 print conduction_end_us flip_after_conduction_us flip_pct ratio_pct
-rusage time
+shell bash $ROOT/scripts/deck_cpu_time.sh
 .endc
 .end

@@ -126,6 +126,6 @@ let reverse_charge_nc = reverse_charge * 1e9
 
 print conducting pin_min_v pin_max_v pin_over_vout_v ring_rest_ma ring_conduct_ma
 print rest_min_v rest_max_v conduct_min_v conduct_max_v reverse_current_ua reverse_charge_nc
-rusage time
+shell bash $ROOT/scripts/deck_cpu_time.sh
 .endc
 .end

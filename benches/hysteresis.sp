@@ -69,7 +69,7 @@ meas tran i_idle avg vcell#branch from=2.76m to=2.84m
 meas tran q_sample integ vcell#branch from=2.84m to=2.89m
 let supply_na = -(i_idle + (q_sample - i_idle*50u)/(32*tclk))*1e9
 print supply_na
-rusage time
+shell bash $ROOT/scripts/deck_cpu_time.sh
 .endc
 
 .end

@@ -89,6 +89,6 @@ meas tran iq_cell_low avg i(vcell) from=1970u to=2050u
 meas tran iq_vdd_low avg i(vvdd) from=1970u to=2050u
 let iq_na = -0.5e9*(iq_cell_high + iq_vdd_high + iq_cell_low + iq_vdd_low)
 print iq_na
-rusage time
+shell bash $ROOT/scripts/deck_cpu_time.sh
 .endc
 .end

@@ -43,6 +43,6 @@ let vdd_part = -idd_avg * 1e6
 echo "total_ua = $&total"
 echo "vout_ua = $&vout_part"
 echo "vdd_ua = $&vdd_part"
-rusage time
+shell bash $ROOT/scripts/deck_cpu_time.sh
 .endc
 .end

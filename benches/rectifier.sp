@@ -124,6 +124,6 @@ let window_p = (charge_p[10,m-1] - charge_p[0,m-11])/1u
 let window_n = (charge_n[10,m-1] - charge_n[0,m-11])/1u
 let reverse_ua = 1e6*max(vecmax(window_p), vecmax(window_n))
 print reverse_ua
-rusage time
+shell bash $ROOT/scripts/deck_cpu_time.sh
 .endc
 .end

@@ -4,14 +4,14 @@ import re
 import sys
 from pathlib import Path
 
-# ngspice's `rusage time` in a deck, and scripts/cpu_time.sh around a command bench
-DECK_TIME = re.compile(r"(?m)^Total analysis time \(seconds\) = (\S+)\s*$")
-COMMAND_TIME = re.compile(r"(?m)^cpu_time_s = (\S+)\s*$")
+# printed by scripts/deck_cpu_time.sh at the end of a deck, and by scripts/cpu_time.sh around a command
+# bench; ngspice's own "Total analysis time" counts only the last analysis since a reset, so it is not read
+CPU_TIME = re.compile(r"(?m)^cpu_time_s = (\S+)\s*$")
 
 
 def run_seconds(log_text):
     """CPU seconds of one run from its log."""
-    found = COMMAND_TIME.findall(log_text) or DECK_TIME.findall(log_text)
+    found = CPU_TIME.findall(log_text)
     if len(found) != 1:
         raise ValueError(f"{len(found)} CPU times in the log, expected one")
     return float(found[0])

@@ -1,3 +1,4 @@
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -8,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 import bench_times  # noqa: E402
 
-DECK_LOG = "No. of Data Rows : 17682\nefficiency_pct = 8.1e+01\nTotal analysis time (seconds) = 41.25\n"
+DECK_LOG = "No. of Data Rows : 17682\nefficiency_pct = 8.1e+01\nTotal analysis time (seconds) = 12.5\n\ncpu_time_s = 41.3\n"
 COMMAND_LOG = "net_power_uw = 27.0\ncpu_time_s = 612.5\n"
 
 
@@ -19,23 +20,23 @@ def write_run(folder, bench, run, text, name="run.log"):
 
 
 def test_reads_deck_and_command_times():
-    assert bench_times.run_seconds(DECK_LOG) == 41.25
+    assert bench_times.run_seconds(DECK_LOG) == 41.3
     assert bench_times.run_seconds(COMMAND_LOG) == 612.5
 
 
 @pytest.mark.parametrize("text", ["", "efficiency_pct = 80\n", "cpu_time_s = 1.0\ncpu_time_s = 2.0\n",
-                                  "Total analysis time (seconds) = fast\n"])
+                                  "cpu_time_s = fast\n", "Total analysis time (seconds) = 30\n"])
 def test_missing_or_garbled_time_fails(text):
     with pytest.raises(ValueError):
         bench_times.run_seconds(text)
 
 
 def test_sums_per_bench_and_sorts_the_costliest_first(tmp_path):
-    write_run(tmp_path, "flip", "tt_vcell_3.0", "Total analysis time (seconds) = 30\n")
-    write_run(tmp_path, "flip", "tt_vcell_3.6", "Total analysis time (seconds) = 90\n")
-    write_run(tmp_path, "bias", "tt", "Total analysis time (seconds) = 600\n")
-    write_run(tmp_path, "polarity", "ss_cold", "Total analysis time (seconds) = 48\n")
-    write_run(tmp_path, "polarity", "tt", "Total analysis time (seconds) = 24\n")
+    write_run(tmp_path, "flip", "tt_vcell_3.0", "cpu_time_s = 30\n")
+    write_run(tmp_path, "flip", "tt_vcell_3.6", "cpu_time_s = 90\n")
+    write_run(tmp_path, "bias", "tt", "cpu_time_s = 600\n")
+    write_run(tmp_path, "polarity", "ss_cold", "cpu_time_s = 48\n")
+    write_run(tmp_path, "polarity", "tt", "cpu_time_s = 24\n")
     write_run(tmp_path, "harvest", "tt", "no time here\n", "command.log")
     benches = bench_times.collect(tmp_path)
     assert benches["flip"] == {"tt_vcell_3.0": 30.0, "tt_vcell_3.6": 90.0}
@@ -60,3 +61,37 @@ def test_cpu_time_wrapper_counts_children_and_keeps_the_status():
     assert 0.9 <= seconds < 1.8
     failed = subprocess.run(["bash", str(ROOT / "scripts/cpu_time.sh"), "false"], capture_output=True, text=True)
     assert failed.returncode == 1
+
+
+DECK = """* deck CPU time: two equal analyses with a reset between them
+v1 a 0 pulse(0 1 0 1n 1n 1u 2u)
+r1 a b 1k
+c1 b 0 1n
+.control
+set norefvalue
+tran 1n 0.3m
+reset
+tran 1n 0.3m
+rusage time
+shell bash {script}
+.endc
+.end
+"""
+
+
+def test_deck_cpu_time_counts_every_analysis(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(DECK.format(script=ROOT / "scripts/deck_cpu_time.sh"))
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
+    assert done.returncode == 0
+    last = float(re.search(r"Total analysis time \(seconds\) = (\S+)", done.stdout).group(1))
+    seconds = bench_times.run_seconds(done.stdout)
+    # the second analysis alone is about half of the deck's CPU time
+    assert 1.5 * last <= seconds < 4 * last
+
+
+def test_deck_cpu_time_outside_ngspice_gives_no_figure():
+    done = subprocess.run(["bash", str(ROOT / "scripts/deck_cpu_time.sh")], capture_output=True, text=True)
+    assert "no ngspice process" in done.stdout
+    with pytest.raises(ValueError):
+        bench_times.run_seconds(done.stdout)
