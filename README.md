@@ -37,7 +37,7 @@ inductor choice. The switch matrix flip_switch is drawn, and every bench that ho
 signoff's extraction of the layout. The other analog cells are schematics, so signoff marks these
 figures "schematic". The sequencer is co-simulated from its RTL or simulated as synthesised kit
 cells. Unless a row names another run, each figure below comes from one `bash .ci/run` in a fresh
-clone on commit 97577c6, which runs `signoff run` on both configurations in `signoff/`.
+clone on commit 8a42e2a, which runs `signoff run` on both configurations in `signoff/`.
 
 | Row of the specification | Limit | Result | Bench, corners |
 |---|---|---|---|
@@ -50,7 +50,7 @@ clone on commit 97577c6, which runs `signoff run` on both configurations in `sig
 | Net power into 3.3 V at 1 V amplitude | at least 9.18 uW (tt), 3.06 uW (corners) | 26.39 uW at tt; 24.50 uW worst (ff_hot), up to 27.19 uW | harvest, all four corners |
 | Bias settling after 2 us and 2 ms VOUT ramps | at most 200 us | 2.78 us worst (ss_cold) | bias, all four corners |
 | Model net power over the ideal bridge | at least 3x | 9.12x | model, tt |
-| Model flip efficiency against the transistors | within 3 points | 1.18 points worst (ss_cold) | model, all four corners |
+| Model flip efficiency against the transistors | within 3 points | 1.19 points worst (ss_cold) | model, all four corners |
 | Quarter code against period / 4, normal mode | within 1 LSB | 0.70 LSB | logic, RTL on the real-number model |
 | Quarter code against forced period / 4, test mode | within 1 LSB | 0.50 LSB | logic, RTL on the real-number model |
 | Failed checks of the logic bench | 0 | 0 | logic |

@@ -70,18 +70,18 @@ at ss and low at ff.
 ## Electrical characteristics
 
 Unless a row says otherwise, each figure comes from one `bash .ci/run` in a fresh clone on commit
-97577c6, which runs `signoff run` on both configurations in `signoff/`. Minimum and maximum are
+8a42e2a, which runs `signoff run` on both configurations in `signoff/`. Minimum and maximum are
 over the four corners, and typical is tt. Netlist names the source of the figure: the switch matrix
 is drawn and extracted in every bench that holds it, and the other analog cells are schematics.
 
 | Parameter | Condition | Minimum | Typical | Maximum | Unit | Limit | Netlist, bench |
 |---|---|---|---|---|---|---|---|
 | Flip efficiency from the cell voltage, worse polarity | cell 3.0 V / 3.6 V | 78.0 (ss_hot, 3.0 V) | 80.4 / 82.5 | 83.3 (ss_cold, 3.6 V) | % | at least 65 | extracted matrix, flip |
-| Flip efficiency, 30 mismatch samples | tt, cell 3.0 V | 78.2 | | 80.9 | % | at least 65 | extracted matrix, flip |
+| Flip efficiency, 30 mismatch samples | tt, cell 3.0 V | 78.2 | | 81.0 | % | at least 65 | extracted matrix, flip |
 | Flip efficiency from 0.8 V | cell 3.0 V / 3.6 V | 81.4 (ss_hot, 3.0 V) | 83.0 / 84.1 | 84.6 (ss_cold, 3.6 V) | % | inverted | extracted matrix, flip |
 | Highest LA or LB during a flip, above VOUT | cell 3.0 V / 3.6 V | 0.63 (ff_hot, 3.0 V) | 0.77 / 0.78 | 0.89 (ss_cold, 3.6 V) | V | at most 1.0 | extracted matrix, flip |
 | Lowest LA or LB during a flip | cell 3.0 V / 3.6 V | -0.26 (ss_hot, 3.6 V) | -0.08 / -0.08 | -0.06 (ss_cold, 3.0 V) | V | at least -0.3 | extracted matrix, flip |
-| Inductor current when the first switch opens | cell 3.0 V / 3.6 V | 1.96 (ss_hot, 3.0 V) | 2.43 / 2.71 | 2.81 (ss_cold, 3.6 V) | mA | | extracted matrix, flip |
+| Inductor current when the first switch opens, larger polarity | cell 3.0 V / 3.6 V | 1.98 (ss_hot, 3.0 V) | 2.42 / 2.74 | 2.80 (ss_cold, 3.6 V) | mA | | extracted matrix, flip |
 | Detector blanking | cell 3.0 V / 3.6 V | 1.03 (ff_hot, 3.6 V) | 1.30 / 1.25 | 1.70 (ss_hot, 3.0 V) | us | | extracted matrix, flip |
 | Piezo after one flip and a quarter period, share of the cell | cell 3.0 V / 3.6 V | 104.9 (ff_hot, 3.6 V) | 111.1 / 107.4 | 111.4 (ss_cold, 3.0 V) | % | at least 70 | extracted matrix, buildup |
 | Net power into the cell | 1 V amplitude, 3.3 V cell | 24.50 (ff_hot) | 26.39 | 27.19 (ss_cold) | uW | at least 9.18 (tt), 3.06 | extracted matrix, logic as kit cells, harvest |
@@ -94,7 +94,7 @@ is drawn and extracted in every bench that holds it, and the other analog cells 
 | Lowest pin after a discharge from 3.6 V | cell 3.6 V | -0.62 (ss_cold) | -0.53 | -0.40 (ff_hot) | V | at least -0.3, not met | extracted matrix, discharge |
 | Charge out of the cell, discharge during conduction | first 20 us | | 0.012 | 0.024 (ss_hot) | nC | at most 0.1 | extracted matrix, discharge |
 | Model net power over the ideal bridge | 1 V amplitude, 3.3 V cell | | 9.12 | | x | at least 3 | model, model |
-| Model flip efficiency against the transistors | | 0.83 (ss_hot) | 1.14 | 1.18 (ss_cold) | points | at most 3 | model and extracted matrix, model |
+| Model flip efficiency against the transistors | | 0.84 (ss_hot) | 1.14 | 1.19 (ss_cold) | points | at most 3 | model and extracted matrix, model |
 | Quarter code against period / 4, 6 to 9 ms | normal / test mode | | 0.70 / 0.50 | | LSB | at most 1 | RTL on the model, logic |
 | Setup and hold slack of the routed sequencer | slow and fast corners, 5% derate | | 18305 / 0.159 | | ns | not negative | gate level, flow |
 
@@ -224,8 +224,7 @@ What is not met stands in `signoff/pending` with its best figure. In short:
   FLIP_REQ. The done latch, a kit gate fed back on itself, drops in a single simulator step there,
   and the same drop appeared once on a nominal part in a harvest run.
 - The detector opens the switches about 200 ns after the current reverses, and its trip point
-  spreads by 5.2 to 6.2 mV at 3 sigma, against the plan's 150 ns and 5 mV.
+  spreads by 4.5 mV (SN) and 5.3 mV (SP) at 3 sigma, against the plan's 150 ns and 5 mV.
 - The flip's mismatch rows run at tt and a 3.0 V cell only.
 - In the mode-change runs at tt (`make review-runs`), a start from 0.8 V into a 3.55 V cell never
   flipped, and the pins fell to -0.47 to -0.51 V after FULL or a reset while harvesting.
-- The full CI run takes about 36 minutes against the 30-minute aim.

@@ -344,14 +344,17 @@ Failures met while drawing it:
   39 minutes against 36, and seven of the eight flip runs of the drawn cell's configuration waited
   past signoff's 30-minute time-out and gave no value. Both configurations and the harvest deck run
   at the same priority again.
-- **Gate-level logic deck dominated by netlist expansion.** The deck for the synthesised sequencer
-  spends about five minutes in ngspice's subcircuit and parameter expansion before its first step
-  (297 s of 302 s for a 10 us run), because every kit transistor is a subcircuit that carries its
-  own 48 model bins. The time grows faster than the cell count (8 s for 80 cells, 40 s for 160,
-  297 s for all 333), and it holds about 2.2 GB meanwhile. The harvest and model benches now start
-  it beside their other decks. The first CI trial of that ran nine of them at once and the kernel
-  killed ngspice runs for memory on the 24 GB machine, so a bench now takes one of three machine-wide
-  logic slots (lock files in the temporary folder) before it starts its logic deck.
+- **Gate-level logic deck dominated by netlist expansion, as first measured.** Run by hand, the
+  deck for the synthesised sequencer spent about five minutes in ngspice's subcircuit and parameter
+  expansion before its first step (297 s of 302 s for a 10 us run), because every kit transistor is
+  a subcircuit that carries its own 48 model bins, and the time grew faster than the cell count (8 s
+  for 80 cells, 40 s for 160, 297 s for all 333). Those runs lacked signoff's start-up file, whose
+  `ngbehavior=hsa` lets ngspice keep only the bin that fits each transistor's W and L. Under signoff
+  the same deck expands in 26 CPU-seconds and spends the rest, 3.5 CPU-minutes at tt on an idle
+  machine, in its 1.28 ms transient. It still holds about 2.2 GB. The harvest and model benches
+  start it beside their other decks. The first CI trial of that ran nine of them at once and the
+  kernel killed ngspice runs for memory on the 24 GB machine, so a bench now takes one of three
+  machine-wide logic slots (lock files in the temporary folder) before it starts its logic deck.
 - **Pins below -0.3 V at the end of a discharge.** The discharge bench takes VP, VN, LA and LB to
   -0.45 to -0.53 V at tt when the switches open, with only 0.15 mA left in the inductor, and the
   lowest pin to -0.41 V at ss_hot and ff_hot and -0.63 V at ss_cold. Both pins
@@ -384,3 +387,47 @@ Failures met while drawing it:
   now offsets the SN detector alone, which leaves the flip from 0.8 V, sensed on SP, as built. The
   flip bench itself is unchanged. With that fault at tt and 3.3 V the flip from VP also read lower
   (77.3% against 81.6%) with two switch closures, which has not been analysed.
+- **Flip bench CPU time read a third of the truth.** The decks ended with ngspice's `rusage time`,
+  which gives the analysis time of the last analysis since a reset. The flip bench runs three, so
+  `doc/bench_times.md` showed about a third of its CPU time (34 s of 116 s at tt, measured with
+  `time`). Every deck now ends with `scripts/deck_cpu_time.sh`, which prints the CPU time of the
+  ngspice process from `/proc`, and the table reads only that.
+- **Flip runs were half of CI's work.** Counted that way, the flip bench's 38 runs, the drawn cell's
+  eight and the model bench's four took about half of the CPU time of a CI run. Three quarters of
+  each flip run's time points fell between the second switch opening (by 10.3 us in every flip run
+  of the CI on 856f722) and the fall of FLIP_REQ at 31 us, at the 5 ns step that the latch and the
+  detector need. A Verilog-A element, `benches/step_bound.va`, now bounds the step to 5 ns until
+  13 us and again from 30.5 us, and the deck's own maximum step between is 50 ns. The deck also
+  runs on KLU (14% less time for its 2900 equations). A run at tt now takes about half the CPU
+  time. Over the bench's 38 runs (all corners, and 30 samples at tt and 3.0 V, with the boundary
+  then at 12 us) every figure stayed within 0.05 points and 4 mV of the CI run on 856f722 but
+  one: sample 12's flip from 0.8 V read 84.07% against 71.15%. That earlier figure was an artefact
+  of the 5 ns step on ngspice's default solver, where the detector tripped 9.9 mV before the
+  current reversed and the pins fell to -0.66 V. At 1 ns steps both solvers read 84.06%, with the
+  trip 1.6 mV after the reversal, as KLU does at 5 ns. Sample 15's double flip at the fall of
+  FLIP_REQ stays.
+- **Device bypass helps the gate-level logic only.** ngspice's `bypass` option skips devices whose
+  voltages have not moved. On the gate-level logic deck at tt it cut the CPU time by a quarter
+  (161 s against 215 s) with the average supply current unchanged to 0.1%, so that deck uses it.
+  On the harvest deck and the quiescent deck, which hold the analog blocks, it made the runs slower
+  (both stopped past the plain runs' 596 s and 718 s), so they do not.
+- **More sign-off runs at once than cores.** A CI trial on 856f722 let the macro's configuration run
+  12 simulations at once, so that the 30 flip samples would not wait for the long harvest runs. The
+  machine then held about 16 ngspice processes, each harvest deck got half a core and took twice as
+  long, and the trial was stopped at 27 minutes with 12 of the 30 samples not yet started. The drawn
+  cell's configuration now runs two at a time instead, and the macro's as many as the machine has
+  cores.
+- **Harvest deck at a 5 us step, not adopted.** At tt a 5 us step took 24% fewer time points but
+  only 12% less CPU time (526 s against 596 s), with the gross power 0.001 uW higher and no flip of
+  its own in the window. The time goes into the flips, not the quiet stretches, and the other
+  corners were not run, so the deck stays at 2 us.
+- **Gear integration moved the double flip to another sample.** In sample 15 of the flip mismatch
+  row the done latch falls from 1.8 to 0.16 V in a 0.27 ns step while HOLD, CLEAR and FLIP_REQ hold
+  it (the bench's FLIP_REQ source is falling, but FLIP_REQ at flip_end has not yet moved), and the
+  switches close again. At 1 ns steps it does the same. With
+  Gear integration, and with reltol=1e-4, the sample flips once, and the flip's efficiency agrees
+  between the two to 0.001 point. Over all 38 flip runs, though, Gear integration gave sample 8's flip
+  from 0.8 V a second closure at the detector's trip: the done latch set, fell and set again within
+  0.5 ns. The latch fed back on itself through one a21o, set by the detector's short CLEAR pulse,
+  is where the solver's path decides, in both events. The deck stays on the trapezoidal rule and
+  the row stays on the pending list with its three attempts.
