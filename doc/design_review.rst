@@ -11,8 +11,8 @@ Where a run is named, the logic bench is ``tests/logic/tb_sequence.sv`` on the r
 (bench ``logic``, rows ``logic_bench`` and the two quarter-code rows), and the transistor benches are
 the decks in ``benches/`` under ``signoff/haivolt.toml``. The mode changes on transistors (0.8 V
 start into 3.55 V, amplitude steps, FULL while harvesting, reset while harvesting) are the review
-benches, run at tt by ``make review-runs``, which records them in ``doc/review_runs.txt``. They have
-not been run to the end yet.
+benches, run at tt by ``make review-runs``, which records them in ``doc/review_runs.txt``, failures
+too.
 
 .. list-table::
    :header-rows: 1

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Harvest bench: the whole macro from rest into a 3.3 V cell, and beside it the gate-level logic's supply power."""
+"""Harvest bench: the whole macro from rest into a 3.3 V cell, and the gate-level logic's supply power."""
 import fcntl
 import math
 import os

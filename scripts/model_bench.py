@@ -183,6 +183,7 @@ def main():
     print(f"model_net_power_uw = {net * 1e6:.4f}")
     print(f"net_power_ratio = {net / BRIDGE_POWER:.4f}")
 
+
 if __name__ == "__main__":
     try:
         main()

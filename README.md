@@ -140,10 +140,10 @@ detector fault at 9.1 to 10.8 points, and the SP gate fault by the flip row, whe
   was 78.2% (ss at 105 C and 1.62 V with low passives, 3.0 V cell), the highest inductor pin
   VOUT + 0.89 V (ff at -40 C and 1.98 V with high passives, 3.6 V cell), and the lowest -0.26 V.
 - `make review-runs` runs four mode changes of the whole macro at tt and records them, failures
-  too, in `doc/review_runs.txt`. That record was made before the LA and LB clamps. Three runs
-  resumed harvesting but took the pins outside their range, and a start from 0.8 V into a 3.55 V
-  cell never flipped. A rerun with the clamps kept the pins below VOUT + 0.78 V but not above
-  -0.3 V, and the start from 0.8 V still did not flip; its figures are on the pending list.
+  too, in `doc/review_runs.txt` (on commit 624ce3f, with the LA and LB clamps). The three runs that
+  change mode while harvesting resumed harvesting with the highest pin at VOUT + 0.78 V, but the
+  lowest pin fell to -0.47 to -0.53 V, below the pins' range. A start from 0.8 V into a 3.55 V cell
+  never flipped. Both are on the pending list.
 - `doc/bench_times.md` gives the CPU time of every bench in the CI run above.
 - `make sweeps` runs the real-number model with the RTL sequencer over amplitude, cell voltage, flip
   efficiency, vibration period and build-up length (test mode), and writes the tables and plots in

@@ -227,4 +227,5 @@ What is not met stands in `signoff/pending` with its best figure. In short:
   spreads by 4.5 mV (SN) and 5.3 mV (SP) at 3 sigma, against the plan's 150 ns and 5 mV.
 - The flip's mismatch rows run at tt and a 3.0 V cell only.
 - In the mode-change runs at tt (`make review-runs`), a start from 0.8 V into a 3.55 V cell never
-  flipped, and the pins fell to -0.47 to -0.51 V after FULL or a reset while harvesting.
+  flipped, and the pins fell to -0.47 to -0.53 V after amplitude steps, FULL or a reset while
+  harvesting.
