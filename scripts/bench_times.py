@@ -5,7 +5,8 @@ import sys
 from pathlib import Path
 
 # printed by scripts/deck_cpu_time.sh at the end of a deck, and by scripts/cpu_time.sh around a command
-# bench; ngspice's own "Total analysis time" counts only the last analysis since a reset, so it is not read
+# bench; ngspice's own "Total analysis time" is the elapsed time of the last analysis since a reset, so it
+# is not read
 CPU_TIME = re.compile(r"(?m)^cpu_time_s = (\S+)\s*$")
 
 

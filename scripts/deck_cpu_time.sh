@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
 # Prints the CPU time of the ngspice process whose `shell` command started this script, as
-# "cpu_time_s = N", for doc/bench_times.md. ngspice's own `rusage time` gives only the analysis time
-# of the last analysis since a reset, which leaves out the earlier runs of a deck that runs several.
+# "cpu_time_s = N", for doc/bench_times.md. ngspice's own `rusage time` gives the elapsed time of the
+# last analysis since a reset only, which leaves out the earlier runs of a deck that runs several and
+# grows when the machine is loaded.
 pid=$PPID
 while [ "$pid" -gt 1 ] && [ "$(cat "/proc/$pid/comm" 2>/dev/null)" != ngspice ]; do
     pid=$(awk '{print $4}' "/proc/$pid/stat" 2>/dev/null || echo 1)

@@ -1,4 +1,4 @@
-import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -72,22 +72,28 @@ set norefvalue
 tran 1n 0.3m
 reset
 tran 1n 0.3m
-rusage time
 shell bash {script}
 .endc
 .end
 """
 
 
+def child_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def test_deck_cpu_time_counts_every_analysis(tmp_path):
     deck = tmp_path / "deck.sp"
     deck.write_text(DECK.format(script=ROOT / "scripts/deck_cpu_time.sh"))
+    before = child_cpu_seconds()
     done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
+    measured = child_cpu_seconds() - before
     assert done.returncode == 0
-    last = float(re.search(r"Total analysis time \(seconds\) = (\S+)", done.stdout).group(1))
     seconds = bench_times.run_seconds(done.stdout)
-    # the second analysis alone is about half of the deck's CPU time
-    assert 1.5 * last <= seconds < 4 * last
+    # CPU time, not wall time, so the bounds hold on a loaded machine; the second analysis alone
+    # would read about half
+    assert 0.8 * measured <= seconds <= measured + 0.05
 
 
 def test_deck_cpu_time_outside_ngspice_gives_no_figure():

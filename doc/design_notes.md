@@ -388,9 +388,11 @@ Failures met while drawing it:
   flip bench itself is unchanged. With that fault at tt and 3.3 V the flip from VP also read lower
   (77.3% against 81.6%) with two switch closures, which has not been analysed.
 - **Flip bench CPU time read a third of the truth.** The decks ended with ngspice's `rusage time`,
-  which gives the analysis time of the last analysis since a reset. The flip bench runs three, so
+  which gives the elapsed time of the last analysis since a reset. The flip bench runs three, so
   `doc/bench_times.md` showed about a third of its CPU time (34 s of 116 s at tt, measured with
-  `time`). Every deck now ends with `scripts/deck_cpu_time.sh`, which prints the CPU time of the
+  `time`), and on a loaded machine the figure grew with the load. A first test of the new script
+  compared it with that elapsed time and failed with twelve busy loops running; the test now
+  compares it with the CPU time that Python counts for the ngspice process. Every deck now ends with `scripts/deck_cpu_time.sh`, which prints the CPU time of the
   ngspice process from `/proc`, and the table reads only that.
 - **Flip runs were half of CI's work.** Counted that way, the flip bench's 38 runs, the drawn cell's
   eight and the model bench's four took about half of the CPU time of a CI run. Three quarters of
