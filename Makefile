@@ -88,9 +88,12 @@ setup:
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # The configurations run side by side, so that one fills the cores that the other's long runs leave idle.
-# Each runs as many simulations at once as the machine has cores (signoff's -j), except the drawn cell's,
-# whose eight short flip runs take two at a time beside the macro's and leave it the cores at the start.
+# Each runs as many simulations at once as signoff's -j gives it. The drawn cell's eight short flip runs
+# take two at a time beside the macro's and leave it the cores at the start. The macro's takes nine:
+# signoff gives each of its three planted faults a third of that, and with three at once the detector
+# fault's four model runs finish beside the one at tt, instead of three of them one after another.
 JOBS_flip_switch := 2
+JOBS_haivolt     := 9
 config_name = $(basename $(notdir $(1)))
 config_jobs = $(or $(JOBS_$(call config_name,$(1))),$(shell nproc))
 

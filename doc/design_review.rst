@@ -182,7 +182,7 @@ too.
        co-simulated timer that follows the logic after COND falls. The harvest bench runs the clock
        as a digital event, seven periods from rest, averaged over the last two, at a 2 us step, with
        its gate-level logic deck beside it. The flip bench takes 5 ns steps only where the latch and
-       the detector act and runs on KLU, and the drawn cell's configuration runs two simulations at a
-       time. Every bench prints its CPU time, and ``doc/bench_times.md`` holds the table from a
+       the detector act and runs on KLU; the drawn cell's configuration runs two simulations at a
+       time and the macro's nine. Every bench prints its CPU time, and ``doc/bench_times.md`` holds the table from a
        sign-off run. The fresh-clone run on 8a42e2a took 26 minutes (1567 s).
      - ``.ci/run`` wall time, and ``doc/bench_times.md``.

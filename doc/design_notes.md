@@ -433,3 +433,10 @@ Failures met while drawing it:
   0.5 ns. The latch fed back on itself through one a21o, set by the detector's short CLEAR pulse,
   is where the solver's path decides, in both events. The deck stays on the trapezoidal rule and
   the row stays on the pending list with its three attempts.
+- **Planted faults two runs at a time.** signoff gives each planted fault a third of the
+  configuration's runs at once, two of eight. The detector fault's model run at tt, whose gate-level
+  logic deck takes 3 to 4.5 minutes, then ran beside the other three corners one after another, and
+  the faults' tail took 3.2 minutes in the fresh-clone run on 15f0946 and 6.4 minutes in the one on
+  f159fd9, where the whole run took 1944 s against 1475 s on the same benches (the harvest decks
+  took a fifth more CPU time, so the machine itself was slower). The macro's configuration now runs
+  nine at once, which gives each fault three.
