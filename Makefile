@@ -6,7 +6,7 @@ PYTHON    ?= python3
 PYTHON_EXE ?= $(PYTHON)
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists logic osdi layout layout-picture logic-bench test harvest review-runs crossed sweeps flip-curves bias-curve clean
+.PHONY: all setup netlists logic osdi layout layout-picture logic-bench test harvest review-runs crossed flip-mismatch sweeps flip-curves bias-curve clean
 
 all: netlists logic layout osdi build/tests/tb_model_power.vvp
 
@@ -117,8 +117,9 @@ harvest: setup all
 
 # REVIEW RUNS
 # Mode changes of the whole macro at the typical corner, too long for CI. The results, failures
-# too, are recorded in doc/review_runs.txt.
-REVIEW_RUNS := start_low amplitude_step full_while_harvesting reset_while_harvesting
+# too, are recorded in doc/review_runs.txt. `make review-runs REVIEW_RUNS="reset_in_flip"` runs only
+# the runs named and replaces only their records, each under the commit it ran on.
+REVIEW_RUNS := start_low amplitude_step full_while_harvesting reset_while_harvesting reset_in_flip
 
 review-runs: all
 	@mkdir -p build/review
@@ -127,8 +128,8 @@ review-runs: all
 	    signoff sim signoff/haivolt.toml review_$$run --corner tt -j 1 --out build/review/$$run \
 	        > build/review/$$run.txt 2>&1 & \
 	done; wait
-	@echo "# Written by make review-runs: signoff sim of each review bench at tt, on commit $$(cat build/review/commit)." > doc/review_runs.txt
-	for run in $(REVIEW_RUNS); do echo "## $$run" >> doc/review_runs.txt; cat build/review/$$run.txt >> doc/review_runs.txt; done
+	$(PYTHON) scripts/scenario.py record doc/review_runs.txt "$$(cat build/review/commit)" \
+	    $(REVIEW_RUNS:%=build/review/%.txt)
 
 # CROSSED CORNERS
 # Each block's shortest bench on nominal parts where process, supply, temperature and passives pull
@@ -147,6 +148,24 @@ crossed: all
 	    echo "## $$bench at $$corner" >> doc/crossed_corners.txt; \
 	    grep -v '^Not a sign-off' build/crossed/$$bench.$$corner.txt >> doc/crossed_corners.txt; \
 	done; done
+
+# FLIP MISMATCH
+# The flip bench's thirty mismatch samples, with the flip from 0.2 V, at the corners and cell voltages
+# that CI leaves out, outside CI (about 200 CPU-minutes). The results, failures too, are recorded in
+# doc/flip_mismatch.txt, with each sample's closures, efficiency and pin extremes for every flip.
+MISMATCH_POINTS := ss_cold:3.0 ss_cold:3.6 ss_hot:3.0 ss_hot:3.6 ff_hot:3.0 ff_hot:3.6 tt:3.6
+
+flip-mismatch: all
+	@mkdir -p build/flip_mismatch
+	@echo "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')" > build/flip_mismatch/commit
+	-signoff sim signoff/haivolt.toml flip --corner ss_cold,ss_hot,ff_hot --at vcell=3.0,3.6 --at tiny_flip=1 \
+	    --samples 30 -j $$(nproc) --out build/flip_mismatch/corners > build/flip_mismatch/corners.txt 2>&1
+	-signoff sim signoff/haivolt.toml flip --corner tt --at vcell=3.6 --at tiny_flip=1 \
+	    --samples 30 -j $$(nproc) --out build/flip_mismatch/tt > build/flip_mismatch/tt.txt 2>&1
+	@echo "# Written by make flip-mismatch: signoff sim signoff/haivolt.toml flip --samples 30 --at tiny_flip=1 at ss_cold, ss_hot and ff_hot (3.0 and 3.6 V) and tt (3.6 V), on commit $$(cat build/flip_mismatch/commit)." > doc/flip_mismatch.txt
+	cat build/flip_mismatch/corners.txt build/flip_mismatch/tt.txt >> doc/flip_mismatch.txt
+	$(PYTHON) scripts/flip_mismatch.py build/flip_mismatch/corners build/flip_mismatch/tt \
+	    $(MISMATCH_POINTS:%=--point %) --samples 30 >> doc/flip_mismatch.txt
 
 # MODEL SWEEPS
 # The real-number model over amplitude, cell voltage, flip efficiency, period and build-up, with the

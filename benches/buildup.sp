@@ -22,6 +22,8 @@ rinductor lmid LB 4.89
 rsnubber LA snubber 15k
 csnubber snubber LB 5p
 .ic v(VP)={vcell} v(VN)=0
+* flip_end's one-shot and done latch start cleared, as the sequencer's reset leaves them
+.ic v(xanalog.xend.flip)=0 v(xanalog.xend.done)=0
 
 * supplies and reference
 vout VOUT 0 {vcell}

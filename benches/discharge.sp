@@ -30,6 +30,8 @@ csnubber_rest snubber_rest LB_rest 5p
 rsnubber_conduct LA_conduct snubber_conduct 15k
 csnubber_conduct snubber_conduct LB_conduct 5p
 .ic v(VP_rest)={vcell} v(VN_rest)=0 v(VP_conduct)={vcell} v(VN_conduct)=0
+* flip_end's one-shot and done latch start cleared, as the sequencer's reset leaves them
+.ic v(xrest.xend.flip)=0 v(xrest.xend.done)=0 v(xconduct.xend.flip)=0 v(xconduct.xend.done)=0
 
 * cells, supplies and reference
 vout_rest VOUT_rest 0 {vcell}

@@ -1,9 +1,12 @@
-Flip bench: one flip of each polarity from the cell voltage, and one from 0.8 V
+Flip bench: one flip of each polarity from the cell voltage, one from 0.8 V and one from 0.2 V
 
 .param pair_width=20 pair_length=0.5
 .param flip_case=0 fine_step=5n coarse_step=50n
-* starting pins of each case: VP high, VN high, VP high at 0.8 V
-.param start_p={flip_case == 1 ? 0 : (flip_case == 2 ? 0.8 : vcell)}
+* detector_shift in volts (DETECTOR SHIFT); tiny_flip = 0 leaves out the flip from 0.2 V;
+* pins_only = 1 ends the other flips early and prints no efficiency (WINDOWS)
+.param detector_shift=0 tiny_flip=1 pins_only=0
+* starting pins of each case: VP high, VN high, VP high at 0.8 V, VP high at 0.2 V
+.param start_p={flip_case == 1 ? 0 : (flip_case == 2 ? 0.8 : (flip_case == 3 ? 0.2 : vcell))}
 .param start_n={flip_case == 1 ? vcell : 0}
 
 * The logic cells switch a few fF, far below the default charge tolerance, so the
@@ -50,7 +53,12 @@ CPOL pol 0 40f
 
 * FLIP PATH
 XSW vp_sw vn_sw la_sw lb_sw vout vdd 0 on_p on_n flip_switch
-XFE vp vn la lb vout vdd 0 ib_flip flip_req discharge pol on_p on_n flip_end
+XFE vp_det vn_det la lb vout vdd 0 ib_flip flip_req discharge pol on_p on_n flip_end
+* DETECTOR SHIFT
+* flip_end's VP and VN feed only the zero-current detectors, which compare them with LA and LB.
+* A positive shift makes each detector need that much more reversed voltage to trip.
+VSHP vp_det vp {detector_shift}
+VSHN vn_det vn {detector_shift}
 * pad routes to the switch matrix
 RRVP vp vp_sw 0.25
 RRVN vn vn_sw 0.25
@@ -87,37 +95,71 @@ RSNUB la snub 15k
 CSNUB snub lb 5p
 
 .ic v(vp)={start_p} v(vn)={start_n}
+* The one-shot starts cleared, as the sequencer's reset leaves it, and LA and LB start where the
+* freewheel switch leaves them after a flip (together, near half of the flipped piezo voltage).
+.ic v(xfe.flip)=0 v(xfe.done)=0 v(la)={0.4*(start_p+start_n)} v(lb)={0.4*(start_p+start_n)}
 .csparam coarse_step={coarse_step}
 .csparam cell={vcell}
 .csparam half_vdd={vdd/2}
 .csparam half_cell={vcell/2}
+.csparam tiny_flip={tiny_flip}
+.csparam pins_only={pins_only}
+
+* WINDOWS
+* From 0.2 V the peak drop across a switch is about 4.7 mV, inside the detector's spread, so the
+* detectors may miss every current zero; the switches then open at the fall of FLIP_REQ, inside the
+* common window.
+* With pins_only = 1 the other flips end at 16 us, past the opening of the second switch and the
+* ring of LA and LB, and print no efficiency. A flip whose switches were still closed within 2.5 us
+* of that end runs again over the whole window, so that no pin extreme is cut off.
 
 .control
 save vp vn la lb on_p on_n lf#branch xfe.armed xfe.done
 let window = 31.4u
+let short_window = 16u
+let settle = 2.5u
 let request = 0.5u
-let efficiency = vector(3)
-let flip_count = vector(3)
-let la_low = vector(3)
-let la_high = vector(3)
-let lb_low = vector(3)
-let lb_high = vector(3)
+let cases = 3 + tiny_flip
+let efficiency = vector(4)
+let flip_count = vector(4)
+let la_low = vector(4)
+let la_high = vector(4)
+let lb_low = vector(4)
+let lb_high = vector(4)
 let residue = vector(3)
 let second = vector(3)
 let blanking = vector(3)
 let trip = vector(3)
+let reruns = 0
 
-* Three runs of the same sample: VP high, VN high, then VP high at 0.8 V.
+* One run of the same sample for each case: VP high, VN high, VP high at 0.8 V, VP high at 0.2 V.
 let index = 0
-while index < 3
+while index < cases
   if index > 0
     alterparam flip_case = $&index
     reset
   end
-  tran 10n $&window 0 $&coarse_step
+  let stop = window
+  if pins_only = 1
+    if index < 3
+      let stop = short_window
+    end
+  end
+  tran 10n $&stop 0 $&coarse_step
+  if stop = short_window
+    let closed = (v(on_p) gt half_vdd) + (v(on_n) gt half_vdd)
+    let closed_until = vecmax(time*(closed gt 0))
+    if closed_until > short_window - settle
+      let stop = window
+      let reruns = reruns + 1
+      reset
+      tran 10n $&stop 0 $&coarse_step
+    end
+  end
   let piezo = v(vp) - v(vn)
   meas tran before find piezo at=0.4u
-  meas tran after find piezo at=31.3u
+  let after_at = stop - 0.1u
+  meas tran after find piezo at=$&after_at
   * A piezo that was not inverted reads positive, so it can never pass for a flip.
   let efficiency[index] = -100*after/before
   meas tran la_min min v(la)
@@ -128,50 +170,44 @@ while index < 3
   let la_high[index] = la_max
   let lb_low[index] = lb_min
   let lb_high[index] = lb_max
-  * Inductor current when the switch on the low pin opens, and when the other follows,
-  * positive against the flip current.
-  * Voltage across the sensed switch when the detector ends the flip, positive once
-  * the current has reversed.
-  if index = 1
-    meas tran first_open when v(on_n)=half_vdd fall=1
-    meas tran second_open when v(on_p)=half_vdd fall=1
-    let across = v(lb) - v(vn)
-    let flip_sign = -1
-  else
-    meas tran first_open when v(on_p)=half_vdd fall=1
-    meas tran second_open when v(on_n)=half_vdd fall=1
-    let across = v(la) - v(vp)
-    let flip_sign = 1
-  end
-  meas tran trip_at when v(xfe.done)=half_vdd rise=1
-  meas tran trip_v find across at=trip_at
-  let trip[index] = 1e3*trip_v
-  meas tran first_current find lf#branch at=first_open
-  meas tran second_current find lf#branch at=second_open
-  let residue[index] = -1e3*flip_sign*first_current
-  let second[index] = -1e3*flip_sign*second_current
   * rising edges of ON_P
   let on_high = v(on_p) gt half_vdd
   let points = length(on_high)
   let steps = on_high[1,points-1] - on_high[0,points-2]
   let flip_count[index] = mean(steps gt 0)*length(steps)
-  meas tran armed_at when v(xfe.armed)=half_cell rise=1
-  let blanking[index] = 1e6*(armed_at - request)
+  * The detector may miss the flip from 0.2 V, so it takes no measure that needs a trip.
+  if index < 3
+    * Inductor current when the switch on the low pin opens, and when the other follows,
+    * positive against the flip current.
+    * Voltage across the sensed switch when the detector ends the flip, positive once
+    * the current has reversed.
+    if index = 1
+      meas tran first_open when v(on_n)=half_vdd fall=1
+      meas tran second_open when v(on_p)=half_vdd fall=1
+      let across = v(lb) - v(vn)
+      let flip_sign = -1
+    else
+      meas tran first_open when v(on_p)=half_vdd fall=1
+      meas tran second_open when v(on_n)=half_vdd fall=1
+      let across = v(la) - v(vp)
+      let flip_sign = 1
+    end
+    meas tran trip_at when v(xfe.done)=half_vdd rise=1
+    meas tran trip_v find across at=trip_at
+    let trip[index] = 1e3*trip_v
+    meas tran first_current find lf#branch at=first_open
+    meas tran second_current find lf#branch at=second_open
+    let residue[index] = -1e3*flip_sign*first_current
+    let second[index] = -1e3*flip_sign*second_current
+    meas tran armed_at when v(xfe.armed)=half_cell rise=1
+    let blanking[index] = 1e6*(armed_at - request)
+  end
   let index = index + 1
 end
 
 * FIGURES
-let efficiency_p_pct = efficiency[0]
-let efficiency_n_pct = efficiency[1]
-let low_efficiency_pct = efficiency[2]
-let efficiency_pct = vecmin(efficiency[0,1])
-let flips = flip_count[0]
-if abs(flip_count[1] - 1) > abs(flips - 1)
-  let flips = flip_count[1]
-end
-if abs(flip_count[2] - 1) > abs(flips - 1)
-  let flips = flip_count[2]
-end
+let la_headroom = cell + 1.0 - la_high
+let lb_headroom = cell + 1.0 - lb_high
 let la_min_v = vecmin(la_low[0,1])
 let la_max_v = vecmax(la_high[0,1])
 let lb_min_v = vecmin(lb_low[0,1])
@@ -180,20 +216,64 @@ let la_headroom_v = cell + 1.0 - la_max_v
 let lb_headroom_v = cell + 1.0 - lb_max_v
 let low_la_min_v = la_low[2]
 let low_lb_min_v = lb_low[2]
-print efficiency_pct efficiency_p_pct efficiency_n_pct low_efficiency_pct flips
+let low_la_headroom_v = la_headroom[2]
+let low_lb_headroom_v = lb_headroom[2]
 let residue_p_ma = residue[0]
 let residue_n_ma = residue[1]
 let low_residue_ma = residue[2]
 let second_p_ma = second[0]
 let second_n_ma = second[1]
 let blanking_us = vecmin(blanking)
-print blanking_us
 let trip_p_mv = trip[0]
 let trip_n_mv = trip[1]
 let low_trip_mv = trip[2]
+if pins_only = 0
+  let efficiency_p_pct = efficiency[0]
+  let efficiency_n_pct = efficiency[1]
+  let low_efficiency_pct = efficiency[2]
+  let efficiency_pct = vecmin(efficiency[0,1])
+  let flips = flip_count[0]
+  if abs(flip_count[1] - 1) > abs(flips - 1)
+    let flips = flip_count[1]
+  end
+  if abs(flip_count[2] - 1) > abs(flips - 1)
+    let flips = flip_count[2]
+  end
+  let flips_p = flip_count[0]
+  let flips_n = flip_count[1]
+  let low_flips = flip_count[2]
+  print efficiency_pct efficiency_p_pct efficiency_n_pct low_efficiency_pct flips
+  print flips_p flips_n low_flips
+end
+print blanking_us
 print residue_p_ma residue_n_ma low_residue_ma second_p_ma second_n_ma
 print trip_p_mv trip_n_mv low_trip_mv
-print la_min_v la_max_v lb_min_v lb_max_v la_headroom_v lb_headroom_v low_la_min_v low_lb_min_v
+print la_min_v la_max_v lb_min_v lb_max_v la_headroom_v lb_headroom_v
+print low_la_min_v low_lb_min_v low_la_headroom_v low_lb_headroom_v
+* each flip from the cell voltage on its own
+let la_min_p_v = la_low[0]
+let lb_min_p_v = lb_low[0]
+let la_headroom_p_v = la_headroom[0]
+let lb_headroom_p_v = lb_headroom[0]
+let la_min_n_v = la_low[1]
+let lb_min_n_v = lb_low[1]
+let la_headroom_n_v = la_headroom[1]
+let lb_headroom_n_v = lb_headroom[1]
+print la_min_p_v lb_min_p_v la_headroom_p_v lb_headroom_p_v
+print la_min_n_v lb_min_n_v la_headroom_n_v lb_headroom_n_v
+if tiny_flip = 1
+  let tiny_flips = flip_count[3]
+  let tiny_efficiency_pct = efficiency[3]
+  let tiny_la_min_v = la_low[3]
+  let tiny_lb_min_v = lb_low[3]
+  let tiny_la_headroom_v = la_headroom[3]
+  let tiny_lb_headroom_v = lb_headroom[3]
+  print tiny_flips tiny_efficiency_pct
+  print tiny_la_min_v tiny_lb_min_v tiny_la_headroom_v tiny_lb_headroom_v
+end
+if pins_only = 1
+  print reruns
+end
 shell bash $ROOT/scripts/deck_cpu_time.sh
 .endc
 .end

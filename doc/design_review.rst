@@ -186,3 +186,56 @@ too.
        time and the macro's nine. Every bench prints its CPU time, and ``doc/bench_times.md`` holds the table from a
        sign-off run. The fresh-clone run on 8a42e2a took 26 minutes (1567 s).
      - ``.ci/run`` wall time, and ``doc/bench_times.md``.
+   * - R19
+     - The done latch (one a21o fed back on itself) fell from 1.8 to 0.16 V in one time step while
+       its inputs held it, in mismatch sample 15 at tt and 3.0 V, and both switches closed again at
+       the fall of FLIP_REQ. In another run the stored POL, a kit flip-flop clocked by FLIP_REQ,
+       followed POL's change in mid-flip and handed the flip to the wrong detector at 27 mA.
+     - blocking
+     - The closure is a one-shot latch that only a rising edge of FLIP_REQ can set: a ready latch,
+       rearmed while FLIP_REQ and the one-shot are both low, gates FLIP_REQ into the set input and
+       is cleared once the one-shot has set. A done latch, set by the detectors and held until
+       FLIP_REQ is low and the one-shot has fully cleared, ends it. The stored POL is a latch that
+       holds while FLIP_REQ or the one-shot is high, so its input cannot change in the flip. Every
+       state node carries a 110 fF MIM capacitor, because a first version on kit flip-flops lost
+       its state to the solver at the detector's trip.
+     - Bench ``flip``, 30 mismatch samples at tt and 3.0 V in CI (row ``flip_mismatch_flips``), and
+       at the other corners and 3.6 V by ``make flip-mismatch`` (``doc/flip_mismatch.txt``). The
+       harvest bench prints ``both_on_ns``, the longest both-on time of ON_P and ON_N outside a
+       flip or a discharge (row ``harvest_both_on``, zero at every corner).
+   * - R22
+     - A flip that the detector misses (a flip from 0.2 V, whose peak drop across the switch is
+       about the detector's 3-sigma spread) was opened by the fall of FLIP_REQ in mid-ring.
+     - margin
+     - Only the detectors end a flip. From the second zero crossing of the piezo voltage both
+       detectors are selected, so a flip missed at the first current zero ends at the second
+       (the other detector, whose pin is then low) or at the third. A ring that never exceeds
+       either detector's offset stays closed, and the next discharge of the sequencer (eight flips
+       without conduction, or a lost period) clears the one-shot while DISCHARGE itself holds both
+       switches closed, so they open only once the ring has died. A freewheel switch across LA and
+       LB takes what is left at any opening.
+     - Bench ``flip``, flip from 0.2 V at every corner and both cell voltages with its pin extremes
+       (rows ``flip_tiny_*``). A run with SP's detector 25 mV late ended the 0.8 V flip at the
+       second current zero, 15.0 us after the request (design notes).
+   * - R25
+     - The flip from 0.8 V read LA at -0.34 to -0.41 V at ff_hot, ss_cold and ss_hot, because the
+       trip point suits the steeper current of a flip from the cell voltage and about 1.5 mA was
+       still flowing forward at the opening.
+     - margin
+     - A freewheel NMOS across LA and LB closes as the switches open and stays on until the next
+       flip or discharge, so the residue of either sign circulates through it and decays. Both
+       switches now open together at the trip. The detector bias chain runs from larger mirrors
+       (16 and 128 um2 on the 25 nA input), which cut the trip point's spread to 1.2 to 1.3 mV
+       at 1 sigma.
+     - Bench ``flip`` with the detectors' inputs shifted by +5 and -5 mV (a series source in the
+       bench at flip_end's VP and VN pins), the 0.8 V flip and both flips from the cell voltage,
+       every corner and both cell voltages (rows ``flip_shift_*`` and ``flip_low_*``).
+   * - R26
+     - A reset or the fall of FLIP_REQ in mid-flip would open both switches at up to 34 mA once the
+       discharge no longer closes them.
+     - margin
+     - The one-shot is cleared only by the done latch or by DISCHARGE, and DISCHARGE holds both
+       switches closed itself, so a reset in mid-flip turns the flip into a discharge with the
+       loop closed. The fall of FLIP_REQ only releases the done latch.
+     - Review run ``reset_in_flip`` (``make review-runs``, ``doc/review_runs.txt``), a reset about
+       3 us into a flip at tt with the pin extremes printed.

@@ -24,10 +24,12 @@ PERIODS = 7
 WINDOW_PERIODS = 2
 MAX_STEP = 2e-6                 # at 10 us ss_cold took a flip of its own inside the window
 FLIP_LATENCY = 4 / CLOCK
+FLIP_CLOSE = 100e-9             # from a FLIP_REQ rise to both switches closed
 RUN_MARGIN = 20e-6              # past the last window, which ends on a rounded stop time
 LOGIC_START = 0.3e-3
 LOGIC_STOP = LOGIC_START + 32 / CLOCK
 LOGIC_SLOTS = 3
+SWITCH_SIGNALS = ("v(xanalog.on_p)", "v(xanalog.on_n)", "v(flip_req)", "v(discharge)")
 
 
 # MEASUREMENT
@@ -95,6 +97,58 @@ def own_flips(time, flip_req, cond, threshold, latency):
     return sum(1 for flip in flips if not np.any((falls <= flip) & (falls >= flip - latency)))
 
 
+def high_intervals(time, values, threshold):
+    """(start, stop) of each stretch above threshold, with the crossings interpolated between samples.
+
+    A stretch open at either end of the run starts or stops there."""
+    above = values > threshold
+    index = np.flatnonzero(above[1:] != above[:-1])
+    cross = time[index] + (threshold - values[index]) * (time[index + 1] - time[index]) / (
+        values[index + 1] - values[index])
+    rising = above[index + 1]
+    starts = list(cross[rising])
+    stops = list(cross[~rising])
+    if above[0]:
+        starts.insert(0, time[0])
+    if above[-1]:
+        stops.append(time[-1])
+    return list(zip(starts, stops))
+
+
+def both_on(time, on_p, on_n, flip_req, discharge, threshold, flip_close=FLIP_CLOSE):
+    """Longest time in s that ON_P and ON_N are both high outside a flip and outside DISCHARGE.
+
+    The flip is the first stretch of both high that starts within flip_close after a FLIP_REQ rise. A
+    stretch that overlaps DISCHARGE high belongs to the discharge."""
+    signals = (time, on_p, on_n, flip_req, discharge)
+    if len({len(signal) for signal in signals}) != 1:
+        raise ValueError("signals of unequal length")
+    if len(time) < 2:
+        raise ValueError("fewer than two samples")
+    if not all(np.all(np.isfinite(signal)) for signal in signals):
+        raise ValueError("a signal holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time does not increase")
+
+    closed = high_intervals(time, np.minimum(on_p, on_n), threshold)
+    requests = [start for start, _ in high_intervals(time, flip_req, threshold) if start > time[0]]
+    discharges = high_intervals(time, discharge, threshold)
+
+    flips = set()
+    for request in requests:
+        for index, (start, _) in enumerate(closed):
+            if request <= start <= request + flip_close:
+                flips.add(index)
+                break
+
+    longest = 0.0
+    for index, (start, stop) in enumerate(closed):
+        if index in flips or any(start < end and begin < stop for begin, end in discharges):
+            continue
+        longest = max(longest, stop - start)
+    return longest
+
+
 # DECKS
 def kit_subcircuits(deck_text, netlist_text):
     """The kit cells that a deck uses and the netlist does not already define."""
@@ -122,8 +176,12 @@ def piezo_source(amplitude=AMPLITUDE):
 
 def cosim_deck(header, netlist, vdd, stop, piezo=None, cell=None, reset=None, data="harvest.data",
                signals=("v(VP)-v(VN)", "i(vcell)", "i(vdd)", "v(flip_req)", "v(rect_en)", "v(cond)"),
-               max_step=MAX_STEP):
+               max_step=MAX_STEP, switch_data=None):
     piezo = piezo or piezo_source()
+    writes = f"wrdata {data} {' '.join(signals)}"
+    if switch_data:
+        writes += f"\nwrdata {switch_data} {' '.join(SWITCH_SIGNALS)}"
+    saves = dict.fromkeys(re.findall(r"[vi]\([^()]*\)", writes))
     cell = cell or f"vcell VOUT 0 {VCELL}"
     reset = reset or f"vreset reset_source 0 pwl(0 0 50u 0 50.01u {vdd})"
     cosim = (ROOT / "benches/include/harvest_ctrl_cosim.spice").read_text().replace("$ROOT", str(ROOT))
@@ -168,9 +226,9 @@ xlogic VDD 0 CLK RST_N pol cond full 0 0 0 0 0 0 0 0 0 0
 .options klu chgtol=1e-16
 .tran {max_step:.6e} {stop + RUN_MARGIN:.6e}
 .control
-save time v(VP) v(VN) v(LA) v(LB) v(VOUT) i(vcell) i(vdd) v(flip_req) v(rect_en) v(cond) v(discharge) v(full)
+save time {" ".join(saves)}
 run
-wrdata {data} {" ".join(signals)}
+{writes}
 .endc
 """
     cells = kit_subcircuits(body + cosim + (ROOT / "spice/haivolt.spice").read_text(), netlist)
@@ -261,9 +319,11 @@ def main():
     stop = PERIODS / FREQUENCY
     start = stop - WINDOW_PERIODS / FREQUENCY
 
-    simulate_together(folder, {"harvest": cosim_deck(header, netlist, vdd, stop), "logic": logic_deck(header, vdd)})
+    simulate_together(folder, {"harvest": cosim_deck(header, netlist, vdd, stop, switch_data="switches.data"),
+                               "logic": logic_deck(header, vdd)})
 
     run = read_columns(folder / "harvest.data", ["vpiezo", "icell", "ivdd", "flip_req", "rect_en", "cond"])
+    switches = read_columns(folder / "switches.data", ["on_p", "on_n", "flip_req", "discharge"])
     logic = read_columns(folder / "logic.data", ["ivdd"])
     cell_current = average(run["time"], run["icell"], start, stop)
     analog_vdd = average(run["time"], run["ivdd"], start, stop)
@@ -272,12 +332,15 @@ def main():
 
     window = run["time"] >= start
     own = own_flips(run["time"][window], run["flip_req"][window], run["cond"][window], vdd / 2, FLIP_LATENCY)
+    overlap = both_on(switches["time"], switches["on_p"], switches["on_n"], switches["flip_req"],
+                      switches["discharge"], vdd / 2)
     print(f"net_power_uw = {net * 1e6:.4f}")
     print(f"gross_power_uw = {gross * 1e6:.4f}")
     print(f"control_power_uw = {control * 1e6:.4f}")
     print(f"flips_in_window = {count_edges(run['flip_req'][window], vdd / 2)}")
     print(f"own_flips_in_window = {own}")
     print(f"piezo_peak_v = {np.max(np.abs(run['vpiezo'])):.4f}")
+    print(f"both_on_ns = {overlap * 1e9:.1f}")
 
 
 if __name__ == "__main__":

@@ -91,6 +91,10 @@ wrdata switch.data v(VPp)-v(level) v(VNn)-v(level)
 def flip_deck(header, netlist, vdd, vcell):
     """The project's flip bench with the corner's models, at one cell voltage."""
     text = (ROOT / "benches/flip.sp").read_text().replace("$ROOT", str(ROOT))
+    # the flip from 0.2 V bears on no figure here
+    if "tiny_flip=1" not in text:
+        raise ValueError("the flip deck has no tiny_flip=1 parameter to turn off")
+    text = text.replace("tiny_flip=1", "tiny_flip=0", 1)
     lines = text.splitlines()
     body = "\n".join(lines[1:])
     cells = harvest.kit_subcircuits(body, Path(netlist).read_text())
@@ -112,6 +116,7 @@ rref vref_ideal VREF 10k
 vlow low 0 0
 vhigh high 0 {vdd}
 xanalog VP VN LA LB VOUT VDD 0 VREF low low high low pol cond full haivolt_analog
+.ic v(xanalog.xend.flip)=0 v(xanalog.xend.done)=0
 .tran 1u {IDLE_STOP}
 .control
 save time i(vout) i(vdd)

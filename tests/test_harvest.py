@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -114,3 +115,114 @@ def test_scenario_segments_and_amplitude_steps():
     text = scenario.amplitude_steps([0.8, 1.2], 0.01)
     times = [float(word) for word in text.split("pwl(")[1].split(")")[0].split()[0::2]]
     assert times == sorted(times) and times[-1] == pytest.approx(0.02)
+
+
+SWITCHES = ["on_p", "on_n", "flip_req", "discharge"]
+
+
+def switch_run(name):
+    run = harvest.read_columns(CASES / name, SWITCHES)
+    return [run[key] for key in ["time"] + SWITCHES]
+
+
+def closures(time, spans):
+    """1.8 V while time lies in any (start, stop) span, with no ramp."""
+    return 1.8 * np.any([(time >= start) & (time < stop) for start, stop in spans], axis=0)
+
+
+def test_high_intervals_interpolates_and_keeps_open_ends():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    spans = harvest.high_intervals(time, np.array([0.0, 2.0, 2.0, 0.0, 0.0]), 1.0)
+    assert np.ravel(spans) == pytest.approx([0.5, 2.5])
+    spans = harvest.high_intervals(time, np.array([2.0, 0.0, 0.0, 1.5, 2.0]), 1.0)
+    assert np.ravel(spans) == pytest.approx([0.0, 0.5, 2.0 + 2 / 3, 4.0])
+
+
+def test_both_on_counts_the_second_closure_only():
+    # Flip at 10 us, 45 ns closure at the FLIP_REQ fall, 20 us of closure during DISCHARGE.
+    assert harvest.both_on(*switch_run("wrdata_switches.txt"), 0.9) == pytest.approx(45e-9, abs=0.1e-9)
+
+
+def test_both_on_flip_is_only_the_closure_at_the_request():
+    time, on_p, on_n, flip_req, discharge = switch_run("wrdata_switches.txt")
+    assert harvest.both_on(time, on_p, on_n, flip_req, discharge, 0.9, flip_close=5e-9) == pytest.approx(
+        6.98e-6, abs=1e-9)
+    assert harvest.both_on(time, on_p, on_n, flip_req, np.zeros_like(time), 0.9) == pytest.approx(
+        20.01e-6, abs=1e-9)
+    assert harvest.both_on(time, on_p, on_n, np.zeros_like(time), discharge, 0.9) == pytest.approx(
+        6.98e-6, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [(30e-9, 60e-9), (60e-9, 30e-9)])
+def test_both_on_picks_the_longest_closure(order):
+    time = np.arange(0.0, 100e-6, 1e-9)
+    first, second = order
+    flip_req = closures(time, [(10e-6, 40e-6)])
+    on = closures(time, [(10.02e-6, 17e-6), (25e-6, 25e-6 + first), (50e-6, 50e-6 + second)])
+    assert harvest.both_on(time, on, on, flip_req, np.zeros_like(time), 0.9) == pytest.approx(60e-9, abs=2e-9)
+
+
+def test_both_on_needs_both_switches():
+    time = np.arange(0.0, 10e-6, 1e-9)
+    on_p = closures(time, [(2e-6, 2.2e-6)])
+    on_n = closures(time, [(2.1e-6, 2.5e-6)])
+    idle = np.zeros_like(time)
+    assert harvest.both_on(time, on_p, on_n, idle, idle, 0.9) == pytest.approx(100e-9, abs=2e-9)
+    assert harvest.both_on(time, on_p, idle, idle, idle, 0.9) == 0.0
+
+
+def test_both_on_missing_signal_fails():
+    with pytest.raises(ValueError):
+        harvest.read_columns(CASES / "wrdata_switches_no_on_n.txt", SWITCHES)
+
+
+def test_both_on_rejects_garbled_signals():
+    time, on_p, on_n, flip_req, discharge = switch_run("wrdata_switches.txt")
+    with pytest.raises(ValueError):
+        harvest.both_on(time, on_p[:-1], on_n, flip_req, discharge, 0.9)
+    broken = on_n.copy()
+    broken[5] = np.nan
+    with pytest.raises(ValueError):
+        harvest.both_on(time, on_p, broken, flip_req, discharge, 0.9)
+    with pytest.raises(ValueError):
+        harvest.both_on(time[::-1], on_p, on_n, flip_req, discharge, 0.9)
+    with pytest.raises(ValueError):
+        harvest.both_on(time[:1], on_p[:1], on_n[:1], flip_req[:1], discharge[:1], 0.9)
+
+
+def test_reset_after_request_takes_the_nth_request():
+    import scenario
+    time = np.arange(0.0, 100e-6, 10e-9)
+    flip_req = closures(time, [(10e-6, 20e-6), (30e-6, 33e-6), (50e-6, 60e-6)])
+    rst_n = closures(time, [(5e-6, 33e-6), (40e-6, 100e-6)])
+    request, reset = scenario.reset_after_request(time, flip_req, rst_n, 0.9, 2)
+    assert (request, reset) == pytest.approx((30e-6, 33e-6), abs=20e-9)
+    with pytest.raises(ValueError):
+        scenario.reset_after_request(time, flip_req, rst_n, 0.9, 3)
+    with pytest.raises(ValueError):
+        scenario.reset_after_request(time, flip_req, rst_n, 0.9, 4)
+
+
+def test_reset_in_flip_counts_its_stages():
+    import scenario
+    text = scenario.reset_in_flip(1.8, 5, 3e-6, 1e-4)
+    assert len(re.findall(r"(?m)^atrigger\d+ ", text)) == 5
+    assert "aassert d_armed5 " in text and "rise_delay=3.000000e-06" in text and "rise_delay=1.030000e-04" in text
+
+
+def test_merge_record_keeps_the_other_runs():
+    import scenario
+    old = "# Written by make review-runs, on commit 1111111.\n## first\nfirst tt: a=1\n## second\nsecond tt: b=2\n"
+    text = scenario.merge_record(old, {"second": "second tt: b=3\n", "third": "third tt: c=4\n"}, "2222222")
+    assert text.splitlines()[1:] == ["## first", "On commit 1111111.", "first tt: a=1",
+                                     "## second", "On commit 2222222.", "second tt: b=3",
+                                     "## third", "On commit 2222222.", "third tt: c=4"]
+    assert scenario.merge_record(text, {}, "3333333") == text
+
+
+def test_merge_record_rejects_a_record_without_commits():
+    import scenario
+    with pytest.raises(ValueError):
+        scenario.merge_record("# Review runs\n## first\nfirst tt: a=1\n", {}, "2222222")
+    with pytest.raises(ValueError):
+        scenario.merge_record("first tt: a=1\n", {}, "2222222")

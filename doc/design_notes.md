@@ -29,6 +29,21 @@ Each entry is a failure met during design, with its cause and the fix that went 
   FLIP_REQ while its inputs hold it high (open). A 50 fF capacitor on its 1 fF node removed that in
   both samples, but the stand-in run with extracted buffers then closed the switches twice at tt and
   ss_hot at 3.0 V, which is not understood yet, so it is not in.
+- **One-shot flip-flop cleared by the solver.** The first one-shot was a kit flip-flop set by the
+  rising edge of FLIP_REQ, ended by a second one clocked by the detectors. In the flip bench at tt it
+  cleared itself in one 3 ns step as the detector's output rose, with its clock, data and reset all
+  holding, so the switches opened with no trip recorded. The kit's SPICE cells give a flip-flop's
+  inner nodes almost no capacitance, so each step solves its latch like a DC bistable, and the
+  Newton iterations of the waking detector carried it over. Every state of the flip end is now a
+  latch of two kit NOR gates (the stored polarity a mux fed back on itself) with a 110 fF MIM
+  capacitor on each node, set and cleared by combinational terms. The 30 mismatch samples at tt and
+  3.0 V then closed once each (`signoff sim` of the flip bench with `--samples 30`).
+- **LA and LB at rest pulled the low pin down at the next closure.** The freewheel switch holds LA and
+  LB together between flips. From the bench's operating point they sat at about 0.5 V, and when
+  the switches closed the charge for LB's pad and drain came through the piezo from the low pin,
+  which GP held at -0.265 V at ss_hot and 3.6 V. After a real flip they rest near half of the
+  flipped voltage, where the charges of the two sides nearly cancel, so the flip bench now starts
+  them there (`.ic` at 0.4 of the starting piezo voltage).
 - **Slow, late detector.** A mirror of x160 to x320 straight off the 25 nA bias settled in
   microseconds, and the detector took 200 to 300 ns. A bias chain switched by the latch (100 nA,
   400 nA, then 8 uA) replaced it.
