@@ -2,7 +2,8 @@
 """Mode-change runs of the whole macro on transistors, with the sequencer co-simulated.
 
 Each run prints the highest and lowest pin voltage, the power into the cell in each of its segments,
-and resumed = 1 when the last segment harvests.
+and resumed = 1 when the last segment harvests. The reset in a flip prints its pin extremes again,
+from the flip request that it follows to the first flip request after it.
 """
 import os
 import re
@@ -142,6 +143,14 @@ def record(path, commit, results):
     path.write_text(merge_record(old, texts, commit))
 
 
+def pin_extremes(run, mask):
+    """Highest and lowest of VP, VN, LA and LB, and the highest above VOUT, over the samples in mask."""
+    if not mask.any():
+        raise ValueError("no samples to take pin extremes from")
+    pins = np.array([run[pin][mask] for pin in ("vp", "vn", "la", "lb")])
+    return pins.max(), pins.min(), (pins - run["vout"][mask]).max()
+
+
 def main(name):
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -152,16 +161,19 @@ def main(name):
     harvest.simulate(folder, name, harvest.cosim_deck(header, netlist, vdd, stop, piezo=piezo, cell=cell,
                                                       reset=reset, data=f"{name}.data", signals=signals))
     run = harvest.read_columns(folder / f"{name}.data", SIGNALS)
-    pins = np.concatenate([run[pin] for pin in ("vp", "vn", "la", "lb")])
+    extremes = {"": pin_extremes(run, np.ones(len(run["time"]), bool))}
     if callable(bounds):
         request, reset = reset_after_request(run["time"], run["flip_req"], run["rst_n"], vdd / 2, RESET_FLIP)
         bounds = bounds(reset)
+        restart = [start for start, _ in harvest.high_intervals(run["time"], run["flip_req"], vdd / 2) if start > reset]
+        extremes["reset_"] = pin_extremes(run, (run["time"] >= request) & (run["time"] < min(restart + [stop])))
         print(f"reset_after_flip_req_us = {(reset - request) * 1e6:.3f}")
     powers = segment_powers(run["time"], run["icell"] * run["vout"], bounds)
 
-    print(f"pin_max_v = {pins.max():.4f}")
-    print(f"pin_min_v = {pins.min():.4f}")
-    print(f"pin_max_over_vout_v = {max((run[pin] - run['vout']).max() for pin in ('vp', 'vn', 'la', 'lb')):.4f}")
+    for prefix, (highest, lowest, over_vout) in extremes.items():
+        print(f"{prefix}pin_max_v = {highest:.4f}")
+        print(f"{prefix}pin_min_v = {lowest:.4f}")
+        print(f"{prefix}pin_max_over_vout_v = {over_vout:.4f}")
     for index, power in enumerate(powers):
         print(f"segment{index}_uw = {power:.3f}")
     print(f"flips = {harvest.count_edges(run['flip_req'], vdd / 2)}")

@@ -226,3 +226,14 @@ def test_merge_record_rejects_a_record_without_commits():
         scenario.merge_record("# Review runs\n## first\nfirst tt: a=1\n", {}, "2222222")
     with pytest.raises(ValueError):
         scenario.merge_record("first tt: a=1\n", {}, "2222222")
+
+
+def test_pin_extremes_over_the_mask_only():
+    import scenario
+    time = np.arange(5.0)
+    run = {"time": time, "vp": np.array([0.0, 4.0, 1.0, 0.0, 9.0]), "vn": np.array([0.0, 0.0, -0.4, 0.0, -9.0]),
+           "la": np.zeros(5), "lb": np.array([0.0, 0.0, 0.0, 3.9, 0.0]), "vout": np.array([3.3, 3.3, 3.3, 3.0, 3.3])}
+    mask = time < 4
+    assert scenario.pin_extremes(run, mask) == pytest.approx((4.0, -0.4, 0.9))
+    with pytest.raises(ValueError):
+        scenario.pin_extremes(run, time > 9)

@@ -59,8 +59,10 @@ clone on commit 8a42e2a, which runs `signoff run` on both configurations in `sig
 | Worst setup and hold slack, slow and fast corners, 5% derate | not negative | 18305 ns and 0.159 ns | flow |
 
 Rows of the project's own stand beside these in `signoff/haivolt.toml`: the flip's pin range and
-switch closures on nominal parts at every corner, the same with 30 mismatch samples at tt and 3.0 V,
-the discharge bench and the harvest bench's steady window. What is not met stands in `signoff/pending`
+switch closures on nominal parts at every corner, for the flips from the cell voltage, from 0.8 V
+and from 0.2 V, and with both detectors shifted by +5 and -5 mV; the same with 30 mismatch samples
+at tt and 3.0 V, with the spread of each detector's trip point; the discharge bench; and the harvest
+bench's steady window and its time with both switches closed outside a flip. What is not met stands in `signoff/pending`
 with its best figure and reason, and CI prints that list. Only `SIGNOFF PASS` from `signoff run` is
 signed off. In that run both configurations ended `SIGNOFF OPEN`, with every planted fault caught.
 
@@ -75,6 +77,20 @@ The harvest bench simulates the whole macro from rest for seven vibration period
 sequencer co-simulated from its RTL, and averages the power into the cell over the last two, where
 every flip must follow the end of conduction. Beside it, the synthesised sequencer runs as kit cells
 at the same corner, and its supply power is subtracted with the VDD power of the analog blocks.
+
+### Flip end
+
+flip_end closes SP and SN for one flip per rising edge of FLIP_REQ. Its state is held in latches of
+kit NOR gates with a 110 fF MIM capacitor on every node, because a kit flip-flop's inner nodes carry
+almost no capacitance in simulation and one lost its state at the detector's trip. After about 1 us
+of blanking the detector across the switch on the pin that will end low sets the done latch when
+the current through it reverses, and both switches open. A freewheel NMOS across LA and LB closes as
+they open and stays closed until the next flip, so the current left in the inductor circulates
+through it instead of ringing into the pins. From the second zero crossing of the piezo voltage the
+other detector is selected too, so a flip missed at the first current zero ends at the second or the
+third. A ring below both detectors' trip points through three zeros, which happens to flips from
+about 0.2 V, opens at the fall of FLIP_REQ with at most about 2 mA left. A reset in mid-flip clears
+the one-shot, but DISCHARGE holds both switches closed until the ring has died.
 
 ### Drawn switch matrix
 

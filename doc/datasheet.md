@@ -29,7 +29,7 @@ optimum of an ideal full bridge.
 | Block | Function |
 |---|---|
 | flip_switch | SP and SN, transmission gates of 5 V devices, with level shifters from VDD to VOUT and clamps from LA and LB to VOUT |
-| flip_end | flip latch, zero-current detector across the switch on the pin that ends low, blanking |
+| flip_end | one-shot set by the rising edge of FLIP_REQ, zero-current detectors across SP and SN with blanking and a backstop, freewheel switch across LA and LB |
 | rectifier | two active diodes (PMOS pass devices driven by common-gate comparators) and the cross-coupled GP/GN pair |
 | polarity | comparator VP against VN with about 10 mV of hysteresis |
 | vout_monitor | sampled comparator on a res_high_po divider against VREF, 3.60 V rising and 3.50 V falling |
@@ -138,15 +138,21 @@ then on every flip follows the end of conduction.
 
 ## Sequence
 
-1. Reset holds DISCHARGE for eight clock periods. SP and SN close with the detector masked and empty
-   the piezo through the inductor, and RECT_EN is low meanwhile.
+1. Reset holds DISCHARGE for eight clock periods. SP and SN close and empty the piezo through the
+   inductor, and RECT_EN is low meanwhile. When DISCHARGE falls the switches open, and the freewheel
+   switch across LA and LB takes the current left in the inductor.
 2. The sequencer counts the clock periods between rising edges of POL (197 to 295 for 6 to 9 ms).
 3. The first flip is requested at the open piezo's next peak, midway between a rising and a falling
    POL edge.
-4. FLIP_REQ is high for one clock period. Its rising edge sets the flip latch, stores POL and closes
-   SP and SN. After about 1 us of blanking the detector watches the switch on the pin that will end
-   low and opens the switches when the current through it reverses, half a ring (7.07 us) after the
-   start. The other switch opens about 1.9 us later.
+4. FLIP_REQ is high for one clock period. Its rising edge, and nothing else, sets the one-shot,
+   which holds POL and closes SP and SN. After about 1 us of blanking the detector across the switch
+   on the pin that will end low ends the flip when the current through it reverses, half a ring
+   (7.07 us) after the start. Both switches open, and the freewheel switch closes across LA and LB,
+   so the current left in the inductor circulates through it and decays instead of ringing into the
+   pins. A flip that this detector misses is ended by the other detector at the second current zero,
+   or at a later zero. A ring that stays below both detectors' trip points through three zeros (a
+   flip from about 0.2 V) opens at the fall of FLIP_REQ. A reset or a discharge in mid-flip clears
+   the one-shot, but DISCHARGE holds both switches closed itself.
 5. RECT_EN stays low for a quarter of the measured period, the build-up.
 6. RECT_EN rises, the active diode on the high pin conducts into the cell, and when COND falls the
    next flip is requested.
@@ -205,10 +211,12 @@ remaining loss. A Q of 20 at 70.8 kHz (4.89 ohm) keeps the extracted flip above 
 - Pick an inductor rated well above 37 mA (saturation and heating) with the lowest DCR that fits.
   Every ohm costs about 1.3 points of efficiency at 220 uH and 80%.
 - A larger inductance raises Z0 and the efficiency for the same resistance, but lengthens the flip.
-  The half ring must stay well inside one clock period (30.5 us), because the fall of FLIP_REQ ends
-  every flip, and well above the blanking of 1.0 to 1.7 us.
-- The detector opens the switches about 200 ns after the current reverses. The current then left in
-  the inductor rises with a shorter ring, and the LA and LB clamps take it to VOUT.
+  The half ring must stay well inside one clock period (30.5 us), because the backstop watches the
+  second and third current zeros before the fall of FLIP_REQ, and well above the blanking of 1.0 to
+  1.7 us.
+- The detector opens the switches about 150 to 200 ns after the current reverses. The current then
+  left in the inductor circulates through the freewheel switch and decays with L over its
+  resistance, so it does not ring into the pins whatever the inductance.
 
 Only 220 uH has been simulated. The other values above follow from the equations.
 

@@ -38,6 +38,17 @@ Each entry is a failure met during design, with its cause and the fix that went 
   latch of two kit NOR gates (the stored polarity a mux fed back on itself) with a 110 fF MIM
   capacitor on each node, set and cleared by combinational terms. The 30 mismatch samples at tt and
   3.0 V then closed once each (`signoff sim` of the flip bench with `--samples 30`).
+- **Stored polarity followed POL through a held mux.** The stored polarity was first a kit mux2 fed
+  back on itself, held while FLIP_REQ or the one-shot was high, with its 110 fF on the output. In
+  sample 22 of the mismatch run at ss_cold and a 3.6 V cell (`make flip-mismatch` on commit
+  ac9d977) it fell with POL in one step at the first voltage zero, 4.56 us into the flip from VP,
+  while its select held it. SN's detector was then selected with the forward current still flowing,
+  tripped at once, and both switches opened at 32.8 mA (16% efficiency, LA at -0.83 V). The mux's
+  own inner node closes the loop and carries no capacitance, so the output capacitor did not help.
+  The same happened in 11 of the 60 samples at ss_cold in that partial run: six flips from the cell
+  voltage at 3.6 V opened at 65 to 68 mV of forward drop, and five flips from 0.8 V at 15 to 19 mV,
+  while the 47 samples at ss_hot held. The stored polarity is now a latch of two NOR gates like the
+  others, set and cleared by POL and its inverse gated with hold, with 110 fF on both of its nodes.
 - **LA and LB at rest pulled the low pin down at the next closure.** The freewheel switch holds LA and
   LB together between flips. From the bench's operating point they sat at about 0.5 V, and when
   the switches closed the charge for LB's pad and drain came through the piezo from the low pin,
