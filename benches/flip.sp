@@ -2,9 +2,10 @@ Flip bench: one flip of each polarity from the cell voltage, one from 0.8 V and 
 
 .param pair_width=20 pair_length=0.5
 .param flip_case=0 fine_step=5n coarse_step=50n
-* detector_shift in volts (DETECTOR SHIFT); tiny_flip = 0 leaves out the flip from 0.2 V;
-* pins_only = 1 ends the other flips early and prints no efficiency (WINDOWS)
-.param detector_shift=0 tiny_flip=1 pins_only=0
+* detector_shift in volts (DETECTOR SHIFT); tiny_flip = 1 adds the flip from 0.2 V, and
+* tiny_only = 1 runs that flip alone; pins_only = 1 ends the other flips early and prints no
+* efficiency (WINDOWS)
+.param detector_shift=0 tiny_flip=0 tiny_only=0 pins_only=0
 * starting pins of each case: VP high, VN high, VP high at 0.8 V, VP high at 0.2 V
 .param start_p={flip_case == 1 ? 0 : (flip_case == 2 ? 0.8 : (flip_case == 3 ? 0.2 : vcell))}
 .param start_n={flip_case == 1 ? vcell : 0}
@@ -103,6 +104,7 @@ CSNUB snub lb 5p
 .csparam half_vdd={vdd/2}
 .csparam half_cell={vcell/2}
 .csparam tiny_flip={tiny_flip}
+.csparam tiny_only={tiny_only}
 .csparam pins_only={pins_only}
 
 * WINDOWS
@@ -120,6 +122,11 @@ let short_window = 16u
 let settle = 2.5u
 let request = 0.5u
 let cases = 3 + tiny_flip
+let first = 0
+if tiny_only = 1
+  let cases = 4
+  let first = 3
+end
 let efficiency = vector(4)
 let flip_count = vector(4)
 let la_low = vector(4)
@@ -133,7 +140,7 @@ let trip = vector(3)
 let reruns = 0
 
 * One run of the same sample for each case: VP high, VN high, VP high at 0.8 V, VP high at 0.2 V.
-let index = 0
+let index = first
 while index < cases
   if index > 0
     alterparam flip_case = $&index
@@ -208,6 +215,7 @@ end
 * FIGURES
 let la_headroom = cell + 1.0 - la_high
 let lb_headroom = cell + 1.0 - lb_high
+if tiny_only = 0
 let la_min_v = vecmin(la_low[0,1])
 let la_max_v = vecmax(la_high[0,1])
 let lb_min_v = vecmin(lb_low[0,1])
@@ -261,7 +269,8 @@ let la_headroom_n_v = la_headroom[1]
 let lb_headroom_n_v = lb_headroom[1]
 print la_min_p_v lb_min_p_v la_headroom_p_v lb_headroom_p_v
 print la_min_n_v lb_min_n_v la_headroom_n_v lb_headroom_n_v
-if tiny_flip = 1
+end
+if cases = 4
   let tiny_flips = flip_count[3]
   let tiny_efficiency_pct = efficiency[3]
   let tiny_la_min_v = la_low[3]

@@ -197,8 +197,9 @@ too.
        is cleared once the one-shot has set. A done latch, set by the detectors and held until
        FLIP_REQ is low and the one-shot has fully cleared, ends it. The stored POL is a latch that
        holds while FLIP_REQ or the one-shot is high, so its input cannot change in the flip. Every
-       state node carries a 110 fF MIM capacitor, because a first version on kit flip-flops lost
-       its state to the solver at the detector's trip.
+       latch is a pair of NOR gates with a 110 fF MIM capacitor on both nodes, because a first
+       version on kit flip-flops lost its state to the solver at the detector's trip, and a stored
+       polarity made of a fed-back mux followed POL in 11 of 60 mismatch samples at ss_cold.
      - Bench ``flip``, 30 mismatch samples at tt and 3.0 V in CI (row ``flip_mismatch_flips``), and
        at the other corners and 3.6 V by ``make flip-mismatch`` (``doc/flip_mismatch.txt``). The
        harvest bench prints ``both_on_ns``, the longest both-on time of ON_P and ON_N outside a
@@ -207,13 +208,13 @@ too.
      - A flip that the detector misses (a flip from 0.2 V, whose peak drop across the switch is
        about the detector's 3-sigma spread) was opened by the fall of FLIP_REQ in mid-ring.
      - margin
-     - Only the detectors end a flip. From the second zero crossing of the piezo voltage both
+     - The detectors end a flip. From the second zero crossing of the piezo voltage both
        detectors are selected, so a flip missed at the first current zero ends at the second
-       (the other detector, whose pin is then low) or at the third. A ring that never exceeds
-       either detector's offset stays closed, and the next discharge of the sequencer (eight flips
-       without conduction, or a lost period) clears the one-shot while DISCHARGE itself holds both
-       switches closed, so they open only once the ring has died. A freewheel switch across LA and
-       LB takes what is left at any opening.
+       (the other detector, whose pin is then low) or at the third. A ring that both detectors let
+       pass three zeros is inside their offsets, about 2 mA, and opens at the fall of FLIP_REQ; a
+       design review of the changed flip end showed that without this end a flip from 0.2 V held
+       the piezo shorted until the sequencer's next discharge, 15 to 30 ms later. A freewheel
+       switch across LA and LB takes what is left at any opening.
      - Bench ``flip``, flip from 0.2 V at every corner and both cell voltages with its pin extremes
        (rows ``flip_tiny_*``). A run with SP's detector 25 mV late ended the 0.8 V flip at the
        second current zero, 15.0 us after the request (design notes).
@@ -229,13 +230,43 @@ too.
        at 1 sigma.
      - Bench ``flip`` with the detectors' inputs shifted by +5 and -5 mV (a series source in the
        bench at flip_end's VP and VN pins), the 0.8 V flip and both flips from the cell voltage,
-       every corner and both cell voltages (rows ``flip_shift_*`` and ``flip_low_*``).
+       every corner (rows ``flip_shifted_*`` at each corner's cell voltage, ``flip_low_*`` at 3.0
+       and 3.6 V). The 30 mismatch samples at tt and 3.0 V hold the trip point's spread to 1.67 mV
+       at 1 sigma (rows ``flip_mismatch_trip_p_spread`` and ``flip_mismatch_trip_n_spread``).
    * - R26
      - A reset or the fall of FLIP_REQ in mid-flip would open both switches at up to 34 mA once the
        discharge no longer closes them.
      - margin
-     - The one-shot is cleared only by the done latch or by DISCHARGE, and DISCHARGE holds both
+     - The one-shot is cleared by the done latch or by DISCHARGE, and DISCHARGE holds both
        switches closed itself, so a reset in mid-flip turns the flip into a discharge with the
-       loop closed. The fall of FLIP_REQ only releases the done latch.
+       loop closed. The fall of FLIP_REQ releases the done latch, and ends the one-shot only once
+       the backstop has seen both detectors pass the second and third current zeros.
      - Review run ``reset_in_flip`` (``make review-runs``, ``doc/review_runs.txt``), a reset about
        3 us into a flip at tt with the pin extremes printed.
+   * - F1
+     - Review of the changed flip end, by reading and hand calculation: a flip from 0.2 V reverses
+       to about 4.1 mV across the switch, under the detector's nominal 4.6 mV trip, and each later
+       half ring is smaller, so no zero ends it and the piezo stays shorted through the inductor
+       until the sequencer's next discharge.
+     - margin
+     - A ring that both detectors let pass the second and third current zeros opens at the fall of
+       FLIP_REQ, into the freewheel switch.
+     - Bench ``flip``, flip from 0.2 V at every corner (row ``flip_tiny_flips`` and the pin rows).
+   * - F2
+     - Same review: the freewheel switch and the flip switches change over with no defined order,
+       and a gap of 5 ns at 3 mA would take a pin below -0.3 V; a discharge shortly after a trip
+       opened the freewheel before the switches closed.
+     - margin
+     - The freewheel turns on through a kit NOR gate and one level-shifter stage, and off at a
+       flip's start through an NMOS on the flip signal itself. A discharge now turns it off only
+       through its level shifter, so that the switches close first. The order of the two edges has
+       not been measured, only the pins that follow from it.
+     - Bench ``flip`` with the detectors shifted by +5 and -5 mV at every corner, and the discharge
+       bench. The order is not skewed on purpose in any run.
+   * - F3
+     - Same review: with VDD absent the VOUT-domain level shifters hold the state they powered up
+       in, which may close the switches and run the detectors from the cell.
+     - minor
+     - None yet. The shifters carry power-up capacitors that set them off, and cold start is later
+       work.
+     - No run.

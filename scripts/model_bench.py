@@ -91,10 +91,6 @@ wrdata switch.data v(VPp)-v(level) v(VNn)-v(level)
 def flip_deck(header, netlist, vdd, vcell):
     """The project's flip bench with the corner's models, at one cell voltage."""
     text = (ROOT / "benches/flip.sp").read_text().replace("$ROOT", str(ROOT))
-    # the flip from 0.2 V bears on no figure here
-    if "tiny_flip=1" not in text:
-        raise ValueError("the flip deck has no tiny_flip=1 parameter to turn off")
-    text = text.replace("tiny_flip=1", "tiny_flip=0", 1)
     lines = text.splitlines()
     body = "\n".join(lines[1:])
     cells = harvest.kit_subcircuits(body, Path(netlist).read_text())

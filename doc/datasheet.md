@@ -228,12 +228,14 @@ What is not met stands in `signoff/pending` with its best figure. In short:
   bias cell are simulated as schematics, so the flip row on the extracted matrix stays open.
 - After a discharge from 3.6 V the pins dip to -0.40 to -0.62 V when the switches open, below the
   -0.3 V of the pin range.
-- In one of the 30 mismatch samples the switches close a second time for about 0.5 ns at the fall of
-  FLIP_REQ. The done latch, a kit gate fed back on itself, drops in a single simulator step there,
-  and the same drop appeared once on a nominal part in a harvest run.
-- The detector opens the switches about 200 ns after the current reverses, and its trip point
-  spreads by 4.5 mV (SN) and 5.3 mV (SP) at 3 sigma, against the plan's 150 ns and 5 mV.
-- The flip's mismatch rows run at tt and a 3.0 V cell only.
+- The detector's trip point spreads by 1.2 to 1.3 mV at 1 sigma at tt, within its 5 mV budget at
+  3 sigma, but by 1.9 mV (SN) at ss_cold and a 3.6 V cell. The pins stayed in range in all 30
+  samples there.
+- A flip from about 0.2 V, whose ring stays below both detectors' trip points, opens only at the
+  fall of FLIP_REQ, with up to about 2 mA left for the freewheel switch.
+- With VDD absent the VOUT-domain level shifters keep the state they powered up in.
+- The flip's mismatch rows run at tt and a 3.0 V cell in CI. Of the other corners only ss_cold at
+  3.6 V has been run on the present flip end.
 - In the mode-change runs at tt (`make review-runs`), a start from 0.8 V into a 3.55 V cell never
   flipped, and the pins fell to -0.47 to -0.53 V after amplitude steps, FULL or a reset while
   harvesting.
