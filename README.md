@@ -37,20 +37,21 @@ inductor choice. The switch matrix flip_switch is drawn, and every bench that ho
 signoff's extraction of the layout. The other analog cells are schematics, so signoff marks these
 figures "schematic". The sequencer is co-simulated from its RTL or simulated as synthesised kit
 cells. Unless a row names another run, each figure below comes from one `bash .ci/run` in a fresh
-clone on commit 8a42e2a, which runs `signoff run` on both configurations in `signoff/`.
+clone on commit 6938066, which runs `signoff run` on both configurations in `signoff/`. That run
+shared the machine with a mode-change run, so its times are not representative.
 
 | Row of the specification | Limit | Result | Bench, corners |
 |---|---|---|---|
-| Flip efficiency from the cell voltage | at least 65% | 78.0% worst (ss_hot, 3.0 V), up to 83.3% | flip, all four corners at 3.0 and 3.6 V |
-| Flip efficiency, extracted matrix and kit buffers | at least 65% | 78.0% worst (ss_hot, 3.0 V), up to 83.3% (open, see below) | flip in `signoff/flip_switch.toml`, all four corners |
-| Piezo after one flip and a quarter period, share of the cell | at least 70% | 104.9% worst (ff_hot, 3.6 V), up to 111.4% | buildup, all four corners at 3.0 and 3.6 V |
+| Flip efficiency from the cell voltage | at least 65% | 78.0% worst (ss_hot, 3.0 V), up to 83.7% | flip, all four corners at 3.0 and 3.6 V |
+| Flip efficiency, extracted matrix and kit buffers | at least 65% | 78.0% worst (ss_hot, 3.0 V), up to 83.7% (open, see below) | flip in `signoff/flip_switch.toml`, all four corners |
+| Piezo after one flip and a quarter period, share of the cell | at least 70% | 105.4% worst (ff_hot, 3.6 V), up to 111.8% | buildup, all four corners at 3.0 and 3.6 V |
 | Rising VOUT threshold error, mean +/- 3 sigma | within 60 mV | 20.6 mV worst (ss_cold) | hysteresis, 30 mismatch samples at each corner |
 | Falling VOUT threshold error, mean +/- 3 sigma | within 60 mV | -18.8 mV worst (ss_cold) | hysteresis, 30 mismatch samples at each corner |
-| Control quiescent current, VOUT and VDD | at most 1.5 uA | 0.42 uA | quiescent, tt, synthesised logic as kit cells |
-| Net power into 3.3 V at 1 V amplitude | at least 9.18 uW (tt), 3.06 uW (corners) | 26.39 uW at tt; 24.50 uW worst (ff_hot), up to 27.19 uW | harvest, all four corners |
+| Control quiescent current, VOUT and VDD | at most 1.5 uA | 0.35 uA (`signoff sim` at tt on an earlier version of the present flip end, whose stored polarity was still a fed-back mux; in the CI run the deck timed out on the loaded machine) | quiescent, tt, synthesised logic as kit cells |
+| Net power into 3.3 V at 1 V amplitude | at least 9.18 uW (tt), 3.06 uW (corners) | 26.72 uW at tt; 24.67 uW worst (ff_hot), up to 27.47 uW | harvest, all four corners |
 | Bias settling after 2 us and 2 ms VOUT ramps | at most 200 us | 2.78 us worst (ss_cold) | bias, all four corners |
 | Model net power over the ideal bridge | at least 3x | 9.12x | model, tt |
-| Model flip efficiency against the transistors | within 3 points | 1.19 points worst (ss_cold) | model, all four corners |
+| Model flip efficiency against the transistors | within 3 points | 0.84 points worst (ss_cold) | model, all four corners |
 | Quarter code against period / 4, normal mode | within 1 LSB | 0.70 LSB | logic, RTL on the real-number model |
 | Quarter code against forced period / 4, test mode | within 1 LSB | 0.50 LSB | logic, RTL on the real-number model |
 | Failed checks of the logic bench | 0 | 0 | logic |
@@ -64,7 +65,10 @@ and from 0.2 V, and with both detectors shifted by +5 and -5 mV; the same with 3
 at tt and 3.0 V, with the spread of each detector's trip point; the discharge bench; and the harvest
 bench's steady window and its time with both switches closed outside a flip. What is not met stands in `signoff/pending`
 with its best figure and reason, and CI prints that list. Only `SIGNOFF PASS` from `signoff run` is
-signed off. In that run both configurations ended `SIGNOFF OPEN`, with every planted fault caught.
+signed off. In that run the drawn cell's configuration ended `SIGNOFF OPEN` and the macro's
+`SIGNOFF FAIL`: the quiescent deck ran past its 30 minutes on the loaded machine (it now has 60),
+and the detector fault's patch no longer applied to the redrawn flip_end sheet (it was made again).
+Every other row was met or pending, and the other four planted faults were caught.
 
 ![Harvest bench at tt](doc/harvest_tt.png)
 
@@ -160,7 +164,13 @@ detector fault at 9.1 to 10.8 points, and the SP gate fault by the flip row, whe
   change mode while harvesting resumed harvesting with the highest pin at VOUT + 0.78 V, but the
   lowest pin fell to -0.47 to -0.53 V, below the pins' range. A start from 0.8 V into a 3.55 V cell
   never flipped. Both are on the pending list.
-- `doc/bench_times.md` gives the CPU time of every bench in the CI run above.
+- `make flip-mismatch` runs the flip bench's 30 mismatch samples, with the flip from 0.2 V, at
+  ss_cold, ss_hot and ff_hot for 3.0 and 3.6 V cells and at tt for 3.6 V, and records every sample's
+  closures, efficiencies and pin extremes in `doc/flip_mismatch.txt`. The record has not been made
+  on the present flip end. A partial run on commit ac9d977 found the stored polarity following POL in
+  11 of 60 samples at ss_cold, which the latch that replaced it does not do: on commit 6938066 the
+  30 samples at ss_cold and 3.6 V each closed once per flip with every pin in range (design notes).
+- `doc/bench_times.md` gives the CPU time of every bench in the CI run on commit 8a42e2a.
 - `make sweeps` runs the real-number model with the RTL sequencer over amplitude, cell voltage, flip
   efficiency, vibration period and build-up length (test mode), and writes the tables and plots in
   `doc/curves/`. The harvest bench's net power and the flip bench's efficiencies are placed beside

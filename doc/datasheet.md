@@ -5,7 +5,7 @@ is a bias-flip rectifier. At each zero of the piezo current the macro inverts th
 through an off-chip 220 uH inductor, leaves the piezo open for a quarter of the measured vibration
 period, and then connects it to the cell through an active rectifier until the current reverses.
 The flip is ended by the inductor current itself, and the build-up is counted on a 32.768 kHz clock.
-At 1 V open-circuit amplitude into a 3.3 V cell it delivers 26.4 uW net at typical, 8.6 times the
+At 1 V open-circuit amplitude into a 3.3 V cell it delivers 26.7 uW net at typical, 8.7 times the
 optimum of an ideal full bridge.
 
 ```
@@ -70,31 +70,34 @@ at ss and low at ff.
 ## Electrical characteristics
 
 Unless a row says otherwise, each figure comes from one `bash .ci/run` in a fresh clone on commit
-8a42e2a, which runs `signoff run` on both configurations in `signoff/`. Minimum and maximum are
+6938066, which runs `signoff run` on both configurations in `signoff/`. Minimum and maximum are
 over the four corners, and typical is tt. Netlist names the source of the figure: the switch matrix
 is drawn and extracted in every bench that holds it, and the other analog cells are schematics.
 
 | Parameter | Condition | Minimum | Typical | Maximum | Unit | Limit | Netlist, bench |
 |---|---|---|---|---|---|---|---|
-| Flip efficiency from the cell voltage, worse polarity | cell 3.0 V / 3.6 V | 78.0 (ss_hot, 3.0 V) | 80.4 / 82.5 | 83.3 (ss_cold, 3.6 V) | % | at least 65 | extracted matrix, flip |
-| Flip efficiency, 30 mismatch samples | tt, cell 3.0 V | 78.2 | | 81.0 | % | at least 65 | extracted matrix, flip |
-| Flip efficiency from 0.8 V | cell 3.0 V / 3.6 V | 81.4 (ss_hot, 3.0 V) | 83.0 / 84.1 | 84.6 (ss_cold, 3.6 V) | % | inverted | extracted matrix, flip |
-| Highest LA or LB during a flip, above VOUT | cell 3.0 V / 3.6 V | 0.63 (ff_hot, 3.0 V) | 0.77 / 0.78 | 0.89 (ss_cold, 3.6 V) | V | at most 1.0 | extracted matrix, flip |
-| Lowest LA or LB during a flip | cell 3.0 V / 3.6 V | -0.26 (ss_hot, 3.6 V) | -0.08 / -0.08 | -0.06 (ss_cold, 3.0 V) | V | at least -0.3 | extracted matrix, flip |
-| Inductor current when the first switch opens, larger polarity | cell 3.0 V / 3.6 V | 1.98 (ss_hot, 3.0 V) | 2.42 / 2.74 | 2.80 (ss_cold, 3.6 V) | mA | | extracted matrix, flip |
-| Detector blanking | cell 3.0 V / 3.6 V | 1.03 (ff_hot, 3.6 V) | 1.30 / 1.25 | 1.70 (ss_hot, 3.0 V) | us | | extracted matrix, flip |
-| Piezo after one flip and a quarter period, share of the cell | cell 3.0 V / 3.6 V | 104.9 (ff_hot, 3.6 V) | 111.1 / 107.4 | 111.4 (ss_cold, 3.0 V) | % | at least 70 | extracted matrix, buildup |
-| Net power into the cell | 1 V amplitude, 3.3 V cell | 24.50 (ff_hot) | 26.39 | 27.19 (ss_cold) | uW | at least 9.18 (tt), 3.06 | extracted matrix, logic as kit cells, harvest |
-| Gross power into the cell | 1 V amplitude, 3.3 V cell | 25.10 (ss_hot) | 26.49 | 27.25 (ss_cold) | uW | | extracted matrix, harvest |
-| Control power while harvesting | 1 V amplitude, 3.3 V cell | 0.057 (ss_cold) | 0.096 | 0.90 (ff_hot) | uW | | logic as kit cells, harvest |
-| Control quiescent current, VOUT and VDD | 3.3 V, 27 C, no vibration | | 0.42 | | uA | at most 1.5 | logic as kit cells, quiescent |
+| Flip efficiency from the cell voltage, worse polarity | cell 3.0 V / 3.6 V | 78.0 (ss_hot, 3.0 V) | 80.7 / 83.0 | 83.7 (ss_cold, 3.6 V) | % | at least 65 | extracted matrix, flip |
+| Flip efficiency, 30 mismatch samples | tt, cell 3.0 V | 80.3 | | 80.9 | % | at least 65 | extracted matrix, flip |
+| Flip efficiency from 0.8 V | cell 3.0 V / 3.6 V | 80.5 (ss_hot, 3.0 V) | 82.7 / 84.0 | 84.3 (ss_cold, 3.6 V) | % | inverted | extracted matrix, flip |
+| Highest LA or LB during a flip, above VOUT | cell 3.0 V / 3.6 V | 0.00 (every corner but tt at 3.6 V) | 0.00 / 0.41 | 0.41 (tt, 3.6 V) | V | at most 1.0 | extracted matrix, flip |
+| Lowest LA or LB during a flip | cell 3.0 V / 3.6 V | -0.17 (ss_hot, 3.6 V) | -0.11 / -0.14 | -0.10 (ss_cold, 3.0 V) | V | at least -0.3 | extracted matrix, flip |
+| Lowest LA or LB, flips from 0.8 V and from the cell voltage, detectors shifted by 5 mV either way | each corner's cell | -0.27 (ff_hot, 0.8 V flip, +5 mV) | | | V | at least -0.3 | extracted matrix, flip |
+| Inductor current when the switches open, into the freewheel switch, larger polarity | cell 3.0 V / 3.6 V | 1.42 (ff_hot, 3.0 V) | 1.89 / 2.14 | 2.77 (ss_cold, 3.6 V) | mA | | extracted matrix, flip |
+| Detector trip point spread, 30 mismatch samples, one sigma, SP / SN | tt, cell 3.0 V | | 1.33 / 1.14 | | mV | at most 1.67 | extracted matrix, flip |
+| Detector blanking | cell 3.0 V / 3.6 V | 1.04 (ff_hot, 3.6 V) | 1.30 / 1.25 | 1.70 (ss_hot, 3.0 V) | us | | extracted matrix, flip |
+| Piezo after one flip and a quarter period, share of the cell | cell 3.0 V / 3.6 V | 105.4 (ff_hot, 3.6 V) | | 111.8 | % | at least 70 | extracted matrix, buildup |
+| Net power into the cell | 1 V amplitude, 3.3 V cell | 24.67 (ff_hot) | 26.72 | 27.47 (ss_cold) | uW | at least 9.18 (tt), 3.06 | extracted matrix, logic as kit cells, harvest |
+| Gross power into the cell | 1 V amplitude, 3.3 V cell | 25.20 (ss_hot) | 26.82 | 27.53 (ss_cold) | uW | | extracted matrix, harvest |
+| Control power while harvesting | 1 V amplitude, 3.3 V cell | 0.058 (ss_cold) | 0.098 | 0.90 (ff_hot) | uW | | logic as kit cells, harvest |
+| Both switches closed outside a flip or a discharge, longest | harvest bench | | 0 | 0 | ns | at most 0 | extracted matrix, harvest |
+| Control quiescent current, VOUT and VDD | 3.3 V, 27 C, no vibration | | 0.35 | | uA | at most 1.5 | logic as kit cells, quiescent, an earlier version of the flip end (README) |
 | VOUT rising threshold error, mean +/- 3 sigma | 30 mismatch samples a corner | -13.5 | | 20.6 (ss_cold) | mV | within 60 | schematic, hysteresis |
 | VOUT falling threshold error, mean +/- 3 sigma | 30 mismatch samples a corner | -18.8 (ss_cold) | | 15.3 | mV | within 60 | schematic, hysteresis |
 | Bias settling within 10% after a 2 us VOUT ramp | | 1.65 (tt) | 1.65 | 2.78 (ss_cold) | us | at most 200 | schematic, bias |
-| Lowest pin after a discharge from 3.6 V | cell 3.6 V | -0.62 (ss_cold) | -0.53 | -0.40 (ff_hot) | V | at least -0.3, not met | extracted matrix, discharge |
+| Lowest pin after a discharge from 3.6 V | cell 3.6 V | -0.35 (ff_hot) | -0.19 | -0.10 (ss_cold) | V | at least -0.3, not met | extracted matrix, discharge |
 | Charge out of the cell, discharge during conduction | first 20 us | | 0.012 | 0.024 (ss_hot) | nC | at most 0.1 | extracted matrix, discharge |
 | Model net power over the ideal bridge | 1 V amplitude, 3.3 V cell | | 9.12 | | x | at least 3 | model, model |
-| Model flip efficiency against the transistors | | 0.84 (ss_hot) | 1.14 | 1.19 (ss_cold) | points | at most 3 | model and extracted matrix, model |
+| Model flip efficiency against the transistors | | 0.55 (ff_hot) | 0.66 | 0.84 (ss_cold) | points | at most 3 | model and extracted matrix, model |
 | Quarter code against period / 4, 6 to 9 ms | normal / test mode | | 0.70 / 0.50 | | LSB | at most 1 | RTL on the model, logic |
 | Setup and hold slack of the routed sequencer | slow and fast corners, 5% derate | | 18305 / 0.159 | | ns | not negative | gate level, flow |
 
@@ -226,8 +229,8 @@ What is not met stands in `signoff/pending` with its best figure. In short:
 
 - Only the switch matrix is drawn. flip_end, the rectifier, the comparators, the monitor and the
   bias cell are simulated as schematics, so the flip row on the extracted matrix stays open.
-- After a discharge from 3.6 V the pins dip to -0.40 to -0.62 V when the switches open, below the
-  -0.3 V of the pin range.
+- After a discharge from 3.6 V the pins dip to -0.30 V at ss_hot and -0.35 V at ff_hot when the
+  switches open, below the -0.3 V of the pin range at ff_hot.
 - The detector's trip point spreads by 1.2 to 1.3 mV at 1 sigma at tt, within its 5 mV budget at
   3 sigma, but by 1.9 mV (SN) at ss_cold and a 3.6 V cell. The pins stayed in range in all 30
   samples there.
