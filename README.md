@@ -163,7 +163,9 @@ detector fault at 9.1 to 10.8 points, and the SP gate fault by the flip row, whe
   too, in `doc/review_runs.txt` (on commit 624ce3f, with the LA and LB clamps). The three runs that
   change mode while harvesting resumed harvesting with the highest pin at VOUT + 0.78 V, but the
   lowest pin fell to -0.47 to -0.53 V, below the pins' range. A start from 0.8 V into a 3.55 V cell
-  never flipped. Both are on the pending list.
+  never flipped. Both are on the pending list. A fifth run, on commit 6938066 with the present flip
+  end, resets the macro 3.0 us into a flip of steady harvesting: the loop stayed closed through the
+  discharge, harvesting resumed, and every pin stayed within -0.15 V to VOUT + 0.56 V.
 - `make flip-mismatch` runs the flip bench's 30 mismatch samples, with the flip from 0.2 V, at
   ss_cold, ss_hot and ff_hot for 3.0 and 3.6 V cells and at tt for 3.6 V, and records every sample's
   closures, efficiencies and pin extremes in `doc/flip_mismatch.txt`. The record has not been made
