@@ -151,21 +151,29 @@ crossed: all
 
 # FLIP MISMATCH
 # The flip bench's thirty mismatch samples, with the flip from 0.2 V, at the corners and cell voltages
-# that CI leaves out, outside CI (about 200 CPU-minutes). The results, failures too, are recorded in
-# doc/flip_mismatch.txt, with each sample's closures, efficiency and pin extremes for every flip.
+# that CI leaves out, and in the drawn cell's configuration at tt and 3.0 V (signoff/record), outside CI
+# (about 280 CPU-minutes). The results, failures too, are recorded in doc/flip_mismatch.txt, with each
+# sample's closures, efficiency and pin extremes for every flip.
 MISMATCH_POINTS := ss_cold:3.0 ss_cold:3.6 ss_hot:3.0 ss_hot:3.6 ff_hot:3.0 ff_hot:3.6 tt:3.6
+MISMATCH_SIM = signoff sim $(1) flip --at tiny_flip=1 --samples 30 -j $$(nproc)
 
 flip-mismatch: all
 	@mkdir -p build/flip_mismatch
 	@echo "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')" > build/flip_mismatch/commit
-	-signoff sim signoff/haivolt.toml flip --corner ss_cold,ss_hot,ff_hot --at vcell=3.0,3.6 --at tiny_flip=1 \
-	    --samples 30 -j $$(nproc) --out build/flip_mismatch/corners > build/flip_mismatch/corners.txt 2>&1
-	-signoff sim signoff/haivolt.toml flip --corner tt --at vcell=3.6 --at tiny_flip=1 \
-	    --samples 30 -j $$(nproc) --out build/flip_mismatch/tt > build/flip_mismatch/tt.txt 2>&1
-	@echo "# Written by make flip-mismatch: signoff sim signoff/haivolt.toml flip --samples 30 --at tiny_flip=1 at ss_cold, ss_hot and ff_hot (3.0 and 3.6 V) and tt (3.6 V), on commit $$(cat build/flip_mismatch/commit)." > doc/flip_mismatch.txt
+	-$(call MISMATCH_SIM,signoff/haivolt.toml) --corner ss_cold,ss_hot,ff_hot --at vcell=3.0,3.6 \
+	    --out build/flip_mismatch/corners > build/flip_mismatch/corners.txt 2>&1
+	-$(call MISMATCH_SIM,signoff/haivolt.toml) --corner tt --at vcell=3.6 \
+	    --out build/flip_mismatch/tt > build/flip_mismatch/tt.txt 2>&1
+	-$(call MISMATCH_SIM,signoff/record/flip_switch_mismatch.toml) --corner tt --at vcell=3.0 \
+	    --out build/flip_mismatch/drawn > build/flip_mismatch/drawn.txt 2>&1
+	@echo "# Written by make flip-mismatch: signoff sim signoff/haivolt.toml flip --samples 30 --at tiny_flip=1 at ss_cold, ss_hot and ff_hot (3.0 and 3.6 V) and tt (3.6 V), and signoff sim signoff/record/flip_switch_mismatch.toml flip --samples 30 --at tiny_flip=1 at tt (3.0 V), on commit $$(cat build/flip_mismatch/commit)." > doc/flip_mismatch.txt
+	@echo "# The macro's configuration" >> doc/flip_mismatch.txt
 	cat build/flip_mismatch/corners.txt build/flip_mismatch/tt.txt >> doc/flip_mismatch.txt
 	$(PYTHON) scripts/flip_mismatch.py build/flip_mismatch/corners build/flip_mismatch/tt \
 	    $(MISMATCH_POINTS:%=--point %) --samples 30 >> doc/flip_mismatch.txt
+	@echo "# The drawn cell's configuration" >> doc/flip_mismatch.txt
+	cat build/flip_mismatch/drawn.txt >> doc/flip_mismatch.txt
+	$(PYTHON) scripts/flip_mismatch.py build/flip_mismatch/drawn --point tt:3.0 --samples 30 >> doc/flip_mismatch.txt
 
 # MODEL SWEEPS
 # The real-number model over amplitude, cell voltage, flip efficiency, period and build-up, with the

@@ -76,12 +76,14 @@ XGN vn vp 0 0 sky130_fd_pr__nfet_g5v0d10v5 W={pair_width} L={pair_length} nf=1
 + ad={pair_width*0.29} as={pair_width*0.29} pd={2*(pair_width+0.29)} ps={2*(pair_width+0.29)}
 
 * TIME STEP
-* 5 ns steps from the start until both switches have opened and LA and LB have rung down (the
-* second switch opened by 10.3 us in every flip run of the CI on commit 856f722), and again from
-* 30.5 us through the fall of FLIP_REQ; in between the switches stay open and the deck's 50 ns
-* maximum step applies (benches/step_bound.va).
+* 5 ns steps from the start until both switches have opened together and the freewheel switch has
+* taken the residue (the latest opening was at 8.9 us in every flip run of the CI on commit 24d4de0),
+* and again from 30.5 us through the fall of FLIP_REQ; in between the switches stay open and the
+* deck's 50 ns maximum step applies (benches/step_bound.va). A flip that the detectors miss and the
+* backstop ends at a later current zero runs in the coarse steps. Ending the fine steps at 10 us
+* instead of 13 us left every figure of the tt runs at 3.0 V unchanged and cut their CPU time by a fifth.
 NSTEP vdd step_window
-.model step_window step_bound fine_step={fine_step} coarse_from=13u coarse_to=30.5u
+.model step_window step_bound fine_step={fine_step} coarse_from=10u coarse_to=30.5u
 
 * PIEZO AND INDUCTOR
 CPZ vp vn 23n
@@ -111,8 +113,8 @@ CSNUB snub lb 5p
 * From 0.2 V the peak drop across a switch is about 4.7 mV, inside the detector's spread, so the
 * detectors may miss every current zero; the switches then open at the fall of FLIP_REQ, inside the
 * common window.
-* With pins_only = 1 the other flips end at 16 us, past the opening of the second switch and the
-* ring of LA and LB, and print no efficiency. A flip whose switches were still closed within 2.5 us
+* With pins_only = 1 the other flips end at 16 us, past the opening of both switches and the decay
+* of the residue, and print no efficiency. A flip whose switches were still closed within 2.5 us
 * of that end runs again over the whole window, so that no pin extreme is cut off.
 
 .control
@@ -134,7 +136,6 @@ let la_high = vector(4)
 let lb_low = vector(4)
 let lb_high = vector(4)
 let residue = vector(3)
-let second = vector(3)
 let blanking = vector(3)
 let trip = vector(3)
 let reruns = 0
@@ -184,18 +185,15 @@ while index < cases
   let flip_count[index] = mean(steps gt 0)*length(steps)
   * The detector may miss the flip from 0.2 V, so it takes no measure that needs a trip.
   if index < 3
-    * Inductor current when the switch on the low pin opens, and when the other follows,
-    * positive against the flip current.
+    * Inductor current when the switches open, positive against the flip current.
     * Voltage across the sensed switch when the detector ends the flip, positive once
     * the current has reversed.
     if index = 1
       meas tran first_open when v(on_n)=half_vdd fall=1
-      meas tran second_open when v(on_p)=half_vdd fall=1
       let across = v(lb) - v(vn)
       let flip_sign = -1
     else
       meas tran first_open when v(on_p)=half_vdd fall=1
-      meas tran second_open when v(on_n)=half_vdd fall=1
       let across = v(la) - v(vp)
       let flip_sign = 1
     end
@@ -203,9 +201,7 @@ while index < cases
     meas tran trip_v find across at=trip_at
     let trip[index] = 1e3*trip_v
     meas tran first_current find lf#branch at=first_open
-    meas tran second_current find lf#branch at=second_open
     let residue[index] = -1e3*flip_sign*first_current
-    let second[index] = -1e3*flip_sign*second_current
     meas tran armed_at when v(xfe.armed)=half_cell rise=1
     let blanking[index] = 1e6*(armed_at - request)
   end
@@ -229,8 +225,6 @@ let low_lb_headroom_v = lb_headroom[2]
 let residue_p_ma = residue[0]
 let residue_n_ma = residue[1]
 let low_residue_ma = residue[2]
-let second_p_ma = second[0]
-let second_n_ma = second[1]
 let blanking_us = vecmin(blanking)
 let trip_p_mv = trip[0]
 let trip_n_mv = trip[1]
@@ -254,7 +248,7 @@ if pins_only = 0
   print flips_p flips_n low_flips
 end
 print blanking_us
-print residue_p_ma residue_n_ma low_residue_ma second_p_ma second_n_ma
+print residue_p_ma residue_n_ma low_residue_ma
 print trip_p_mv trip_n_mv low_trip_mv
 print la_min_v la_max_v lb_min_v lb_max_v la_headroom_v lb_headroom_v
 print low_la_min_v low_lb_min_v low_la_headroom_v low_lb_headroom_v
