@@ -49,7 +49,8 @@ doc/flip_switch_layout.png: build/layout/flip_switch.gds scripts/layout_picture.
 KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 RTL     := rtl/harvest_ctrl.sv
 
-logic: build/logic/harvest_cosim.so build/logic/buildup_timing.so build/logic/harvest_ctrl.spice
+logic: build/logic/harvest_cosim.so build/logic/harvest_cosim_warm.so build/logic/buildup_timing.so \
+    build/logic/harvest_ctrl.spice
 
 build/logic/harvest_cosim.so: benches/cosim/harvest_cosim.v $(RTL)
 	@mkdir -p build/logic
@@ -57,6 +58,13 @@ build/logic/harvest_cosim.so: benches/cosim/harvest_cosim.v $(RTL)
 	cd build/logic && ngspice vlnggen -- --top-module harvest_cosim \
 	    $(CURDIR)/benches/cosim/harvest_cosim.v $(CURDIR)/$(RTL) > vlnggen.log 2>&1
 	@test -f $@ || (cat build/logic/vlnggen.log; exit 1)
+
+build/logic/harvest_cosim_warm.so: benches/cosim/harvest_cosim_warm.v $(RTL)
+	@mkdir -p build/logic
+	rm -rf build/logic/harvest_cosim_warm_obj_dir
+	cd build/logic && ngspice vlnggen -- --top-module harvest_cosim_warm \
+	    $(CURDIR)/benches/cosim/harvest_cosim_warm.v $(CURDIR)/$(RTL) > vlnggen_warm.log 2>&1
+	@test -f $@ || (cat build/logic/vlnggen_warm.log; exit 1)
 
 build/logic/buildup_timing.so: benches/cosim/buildup_timing.v
 	@mkdir -p build/logic
@@ -88,12 +96,13 @@ setup:
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # The configurations run side by side, so that one fills the cores that the other's long runs leave idle.
-# Each runs as many simulations at once as signoff's -j gives it. The drawn cell's eight short flip runs
-# take two at a time beside the macro's and leave it the cores at the start. The macro's takes nine:
-# signoff gives each of its three planted faults a third of that, and with three at once the detector
-# fault's four model runs finish beside the one at tt, instead of three of them one after another.
-JOBS_flip_switch := 2
-JOBS_haivolt     := 9
+# Each runs as many simulations at once as signoff's -j gives it, from the machine's core count. The
+# drawn cell's eight short flip runs take a quarter of the cores beside the macro's, which takes one
+# more than the cores: signoff gives each of its three planted faults a third of that, and on 8 cores
+# the detector fault's four model runs then finish three at a time beside the one at tt.
+CORES := $(shell nproc)
+JOBS_flip_switch := $(shell echo $$(( $(CORES) / 4 > 0 ? $(CORES) / 4 : 1 )))
+JOBS_haivolt     := $(shell echo $$(( $(CORES) + 1 )))
 config_name = $(basename $(notdir $(1)))
 config_jobs = $(or $(JOBS_$(call config_name,$(1))),$(shell nproc))
 

@@ -20,8 +20,26 @@ CAPACITANCE = 23e-9
 AMPLITUDE = 1.0
 VCELL = 3.3
 CLOCK = 32768.0
-PERIODS = 7
-WINDOW_PERIODS = 2
+# At tt the bench starts from rest. The reset ends at 50 us and the sequencer's discharge eight clock
+# periods later. The piezo's current is at its negative peak then, so the open piezo swings evenly
+# about zero and its first rising zero comes half a period later. The sequencer loads the period at
+# the second rising zero and flips at the low peak that follows, about 17.2 ms in; from the third flip,
+# about 24.6 ms in, every flip of every corner's run on commit 24d4de0 went from 3.31 V to the same
+# opposite voltage. The window is one period after that: the cell is a fixed source, so one period of
+# the steady swing holds both flips and both conductions, and a second period repeats them.
+FROM_REST_CORNERS = ("tt",)
+RESET_END = 50e-6
+DISCHARGE_END = RESET_END + 8 / CLOCK
+WINDOW_START = 25e-3
+WINDOW_PERIODS = 1
+# At the other corners the bench starts in that steady swing (benches/cosim/harvest_cosim_warm.v):
+# conducting from VP at 3.315 V, as the run from rest at tt on commit 24d4de0 did 0.3 ms before its
+# current reversed, with the sequencer 110 clock periods after the last flip and the monitor's latch
+# low (from a free operating point it held FULL, and the sequencer discharged the piezo at once). The
+# first flip then goes from the steady voltage, about 0.4 ms in, and the window is the period after it.
+WARM_VP = 3.315
+WARM_REVERSAL = 0.3e-3
+WARM_WINDOW_START = 0.5e-3
 MAX_STEP = 2e-6                 # at 10 us ss_cold took a flip of its own inside the window
 FLIP_LATENCY = 4 / CLOCK
 FLIP_CLOSE = 100e-9             # from a FLIP_REQ rise to both switches closed
@@ -169,22 +187,36 @@ def piezo_current(amplitude):
     return amplitude * CAPACITANCE * 2 * math.pi * FREQUENCY
 
 
-def piezo_source(amplitude=AMPLITUDE):
-    """Piezo current starting as a cosine, so that the open piezo swings about zero."""
-    return f"ipiezo VN VP sin(0 {piezo_current(amplitude):.6e} {FREQUENCY} 0 0 90)"
+def piezo_source(amplitude=AMPLITUDE, phase=90.0):
+    """Piezo current amplitude*sin(w*t + phase), phase in degrees; the default cosine lets the piezo,
+    open from rest, swing about zero."""
+    return f"ipiezo VN VP sin(0 {piezo_current(amplitude):.6e} {FREQUENCY} 0 0 {phase:.4f})"
+
+
+def phase_at_trough(time):
+    """Phase in degrees that puts the piezo current at its negative peak at time."""
+    return (-90.0 - 360.0 * FREQUENCY * time) % 360.0
+
+
+def phase_at_reversal(time):
+    """Phase in degrees that puts the piezo current's fall through zero at time."""
+    return (180.0 - 360.0 * FREQUENCY * time) % 360.0
 
 
 def cosim_deck(header, netlist, vdd, stop, piezo=None, cell=None, reset=None, data="harvest.data",
                signals=("v(VP)-v(VN)", "i(vcell)", "i(vdd)", "v(flip_req)", "v(rect_en)", "v(cond)"),
-               max_step=MAX_STEP, switch_data=None):
+               max_step=MAX_STEP, switch_data=None, sequencer="harvest_cosim",
+               initial=".ic v(VP)=0 v(VN)=0 v(LA)=0 v(LB)=0"):
     piezo = piezo or piezo_source()
     writes = f"wrdata {data} {' '.join(signals)}"
     if switch_data:
         writes += f"\nwrdata {switch_data} {' '.join(SWITCH_SIGNALS)}"
     saves = dict.fromkeys(re.findall(r"[vi]\([^()]*\)", writes))
     cell = cell or f"vcell VOUT 0 {VCELL}"
-    reset = reset or f"vreset reset_source 0 pwl(0 0 50u 0 50.01u {vdd})"
+    reset = reset or f"vreset reset_source 0 pwl(0 0 {RESET_END:.6e} 0 {RESET_END + 10e-9:.6e} {vdd})"
     cosim = (ROOT / "benches/include/harvest_ctrl_cosim.spice").read_text().replace("$ROOT", str(ROOT))
+    if sequencer != "harvest_cosim":
+        cosim = cosim.replace("build/logic/harvest_cosim.so", f"build/logic/{sequencer}.so")
     body = f"""
 .param vdd={vdd}
 .include {ROOT}/spice/haivolt.spice
@@ -202,7 +234,7 @@ rinductor lmid LB 4.89
 * the snubber loads the 70.8 kHz flip ring by far less than 0.1 ohm.
 rsnubber LA snubber 15k
 csnubber snubber LB 5p
-.ic v(VP)=0 v(VN)=0 v(LA)=0 v(LB)=0
+{initial}
 
 * cell, supplies and reference
 {cell}
@@ -316,10 +348,20 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    stop = PERIODS / FREQUENCY
-    start = stop - WINDOW_PERIODS / FREQUENCY
+    if os.environ["SIGNOFF_CORNER"] in FROM_REST_CORNERS:
+        start = WINDOW_START
+        start_at = {"piezo": piezo_source(phase=phase_at_trough(DISCHARGE_END))}
+    else:
+        start = WARM_WINDOW_START
+        start_at = {"piezo": piezo_source(phase=phase_at_reversal(WARM_REVERSAL)),
+                    "reset": f"vreset reset_source 0 {vdd}", "sequencer": "harvest_cosim_warm",
+                    "initial": f".ic v(VP)={WARM_VP} v(VN)=0 v(LA)=0 v(LB)=0\n"
+                               ".ic v(xanalog.xend.flip)=0 v(xanalog.xend.done)=0\n"
+                               f".ic v(xanalog.xmon.full)=0 v(xanalog.xmon.fullb)={vdd}"}
+    stop = start + WINDOW_PERIODS / FREQUENCY
 
-    simulate_together(folder, {"harvest": cosim_deck(header, netlist, vdd, stop, switch_data="switches.data"),
+    simulate_together(folder, {"harvest": cosim_deck(header, netlist, vdd, stop, switch_data="switches.data",
+                                                     **start_at),
                                "logic": logic_deck(header, vdd)})
 
     run = read_columns(folder / "harvest.data", ["vpiezo", "icell", "ivdd", "flip_req", "rect_en", "cond"])

@@ -237,3 +237,30 @@ def test_pin_extremes_over_the_mask_only():
     assert scenario.pin_extremes(run, mask) == pytest.approx((4.0, -0.4, 0.9))
     with pytest.raises(ValueError):
         scenario.pin_extremes(run, time > 9)
+
+
+def test_phase_at_trough_puts_the_current_at_its_negative_peak():
+    # a quarter period after t = 0 the phase is 90 degrees less, and -90 degrees at t = 0 would be a
+    # positive peak, so a sign or a quarter-period slip changes both answers
+    assert harvest.phase_at_trough(0.0) == pytest.approx(270.0)
+    assert harvest.phase_at_trough(0.25 / harvest.FREQUENCY) == pytest.approx(180.0)
+    for time in (harvest.DISCHARGE_END, 3.1e-3):
+        phase = math.radians(harvest.phase_at_trough(time))
+        assert math.sin(2 * math.pi * harvest.FREQUENCY * time + phase) == pytest.approx(-1.0)
+
+
+def test_piezo_source_writes_the_phase():
+    line = harvest.piezo_source(1.0, phase=255.9165)
+    assert line.split()[-1] == "255.9165)"
+    assert harvest.piezo_source(0.8).endswith(" 90.0000)")
+
+
+def test_phase_at_reversal_puts_the_current_falling_through_zero():
+    for time in (0.0, harvest.WARM_REVERSAL, 2.9e-3):
+        phase = math.radians(harvest.phase_at_reversal(time))
+        angle = 2 * math.pi * harvest.FREQUENCY * time + phase
+        assert math.sin(angle) == pytest.approx(0.0, abs=1e-9)
+        assert math.cos(angle) == pytest.approx(-1.0)       # falling, not rising
+    # a positive current into VP before the reversal, as in conduction from VP
+    phase = math.radians(harvest.phase_at_reversal(harvest.WARM_REVERSAL))
+    assert math.sin(phase) > 0

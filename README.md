@@ -77,9 +77,13 @@ acquisition, the first flip lands on a peak, one pumping flip follows, and from 
 started by the end of conduction. The spikes in the cell current are the level shifters and the
 monitor's sampling drawing from VOUT.
 
-The harvest bench simulates the whole macro from rest for seven vibration periods with the
-sequencer co-simulated from its RTL, and averages the power into the cell over the last two, where
-every flip must follow the end of conduction. Beside it, the synthesised sequencer runs as kit cells
+The harvest bench simulates the whole macro with the sequencer co-simulated from its RTL, and
+averages the power into the cell over one vibration period of the steady swing, where every flip must
+follow the end of conduction. At tt it starts from rest: the swing is steady from the third flip,
+about 25 ms in, and the window starts there. At the other corners it starts in that steady swing,
+with the piezo conducting from VP at 3.315 V and the sequencer's registers set as a run from rest
+leaves them (`benches/cosim/harvest_cosim_warm.v`), and the window is the period after the first
+flip; at ss_cold that start and the run from rest agreed to 0.03 uW (design notes). Beside it, the synthesised sequencer runs as kit cells
 at the same corner, and its supply power is subtracted with the VDD power of the analog blocks.
 
 ### Flip end

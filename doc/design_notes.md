@@ -466,3 +466,27 @@ Failures met while drawing it:
   f159fd9, where the whole run took 1944 s against 1475 s on the same benches (the harvest decks
   took a fifth more CPU time, so the machine itself was slower). The macro's configuration now runs
   nine at once, which gives each fault three.
+- **Harvest bench started in its steady swing.** The harvest bench from rest took 25 to 27 CPU-minutes
+  a corner in the fresh-clone run on 24d4de0, 20 ms of it before the swing was steady. It now starts
+  from rest only at tt, with the piezo's current at its negative peak when the reset's discharge ends
+  (the open swing's first rising zero then comes half a period sooner), and averages over one period
+  from 25 ms, past the third flip. At the other corners it starts in the steady swing: the piezo
+  conducting from VP at 3.315 V, 0.3 ms before its current reverses, and the sequencer's registers set
+  by the co-simulation shell benches/cosim/harvest_cosim_warm.v as a run from rest leaves them. It
+  averages over the period after the first flip. `signoff sim` of the harvest bench on 6dc0729, with
+  these changes not yet committed, on a machine running eight other simulations, gave:
+  - tt, from rest: 26.7095 uW in 1205 CPU-seconds, against 26.7213 uW over two periods from 37.6 ms
+    in 1594 CPU-seconds in the CI run on 24d4de0;
+  - ss_cold, from the steady swing: 27.5031 uW in 724 CPU-seconds, against 27.4732 uW in 1637
+    CPU-seconds; the first flip went from 3.3104 V to -2.7377 V, and the run from rest at ss_cold went
+    from 3.3110 V to -2.7376 V.
+
+  Two first versions of the start failed:
+  - The monitor's FULL latch came out of the free operating point high. The sequencer, in CONDUCT,
+    read FULL two clock periods in and discharged the piezo (-0.85 uW). The bench now sets the latch
+    low with `.ic`, as a cell at 3.3 V leaves it.
+  - COND's synchroniser was set high. The first clock edge comes at the start, where the operating
+    point has COND low for about 30 ns. The synchroniser read that as COND falling, and the sequencer
+    flipped 0.24 ms before the current reversed. The next half period was 3.88 ms long instead of
+    3.75 ms, and the window read 27.32 uW. The synchroniser now starts low, so it reads COND rising,
+    which changes nothing in CONDUCT.
