@@ -133,6 +133,13 @@ def high_intervals(time, values, threshold):
     return list(zip(starts, stops))
 
 
+def rise_times(time, values, threshold, after=None):
+    """Times of the rising crossings of threshold, later than after (by default the run's start, so that
+    a signal high from the start has no rise there)."""
+    after = time[0] if after is None else after
+    return [start for start, _ in high_intervals(time, values, threshold) if start > after]
+
+
 def both_on(time, on_p, on_n, flip_req, discharge, threshold, flip_close=FLIP_CLOSE):
     """Longest time in s that ON_P and ON_N are both high outside a flip and outside DISCHARGE.
 
@@ -149,7 +156,7 @@ def both_on(time, on_p, on_n, flip_req, discharge, threshold, flip_close=FLIP_CL
         raise ValueError("time does not increase")
 
     closed = high_intervals(time, np.minimum(on_p, on_n), threshold)
-    requests = [start for start, _ in high_intervals(time, flip_req, threshold) if start > time[0]]
+    requests = rise_times(time, flip_req, threshold)
     discharges = high_intervals(time, discharge, threshold)
 
     flips = set()

@@ -61,7 +61,7 @@ atrigger_out [d_reset_n] [reset_source] trigger_out
 
 def reset_after_request(time, flip_req, rst_n, threshold, flip):
     """Time of the flip-th FLIP_REQ rise and of the first RST_N fall after it."""
-    requests = [start for start, _ in harvest.high_intervals(time, flip_req, threshold) if start > time[0]]
+    requests = harvest.rise_times(time, flip_req, threshold)
     if len(requests) < flip:
         raise ValueError(f"{len(requests)} flip requests, fewer than the {flip} that the reset waits for")
     request = requests[flip - 1]
@@ -165,7 +165,7 @@ def main(name):
     if callable(bounds):
         request, reset = reset_after_request(run["time"], run["flip_req"], run["rst_n"], vdd / 2, RESET_FLIP)
         bounds = bounds(reset)
-        restart = [start for start, _ in harvest.high_intervals(run["time"], run["flip_req"], vdd / 2) if start > reset]
+        restart = harvest.rise_times(run["time"], run["flip_req"], vdd / 2, after=reset)
         extremes["reset_"] = pin_extremes(run, (run["time"] >= request) & (run["time"] < min(restart + [stop])))
         print(f"reset_after_flip_req_us = {(reset - request) * 1e6:.3f}")
     powers = segment_powers(run["time"], run["icell"] * run["vout"], bounds)

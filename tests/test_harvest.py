@@ -264,3 +264,11 @@ def test_phase_at_reversal_puts_the_current_falling_through_zero():
     # a positive current into VP before the reversal, as in conduction from VP
     phase = math.radians(harvest.phase_at_reversal(harvest.WARM_REVERSAL))
     assert math.sin(phase) > 0
+
+
+def test_rise_times_skip_a_signal_high_from_the_start():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    values = np.array([1.0, 1.0, 0.0, 0.0, 1.0, 1.0])
+    assert harvest.rise_times(time, values, 0.5) == pytest.approx([3.5])
+    assert harvest.rise_times(time, values, 0.5, after=3.6) == []
+    assert harvest.rise_times(time, 1.0 - values, 0.5) == pytest.approx([1.5])
