@@ -6,7 +6,7 @@ PYTHON    ?= python3
 PYTHON_EXE ?= $(PYTHON)
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists logic osdi layout layout-picture logic-bench test harvest review-runs crossed flip-mismatch sweeps flip-curves bias-curve clean
+.PHONY: all setup netlists logic osdi layout layout-picture logic-bench test harvest review-runs crossed flip-mismatch flip-mismatch-trip sweeps flip-curves bias-curve clean
 
 all: netlists logic layout osdi build/tests/tb_model_power.vvp
 
@@ -183,6 +183,18 @@ flip-mismatch: all
 	@echo "# The drawn cell's configuration" >> doc/flip_mismatch.txt
 	cat build/flip_mismatch/drawn.txt >> doc/flip_mismatch.txt
 	$(PYTHON) scripts/flip_mismatch.py build/flip_mismatch/drawn --point tt:3.0 --samples 30 >> doc/flip_mismatch.txt
+
+# DETECTOR SPREAD
+# The detectors' trip points over thirty mismatch samples at the two points where the record of
+# `make flip-mismatch` printed the widest spreads, ss_cold and ff_hot at 3.6 V, outside CI (about
+# 110 CPU-minutes), recorded in doc/flip_mismatch_trip.txt.
+flip-mismatch-trip: all
+	@mkdir -p build/flip_mismatch_trip
+	@echo "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')" > build/flip_mismatch_trip/commit
+	-signoff sim signoff/haivolt.toml flip --corner ss_cold,ff_hot --at vcell=3.6 --samples 30 -j $$(nproc) \
+	    --out build/flip_mismatch_trip/corners > build/flip_mismatch_trip/corners.txt 2>&1
+	@echo "# Written by make flip-mismatch-trip: signoff sim signoff/haivolt.toml flip --samples 30 at ss_cold and ff_hot (3.6 V), on commit $$(cat build/flip_mismatch_trip/commit)." > doc/flip_mismatch_trip.txt
+	cat build/flip_mismatch_trip/corners.txt >> doc/flip_mismatch_trip.txt
 
 # MODEL SWEEPS
 # The real-number model over amplitude, cell voltage, flip efficiency, period and build-up, with the

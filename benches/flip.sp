@@ -139,6 +139,7 @@ let residue = vector(3)
 let blanking = vector(3)
 let trip = vector(3)
 let reruns = 0
+let near_vdd = 1.8*half_vdd
 
 * One run of the same sample for each case: VP high, VN high, VP high at 0.8 V, VP high at 0.2 V.
 let index = first
@@ -187,18 +188,24 @@ while index < cases
   if index < 3
     * Inductor current when the switches open, positive against the flip current.
     * Voltage across the sensed switch when the detector ends the flip, positive once
-    * the current has reversed.
+    * the current has reversed: its last time point before ON starts to fall (90% of VDD).
+    * The done latch's edge is no mark for it: at 5 ns steps the solver sometimes resolves the
+    * trip, the done latch and the opening in one step (sample 2 of a mismatch run at ff_hot),
+    * and the voltage read inside that step is interpolated towards the opened switch's.
     if index = 1
       meas tran first_open when v(on_n)=half_vdd fall=1
+      meas tran opening when v(on_n)=$&near_vdd fall=1
       let across = v(lb) - v(vn)
       let flip_sign = -1
     else
       meas tran first_open when v(on_p)=half_vdd fall=1
+      meas tran opening when v(on_p)=$&near_vdd fall=1
       let across = v(la) - v(vp)
       let flip_sign = 1
     end
-    meas tran trip_at when v(xfe.done)=half_vdd rise=1
-    meas tran trip_v find across at=trip_at
+    let before = time lt opening
+    let last_closed = mean(before)*length(before) - 1
+    let trip_v = across[last_closed]
     let trip[index] = 1e3*trip_v
     meas tran first_current find lf#branch at=first_open
     let residue[index] = -1e3*flip_sign*first_current

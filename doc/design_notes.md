@@ -490,3 +490,18 @@ Failures met while drawing it:
     flipped 0.24 ms before the current reversed. The next half period was 3.88 ms long instead of
     3.75 ms, and the window read 27.32 uW. The synchroniser now starts low, so it reads COND rising,
     which changes nothing in CONDUCT.
+- **The detector's trip point read after the opening.** The flip bench read the voltage across the
+  sensed switch where the done latch's edge crossed half VDD. In the record of `make flip-mismatch`
+  on 6dc0729 (30 samples at ss_cold, ss_hot and ff_hot, 3.0 and 3.6 V), that edge came after ON had
+  already fallen in 5 to 17 of the 60 flips from the cell voltage at each point. Where the opened
+  switch's voltage had moved by then, it read up to 23.4 mV (ff_hot), while the current at the
+  opening was no different (1.2 to 2.3 mA in samples 2, 3 and 7 at ff_hot and 3.0 V). So the
+  printed spread of the trip point was 5.0 to 7.1 mV at one sigma at ff_hot, and SN's 1.91 mV at
+  ss_cold. Sample 2's flip with VP high at ff_hot and 3.0 V, rerun with the nodes saved, shows the
+  cause. At 5 ns steps the solver went in one step (7.7399 to 7.7449 us) from the detector rising to
+  the done latch set, the one-shot cleared and ON at 0 V. CLEAR never rose in any time point, and the
+  voltage read inside that step was interpolated towards the opened switch's. The bench now reads
+  the voltage at the last time point before ON starts to fall (90% of VDD): in sample 2, 4.37 mV with
+  VP high and 4.68 mV with VN high. The current at the opening is what the trip point sets. Over the
+  record it spread by 0.36 to 0.80 mA at one sigma, which by each point's median ratio of trip voltage
+  to current is 1.05 to 1.52 mV of trip at one sigma (scripts outside the project, not committed).
