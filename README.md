@@ -171,11 +171,18 @@ detector fault at 9.1 to 10.8 points, and the SP gate fault by the flip row, whe
   end, resets the macro 3.0 us into a flip of steady harvesting: the loop stayed closed through the
   discharge, harvesting resumed, and every pin stayed within -0.15 V to VOUT + 0.56 V.
 - `make flip-mismatch` runs the flip bench's 30 mismatch samples, with the flip from 0.2 V, at
-  ss_cold, ss_hot and ff_hot for 3.0 and 3.6 V cells and at tt for 3.6 V, and records every sample's
-  closures, efficiencies and pin extremes in `doc/flip_mismatch.txt`. The record has not been made
-  on the present flip end. A partial run on commit ac9d977 found the stored polarity following POL in
-  11 of 60 samples at ss_cold, which the latch that replaced it does not do: on commit 6938066 the
-  30 samples at ss_cold and 3.6 V each closed once per flip with every pin in range (design notes).
+  ss_cold, ss_hot and ff_hot for 3.0 and 3.6 V cells and at tt for 3.6 V, and in the drawn cell's
+  configuration (`signoff/record/flip_switch_mismatch.toml`) at tt for 3.0 V. It records every
+  sample's closures, efficiencies and pin extremes in `doc/flip_mismatch.txt`. On commit 6dc0729
+  each of the 960 flips of its 240 samples closed once, and the efficiency from the cell voltage
+  stayed at 77.8% or more. Every pin stayed within -0.25 V (ff_hot, 3.6 V, the flip from 0.8 V) to
+  VOUT + 0.70 V (tt, 3.6 V). The trip-point spreads printed there were read at the done latch's
+  edge, which in some flips came after the opening (design notes).
+- `make flip-mismatch-trip` runs the same 30 samples at ss_cold and ff_hot for a 3.6 V cell, where
+  that record printed the widest spreads, with the trip point read at the last time point before the
+  opening, and records them in `doc/flip_mismatch_trip.txt`. On commit 868614d the spread was 1.53
+  and 1.33 mV (SP and SN) at ss_cold and 1.22 and 1.07 mV at ff_hot at one sigma, within the 1.67 mV
+  that the detector's 5 mV budget at 3 sigma allows.
 - `doc/bench_times.md` gives the CPU time of every bench in the CI run on commit 8a42e2a.
 - `make sweeps` runs the real-number model with the RTL sequencer over amplitude, cell voltage, flip
   efficiency, vibration period and build-up length (test mode), and writes the tables and plots in

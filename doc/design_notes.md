@@ -479,7 +479,9 @@ Failures met while drawing it:
     in 1594 CPU-seconds in the CI run on 24d4de0;
   - ss_cold, from the steady swing: 27.5031 uW in 724 CPU-seconds, against 27.4732 uW in 1637
     CPU-seconds; the first flip went from 3.3104 V to -2.7377 V, and the run from rest at ss_cold went
-    from 3.3110 V to -2.7376 V.
+    from 3.3110 V to -2.7376 V;
+  - ss_hot and ff_hot, from the steady swing, on 868614d: 25.150 and 24.725 uW in 579 and 602
+    CPU-seconds, against 25.117 and 24.674 uW in 1510 and 1468 CPU-seconds.
 
   Two first versions of the start failed:
   - The monitor's FULL latch came out of the free operating point high. The sequencer, in CONDUCT,
