@@ -232,7 +232,9 @@ too.
        bench at flip_end's VP and VN pins), the 0.8 V flip and both flips from the cell voltage,
        every corner (rows ``flip_shifted_*`` at each corner's cell voltage, ``flip_low_*`` at 3.0
        and 3.6 V). The 30 mismatch samples at tt and 3.0 V hold the trip point's spread to 1.67 mV
-       at 1 sigma (rows ``flip_mismatch_trip_p_spread`` and ``flip_mismatch_trip_n_spread``).
+       at 1 sigma (rows ``flip_mismatch_trip_p_spread`` and ``flip_mismatch_trip_n_spread``), and
+       ``make flip-mismatch-trip`` reads it at ss_cold and ff_hot for a 3.6 V cell
+       (``doc/flip_mismatch_trip.txt``, 1.07 to 1.53 mV); the other four points are pending.
    * - R26
      - A reset or the fall of FLIP_REQ in mid-flip would open both switches at up to 34 mA once the
        discharge no longer closes them.

@@ -37,8 +37,9 @@ inductor choice. The switch matrix flip_switch is drawn, and every bench that ho
 signoff's extraction of the layout. The other analog cells are schematics, so signoff marks these
 figures "schematic". The sequencer is co-simulated from its RTL or simulated as synthesised kit
 cells. Unless a row names another run, each figure below comes from one `bash .ci/run` in a fresh
-clone on commit 6938066, which runs `signoff run` on both configurations in `signoff/`. That run
-shared the machine with a mode-change run, so its times are not representative.
+clone on commit d67c8ca, which runs `signoff run` on both configurations in `signoff/`. That run
+took 18 minutes of wall time (1089 s) and 113 CPU-minutes (user plus system, as `.ci/run` prints it)
+on 8 cores.
 
 | Row of the specification | Limit | Result | Bench, corners |
 |---|---|---|---|
@@ -47,8 +48,8 @@ shared the machine with a mode-change run, so its times are not representative.
 | Piezo after one flip and a quarter period, share of the cell | at least 70% | 105.4% worst (ff_hot, 3.6 V), up to 111.8% | buildup, all four corners at 3.0 and 3.6 V |
 | Rising VOUT threshold error, mean +/- 3 sigma | within 60 mV | 20.6 mV worst (ss_cold) | hysteresis, 30 mismatch samples at each corner |
 | Falling VOUT threshold error, mean +/- 3 sigma | within 60 mV | -18.8 mV worst (ss_cold) | hysteresis, 30 mismatch samples at each corner |
-| Control quiescent current, VOUT and VDD | at most 1.5 uA | 0.35 uA (`signoff sim` at tt on an earlier version of the present flip end, whose stored polarity was still a fed-back mux; in the CI run the deck timed out on the loaded machine) | quiescent, tt, synthesised logic as kit cells |
-| Net power into 3.3 V at 1 V amplitude | at least 9.18 uW (tt), 3.06 uW (corners) | 26.72 uW at tt; 24.67 uW worst (ff_hot), up to 27.47 uW | harvest, all four corners |
+| Control quiescent current, VOUT and VDD | at most 1.5 uA | 0.38 uA | quiescent, tt, synthesised logic as kit cells |
+| Net power into 3.3 V at 1 V amplitude | at least 9.18 uW (tt), 3.06 uW (corners) | 26.71 uW at tt; 24.73 uW worst (ff_hot), up to 27.50 uW | harvest, all four corners |
 | Bias settling after 2 us and 2 ms VOUT ramps | at most 200 us | 2.78 us worst (ss_cold) | bias, all four corners |
 | Model net power over the ideal bridge | at least 3x | 9.12x | model, tt |
 | Model flip efficiency against the transistors | within 3 points | 0.84 points worst (ss_cold) | model, all four corners |
@@ -65,10 +66,8 @@ and from 0.2 V, and with both detectors shifted by +5 and -5 mV; the same with 3
 at tt and 3.0 V, with the spread of each detector's trip point; the discharge bench; and the harvest
 bench's steady window and its time with both switches closed outside a flip. What is not met stands in `signoff/pending`
 with its best figure and reason, and CI prints that list. Only `SIGNOFF PASS` from `signoff run` is
-signed off. In that run the drawn cell's configuration ended `SIGNOFF OPEN` and the macro's
-`SIGNOFF FAIL`: the quiescent deck ran past its 30 minutes on the loaded machine (it now has 60),
-and the detector fault's patch no longer applied to the redrawn flip_end sheet (it was made again).
-Every other row was met or pending, and the other four planted faults were caught.
+signed off. In that run both configurations ended `SIGNOFF OPEN`: every row was met or stands on
+the pending list, and all five planted faults were caught.
 
 ![Harvest bench at tt](doc/harvest_tt.png)
 
@@ -111,15 +110,15 @@ in KLayout and Magic and LVS, and its two planted layout faults are caught by LV
 
 | Corner | Extracted, 3.0 V cell | Extracted, 3.6 V cell | Schematic, 3.0 V | Schematic, 3.6 V |
 |---|---|---|---|---|
-| tt | 80.4% | 82.5% | 80.1% | 82.2% |
-| ss_cold | 80.7% | 83.3% | 80.6% | 83.1% |
-| ss_hot | 78.0% | 80.5% | 77.8% | 80.3% |
-| ff_hot | 79.8% | 81.7% | 79.6% | 81.4% |
+| tt | 80.7% | 83.0% | 80.5% | 82.7% |
+| ss_cold | 81.1% | 83.7% | 80.8% | 83.5% |
+| ss_hot | 78.0% | 80.8% | 77.8% | 80.6% |
+| ff_hot | 80.1% | 82.1% | 79.8% | 81.8% |
 
 The extracted figures come from `signoff/flip_switch.toml` in the CI run above, the schematic ones
-from `signoff sim signoff/haivolt.toml flip --schematic --samples 0` at each corner on commit
-74422e8. The limit is 65%. The row stays open in `signoff/pending` only because flip_end, bias
-and polarity, which the bench holds, are not drawn.
+from `signoff sim signoff/flip_switch.toml flip --corner CORNER --schematic --samples 0` at each
+corner on commit d67c8ca. The limit is 65%. The row stays open in `signoff/pending` only because
+flip_end, bias and polarity, which the bench holds, are not drawn.
 
 ![Switch matrix layout](doc/flip_switch_layout.png)
 
@@ -135,26 +134,25 @@ corner that it has.
 | `sn_gate_strap_dropped.patch` | SN gate contacts drawn at the wrong end of the fingers | LVS in `signoff/flip_switch.toml` |
 | `bias_startup_to_vbp.patch` | drain of the bias start-up device on VBP instead of VBN | bias_startup (no current at any corner) |
 | `cond_rise_for_fall.patch` | sequencer flips on the rise of COND instead of its fall | logic_bench (22 failed checks) |
-| `detector_pair_unequal.patch` | SN detector input pair drawn 40 um against 60 um | model_agreement (9.1 to 10.8 points) |
+| `detector_pair_unequal.patch` | SN detector input pair drawn 40 um against 60 um | model_agreement (4.6 to 5.3 points) |
 
-The detector fault makes the SN detector trip late (16.5 to 24.8 mV of reversed switch voltage
-against 5.3 to 6.0 mV), so the inductor current reverses before the switches open. The switch
+The detector fault makes the SN detector trip late (16.4 to 24.1 mV of reversed switch voltage
+against 4.3 to 5.2 mV), so the inductor current has reversed before the switches open. The switch
 resistance sweep that sets the model's efficiency does not see it, and the transistor flip from VN
-falls 9 to 11 points below the model at every corner. At each corner's own cell voltage it stays
+falls 4.6 to 5.3 points below the model at every corner. At each corner's own cell voltage it stays
 above the 65% limit of the flip efficiency row.
 
 | Corner | Cell | Model efficiency | Transistor flip from VN, clean / faulty | Error, clean | Error, faulty |
 |---|---|---|---|---|---|
-| tt | 3.3 V | 82.7% | 81.6% / 72.5% | 1.14 pts | 10.25 pts |
-| ss_cold | 3.0 V | 81.9% | 80.8% / 72.8% | 1.18 pts | 9.13 pts |
-| ss_hot | 3.0 V | 78.8% | 78.0% / 68.7% | 0.83 pts | 10.18 pts |
-| ff_hot | 3.6 V | 82.6% | 81.7% / 71.8% | 0.92 pts | 10.80 pts |
+| tt | 3.3 V | 82.7% | 82.1% / 78.0% | 0.66 pts | 4.71 pts |
+| ss_cold | 3.0 V | 81.9% | 81.1% / 77.1% | 0.84 pts | 4.78 pts |
+| ss_hot | 3.0 V | 78.8% | 78.1% / 73.6% | 0.80 pts | 5.26 pts |
+| ff_hot | 3.6 V | 82.6% | 82.1% / 78.0% | 0.55 pts | 4.65 pts |
 
-These come from `signoff sim signoff/haivolt.toml model --corner CORNER` at each corner on commit
-c4a5588 and on a copy of it with the patch applied. In the CI run named above every planted fault
-was caught: the bias fault at 600 to 2598 us of settling, the logic fault with 22 failed checks, the
-detector fault at 9.1 to 10.8 points, and the SP gate fault by the flip row, where it then stood
-(8 of 8 runs without a value). The two layout faults of `signoff/flip_switch.toml` fail LVS.
+These come from the model bench in the CI run named above, clean, and from its rerun of the same
+bench on the copy with the patch applied. In that run every planted fault was caught: the bias fault
+at 600 to 2598 us of settling, the logic fault with 22 failed checks, the detector fault at 4.6 to
+5.3 points, and the two layout faults of `signoff/flip_switch.toml` by LVS.
 
 ### Runs outside CI
 
@@ -183,7 +181,7 @@ detector fault at 9.1 to 10.8 points, and the SP gate fault by the flip row, whe
   opening, and records them in `doc/flip_mismatch_trip.txt`. On commit 868614d the spread was 1.53
   and 1.33 mV (SP and SN) at ss_cold and 1.22 and 1.07 mV at ff_hot at one sigma, within the 1.67 mV
   that the detector's 5 mV budget at 3 sigma allows.
-- `doc/bench_times.md` gives the CPU time of every bench in the CI run on commit 8a42e2a.
+- `doc/bench_times.md` gives the CPU time of every bench in the CI run on commit d67c8ca.
 - `make sweeps` runs the real-number model with the RTL sequencer over amplitude, cell voltage, flip
   efficiency, vibration period and build-up length (test mode), and writes the tables and plots in
   `doc/curves/`. The harvest bench's net power and the flip bench's efficiencies are placed beside

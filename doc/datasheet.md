@@ -70,7 +70,7 @@ at ss and low at ff.
 ## Electrical characteristics
 
 Unless a row says otherwise, each figure comes from one `bash .ci/run` in a fresh clone on commit
-6938066, which runs `signoff run` on both configurations in `signoff/`. Minimum and maximum are
+d67c8ca, which runs `signoff run` on both configurations in `signoff/`. Minimum and maximum are
 over the four corners, and typical is tt. Netlist names the source of the figure: the switch matrix
 is drawn and extracted in every bench that holds it, and the other analog cells are schematics.
 
@@ -84,18 +84,21 @@ is drawn and extracted in every bench that holds it, and the other analog cells 
 | Lowest LA or LB, flips from 0.8 V and from the cell voltage, detectors shifted by 5 mV either way | each corner's cell | -0.27 (ff_hot, 0.8 V flip, +5 mV) | | | V | at least -0.3 | extracted matrix, flip |
 | Inductor current when the switches open, into the freewheel switch, larger polarity | cell 3.0 V / 3.6 V | 1.42 (ff_hot, 3.0 V) | 1.89 / 2.14 | 2.77 (ss_cold, 3.6 V) | mA | | extracted matrix, flip |
 | Detector trip point spread, 30 mismatch samples, one sigma, SP / SN | tt, cell 3.0 V | | 1.33 / 1.14 | | mV | at most 1.67 | extracted matrix, flip |
+| Detector trip point spread, 30 mismatch samples, one sigma, SP / SN | ss_cold / ff_hot, cell 3.6 V | 1.22 / 1.07 (ff_hot) | | 1.53 / 1.33 (ss_cold) | mV | at most 1.67 | extracted matrix, flip, `make flip-mismatch-trip` on commit 868614d |
+| Switch closures per flip request, 30 mismatch samples, four flips each | every corner and cell voltage, 240 samples | 1 | 1 | 1 | | 1 | extracted matrix, flip, `make flip-mismatch` on commit 6dc0729 |
+| Lowest and highest LA or LB in those samples | every corner and cell voltage | -0.25 (ff_hot, 3.6 V, flip from 0.8 V) | | VOUT + 0.70 (tt, 3.6 V) | V | -0.3 to VOUT + 1.0 | extracted matrix, flip, `make flip-mismatch` on commit 6dc0729 |
 | Detector blanking | cell 3.0 V / 3.6 V | 1.04 (ff_hot, 3.6 V) | 1.30 / 1.25 | 1.70 (ss_hot, 3.0 V) | us | | extracted matrix, flip |
 | Piezo after one flip and a quarter period, share of the cell | cell 3.0 V / 3.6 V | 105.4 (ff_hot, 3.6 V) | | 111.8 | % | at least 70 | extracted matrix, buildup |
-| Net power into the cell | 1 V amplitude, 3.3 V cell | 24.67 (ff_hot) | 26.72 | 27.47 (ss_cold) | uW | at least 9.18 (tt), 3.06 | extracted matrix, logic as kit cells, harvest |
-| Gross power into the cell | 1 V amplitude, 3.3 V cell | 25.20 (ss_hot) | 26.82 | 27.53 (ss_cold) | uW | | extracted matrix, harvest |
+| Net power into the cell | 1 V amplitude, 3.3 V cell | 24.73 (ff_hot) | 26.71 | 27.50 (ss_cold) | uW | at least 9.18 (tt), 3.06 | extracted matrix, logic as kit cells, harvest |
+| Gross power into the cell | 1 V amplitude, 3.3 V cell | 25.23 (ss_hot) | 26.81 | 27.56 (ss_cold) | uW | | extracted matrix, harvest |
 | Control power while harvesting | 1 V amplitude, 3.3 V cell | 0.058 (ss_cold) | 0.098 | 0.90 (ff_hot) | uW | | logic as kit cells, harvest |
 | Both switches closed outside a flip or a discharge, longest | harvest bench | | 0 | 0 | ns | at most 0 | extracted matrix, harvest |
-| Control quiescent current, VOUT and VDD | 3.3 V, 27 C, no vibration | | 0.35 | | uA | at most 1.5 | logic as kit cells, quiescent, an earlier version of the flip end (README) |
+| Control quiescent current, VOUT and VDD | 3.3 V, 27 C, no vibration | | 0.38 | | uA | at most 1.5 | logic as kit cells, quiescent |
 | VOUT rising threshold error, mean +/- 3 sigma | 30 mismatch samples a corner | -13.5 | | 20.6 (ss_cold) | mV | within 60 | schematic, hysteresis |
 | VOUT falling threshold error, mean +/- 3 sigma | 30 mismatch samples a corner | -18.8 (ss_cold) | | 15.3 | mV | within 60 | schematic, hysteresis |
 | Bias settling within 10% after a 2 us VOUT ramp | | 1.65 (tt) | 1.65 | 2.78 (ss_cold) | us | at most 200 | schematic, bias |
 | Lowest pin after a discharge from 3.6 V | cell 3.6 V | -0.35 (ff_hot) | -0.19 | -0.10 (ss_cold) | V | at least -0.3, not met | extracted matrix, discharge |
-| Charge out of the cell, discharge during conduction | first 20 us | | 0.012 | 0.024 (ss_hot) | nC | at most 0.1 | extracted matrix, discharge |
+| Charge out of the cell, discharge during conduction | first 20 us | -0.003 (ss_cold) | 0.013 | 0.013 (tt) | nC | at most 0.1 | extracted matrix, discharge |
 | Model net power over the ideal bridge | 1 V amplitude, 3.3 V cell | | 9.12 | | x | at least 3 | model, model |
 | Model flip efficiency against the transistors | | 0.55 (ff_hot) | 0.66 | 0.84 (ss_cold) | points | at most 3 | model and extracted matrix, model |
 | Quarter code against period / 4, 6 to 9 ms | normal / test mode | | 0.70 / 0.50 | | LSB | at most 1 | RTL on the model, logic |
@@ -231,14 +234,16 @@ What is not met stands in `signoff/pending` with its best figure. In short:
   bias cell are simulated as schematics, so the flip row on the extracted matrix stays open.
 - After a discharge from 3.6 V the pins dip to -0.30 V at ss_hot and -0.35 V at ff_hot when the
   switches open, below the -0.3 V of the pin range at ff_hot.
-- The detector's trip point spreads by 1.2 to 1.3 mV at 1 sigma at tt, within its 5 mV budget at
-  3 sigma, but by 1.9 mV (SN) at ss_cold and a 3.6 V cell. The pins stayed in range in all 30
-  samples there.
+- The detector's trip point spreads by 1.1 to 1.5 mV at 1 sigma at tt (3.0 V cell) and at ss_cold
+  and ff_hot (3.6 V cell), within the 1.67 mV that its 5 mV budget at 3 sigma allows. At ss_hot and
+  at ss_cold and ff_hot with a 3.0 V cell it has been read only at the done latch's edge, which
+  sometimes came after the opening, so the spread there is estimated (1.05 to 1.52 mV), not read.
 - A flip from about 0.2 V, whose ring stays below both detectors' trip points, opens only at the
   fall of FLIP_REQ, with up to about 2 mA left for the freewheel switch.
 - With VDD absent the VOUT-domain level shifters keep the state they powered up in.
-- The flip's mismatch rows run at tt and a 3.0 V cell in CI. Of the other corners only ss_cold at
-  3.6 V has been run on the present flip end.
+- The flip's mismatch rows run at tt and a 3.0 V cell in CI. The other corners and cell voltages
+  run outside CI (`make flip-mismatch`), and were last run on commit 6dc0729: every flip of the 240
+  samples closed once, with the pins within -0.25 V to VOUT + 0.70 V.
 - In the mode-change runs at tt (`make review-runs`), a start from 0.8 V into a 3.55 V cell never
   flipped, and the pins fell to -0.47 to -0.53 V after amplitude steps, FULL or a reset while
   harvesting.

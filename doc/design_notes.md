@@ -483,6 +483,10 @@ Failures met while drawing it:
   - ss_hot and ff_hot, from the steady swing, on 868614d: 25.150 and 24.725 uW in 579 and 602
     CPU-seconds, against 25.117 and 24.674 uW in 1510 and 1468 CPU-seconds.
 
+  The fresh-clone CI run on d67c8ca, alone on the machine, gave the same four figures to the last
+  printed digit (26.7095, 27.5031, 25.1502 and 24.7253 uW) in 508, 336, 300 and 286 CPU-seconds,
+  24 CPU-minutes for the bench against 67 in the run on 8a42e2a.
+
   Two first versions of the start failed:
   - The monitor's FULL latch came out of the free operating point high. The sequencer, in CONDUCT,
     read FULL two clock periods in and discharged the piezo (-0.85 uW). The bench now sets the latch
