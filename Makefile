@@ -52,26 +52,19 @@ RTL     := rtl/harvest_ctrl.sv
 logic: build/logic/harvest_cosim.so build/logic/harvest_cosim_warm.so build/logic/buildup_timing.so \
     build/logic/harvest_ctrl.spice
 
-build/logic/harvest_cosim.so: benches/cosim/harvest_cosim.v $(RTL)
-	@mkdir -p build/logic
-	rm -rf build/logic/harvest_cosim_obj_dir
-	cd build/logic && ngspice vlnggen -- --top-module harvest_cosim \
-	    $(CURDIR)/benches/cosim/harvest_cosim.v $(CURDIR)/$(RTL) > vlnggen.log 2>&1
-	@test -f $@ || (cat build/logic/vlnggen.log; exit 1)
+# Each co-simulation shell is compiled by Verilator through ngspice's vlnggen. COSIM_<shell> lists
+# the sources that it holds besides its own file: the warm start wraps the plain shell.
+COSIM_harvest_cosim      := $(RTL)
+COSIM_harvest_cosim_warm := benches/cosim/harvest_cosim.v $(RTL)
+COSIM_buildup_timing     :=
 
-build/logic/harvest_cosim_warm.so: benches/cosim/harvest_cosim_warm.v $(RTL)
+.SECONDEXPANSION:
+build/logic/%.so: benches/cosim/%.v $$(COSIM_$$*)
 	@mkdir -p build/logic
-	rm -rf build/logic/harvest_cosim_warm_obj_dir
-	cd build/logic && ngspice vlnggen -- --top-module harvest_cosim_warm \
-	    $(CURDIR)/benches/cosim/harvest_cosim_warm.v $(CURDIR)/$(RTL) > vlnggen_warm.log 2>&1
-	@test -f $@ || (cat build/logic/vlnggen_warm.log; exit 1)
-
-build/logic/buildup_timing.so: benches/cosim/buildup_timing.v
-	@mkdir -p build/logic
-	rm -rf build/logic/buildup_timing_obj_dir
-	cd build/logic && ngspice vlnggen -- --top-module buildup_timing \
-	    $(CURDIR)/benches/cosim/buildup_timing.v > vlnggen_buildup.log 2>&1
-	@test -f $@ || (cat build/logic/vlnggen_buildup.log; exit 1)
+	rm -rf build/logic/$*_obj_dir
+	cd build/logic && ngspice vlnggen -- --top-module $* \
+	    $(addprefix $(CURDIR)/,$< $(COSIM_$*)) > vlnggen_$*.log 2>&1
+	@test -f $@ || (cat build/logic/vlnggen_$*.log; exit 1)
 
 build/logic/tt.lib:
 	@mkdir -p build/logic

@@ -1,6 +1,6 @@
-// harvest_ctrl for ngspice's d_cosim, started in the harvest bench's steady swing instead of from reset:
-// conducting from VP, 110 clock periods after a flip that followed a COND fall, with the vibration's
-// period (246 clock periods at 133 Hz) loaded. The bench holds rst_n high and starts the piezo at the
+// The d_cosim shell of harvest_ctrl (harvest_cosim.v), started in the harvest bench's steady swing
+// instead of from reset: conducting from VP, 110 clock periods after a flip that followed a COND fall,
+// with the vibration's period (246 clock periods at 133 Hz) loaded. The bench holds rst_n high and starts the piezo at the
 // matching voltage, 0.3 ms before its current reverses (scripts/harvest.py). The next rising POL edge
 // opens a new interval and the one after it loads the period again, as in a run from rest.
 // COND's synchroniser starts low: the first clock edge comes at the start, where the operating point
@@ -13,43 +13,30 @@ module harvest_cosim_warm (
     output wire [10:0] outputs    // flip_req discharge rect_en sample quarter[6:0]
 );
 
-  harvest_ctrl control (
-      .clk        (inputs[14]),
-      .rst_n      (inputs[13]),
-      .pol        (inputs[12]),
-      .cond       (inputs[11]),
-      .full       (inputs[10]),
-      .test_mode  (inputs[9]),
-      .test_period(inputs[8:0]),
-      .flip_req   (outputs[10]),
-      .discharge  (outputs[9]),
-      .rect_en    (outputs[8]),
-      .sample     (outputs[7]),
-      .quarter    (outputs[6:0])
-  );
+  harvest_cosim shell (.inputs(inputs), .outputs(outputs));
 
   /* verilator lint_off ENUMVALUE */
   initial begin
-    control.state         = 3'd5;        // CONDUCT
-    control.timer         = 9'd110;
-    control.count         = 9'd110;
-    control.period        = 9'd246;
-    control.period_valid  = 1'b1;
-    control.interval_open = 1'b0;
-    control.lost_short    = 1'b0;
-    control.pumps         = 3'd0;
-    control.cond_flip     = 1'b1;
-    control.cond_seen     = 1'b1;
-    control.flip_req      = 1'b0;
-    control.discharge     = 1'b0;
-    control.rect_en       = 1'b1;
-    control.pol_sync      = 2'b11;
-    control.pol_last      = 1'b1;
-    control.cond_sync     = 2'b00;
-    control.cond_last     = 1'b0;
-    control.full_sync     = 2'b00;
-    control.prescale      = 5'd0;
-    control.sample        = 1'b0;
+    shell.control.state         = 3'd5;        // CONDUCT
+    shell.control.timer         = 9'd110;
+    shell.control.count         = 9'd110;
+    shell.control.period        = 9'd246;
+    shell.control.period_valid  = 1'b1;
+    shell.control.interval_open = 1'b0;
+    shell.control.lost_short    = 1'b0;
+    shell.control.pumps         = 3'd0;
+    shell.control.cond_flip     = 1'b1;
+    shell.control.cond_seen     = 1'b1;
+    shell.control.flip_req      = 1'b0;
+    shell.control.discharge     = 1'b0;
+    shell.control.rect_en       = 1'b1;
+    shell.control.pol_sync      = 2'b11;
+    shell.control.pol_last      = 1'b1;
+    shell.control.cond_sync     = 2'b00;
+    shell.control.cond_last     = 1'b0;
+    shell.control.full_sync     = 2'b00;
+    shell.control.prescale      = 5'd0;
+    shell.control.sample        = 1'b0;
   end
   /* verilator lint_on ENUMVALUE */
 
