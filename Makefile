@@ -97,7 +97,10 @@ CORES := $(shell nproc)
 JOBS_flip_switch := $(shell echo $$(( $(CORES) / 4 > 0 ? $(CORES) / 4 : 1 )))
 JOBS_haivolt     := $(shell echo $$(( $(CORES) + 1 )))
 config_name = $(basename $(notdir $(1)))
-config_jobs = $(or $(JOBS_$(call config_name,$(1))),$(shell nproc))
+config_jobs = $(or $(JOBS_$(call config_name,$(1))),$(CORES))
+
+# The commit that a record outside CI was made on, for its first line
+RECORD_COMMIT = $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')
 
 test: setup all
 	$(PYTHON) -m pytest -q tests
@@ -125,7 +128,7 @@ REVIEW_RUNS := start_low amplitude_step full_while_harvesting reset_while_harves
 
 review-runs: all
 	@mkdir -p build/review
-	@echo "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')" > build/review/commit
+	@echo "$(RECORD_COMMIT)" > build/review/commit
 	for run in $(REVIEW_RUNS); do \
 	    signoff sim signoff/haivolt.toml review_$$run --corner tt -j 1 --out build/review/$$run \
 	        > build/review/$$run.txt 2>&1 & \
@@ -157,11 +160,11 @@ crossed: all
 # (about 280 CPU-minutes). The results, failures too, are recorded in doc/flip_mismatch.txt, with each
 # sample's closures, efficiency and pin extremes for every flip.
 MISMATCH_POINTS := ss_cold:3.0 ss_cold:3.6 ss_hot:3.0 ss_hot:3.6 ff_hot:3.0 ff_hot:3.6 tt:3.6
-MISMATCH_SIM = signoff sim $(1) flip --at tiny_flip=1 --samples 30 -j $$(nproc)
+MISMATCH_SIM = signoff sim $(1) flip --at tiny_flip=1 --samples 30 -j $(CORES)
 
 flip-mismatch: all
 	@mkdir -p build/flip_mismatch
-	@echo "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')" > build/flip_mismatch/commit
+	@echo "$(RECORD_COMMIT)" > build/flip_mismatch/commit
 	-$(call MISMATCH_SIM,signoff/haivolt.toml) --corner ss_cold,ss_hot,ff_hot --at vcell=3.0,3.6 \
 	    --out build/flip_mismatch/corners > build/flip_mismatch/corners.txt 2>&1
 	-$(call MISMATCH_SIM,signoff/haivolt.toml) --corner tt --at vcell=3.6 \
@@ -183,8 +186,8 @@ flip-mismatch: all
 # 110 CPU-minutes), recorded in doc/flip_mismatch_trip.txt.
 flip-mismatch-trip: all
 	@mkdir -p build/flip_mismatch_trip
-	@echo "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')" > build/flip_mismatch_trip/commit
-	-signoff sim signoff/haivolt.toml flip --corner ss_cold,ff_hot --at vcell=3.6 --samples 30 -j $$(nproc) \
+	@echo "$(RECORD_COMMIT)" > build/flip_mismatch_trip/commit
+	-signoff sim signoff/haivolt.toml flip --corner ss_cold,ff_hot --at vcell=3.6 --samples 30 -j $(CORES) \
 	    --out build/flip_mismatch_trip/corners > build/flip_mismatch_trip/corners.txt 2>&1
 	@echo "# Written by make flip-mismatch-trip: signoff sim signoff/haivolt.toml flip --samples 30 at ss_cold and ff_hot (3.6 V), on commit $$(cat build/flip_mismatch_trip/commit)." > doc/flip_mismatch_trip.txt
 	cat build/flip_mismatch_trip/corners.txt >> doc/flip_mismatch_trip.txt

@@ -221,9 +221,8 @@ def cosim_deck(header, netlist, vdd, stop, piezo=None, cell=None, reset=None, da
     saves = dict.fromkeys(re.findall(r"[vi]\([^()]*\)", writes))
     cell = cell or f"vcell VOUT 0 {VCELL}"
     reset = reset or f"vreset reset_source 0 pwl(0 0 {RESET_END:.6e} 0 {RESET_END + 10e-9:.6e} {vdd})"
-    cosim = (ROOT / "benches/include/harvest_ctrl_cosim.spice").read_text().replace("$ROOT", str(ROOT))
-    if sequencer != "harvest_cosim":
-        cosim = cosim.replace("build/logic/harvest_cosim.so", f"build/logic/{sequencer}.so")
+    cosim = (ROOT / "benches/include/harvest_ctrl_cosim.spice").read_text()
+    cosim = cosim.replace("$ROOT", str(ROOT)).replace("$SEQUENCER", sequencer)
     body = f"""
 .param vdd={vdd}
 .include {ROOT}/spice/haivolt.spice

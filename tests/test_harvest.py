@@ -272,3 +272,10 @@ def test_rise_times_skip_a_signal_high_from_the_start():
     assert harvest.rise_times(time, values, 0.5) == pytest.approx([3.5])
     assert harvest.rise_times(time, values, 0.5, after=3.6) == []
     assert harvest.rise_times(time, 1.0 - values, 0.5) == pytest.approx([1.5])
+
+
+def test_cosim_deck_names_the_sequencer_library():
+    for sequencer in ("harvest_cosim", "harvest_cosim_warm"):
+        deck = harvest.cosim_deck("header.spice", "netlist.spice", 1.8, 1e-3, sequencer=sequencer)
+        models = [line for line in deck.splitlines() if "d_cosim" in line]
+        assert models == [f'.model sequencer d_cosim simulation="{harvest.ROOT}/build/logic/{sequencer}.so"']

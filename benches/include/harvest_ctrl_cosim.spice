@@ -23,5 +23,5 @@ adrive [d_flip_req d_discharge d_rect_en d_sample d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 
 * cells of the gate netlist do; the bridge's own supply is the corner's vdd.
 .model logic_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=10n t_fall=10n
-.model sequencer d_cosim simulation="$ROOT/build/logic/harvest_cosim.so"
+.model sequencer d_cosim simulation="$ROOT/build/logic/$SEQUENCER.so"
 .ends
