@@ -390,6 +390,22 @@ place fs_clamp 50.0 $clamp_y
 foreach x {5.0 25.0 45.0 56.0 76.0 96.0} {
     rect m1 [expr {$x - 0.25}] [expr {$clamp_top - 0.6}] [expr {$x + 0.25}] -17.2
 }
+
+# Collector return
+# Nine tenths of a clamp's current leaves by its collector ring. A metal1 plate fills the gap
+# between the clamps and the NMOS ring, and a wide metal2 riser at its left end takes the
+# current to the VSS track, where the VSS pin sits. The riser stays left of the clamp base bus
+# on metal2 until it has passed it.
+set return_x1 -4.15
+set return_x2 -1.5
+rect m1 $return_x1 [expr {$clamp_top - 0.6}] [expr {50.0 + $clamp_size - 0.13}] [expr {-$gy + 0.26}]
+at [expr {$return_x1 + 0.05}] [expr {$clamp_top - 0.5}] -2.45 [expr {-$gy + 0.2}]
+sky130::via1_draw
+rect m2 $return_x1 [expr {$clamp_top - 0.55}] -2.4 [expr {-$gy + 0.3}]
+rect m2 $return_x1 [expr {-$gy - 0.1}] $return_x2 [expr {[track_y VSS] + 0.15}]
+rect m3 $return_x1 [expr {[track_y VSS] - 1.4}] $return_x2 [expr {[track_y VSS] + 0.2}]
+at [expr {$return_x1 + 0.05}] [expr {[track_y VSS] - 1.35}] [expr {$return_x2 - 0.05}] [expr {[track_y VSS] + 0.15}]
+sky130::via2_draw
 rect m4 -2.055 [expr {$clamp_top + 0.6}] [expr {50.0 + $clamp_size - 0.945}] [expr {$clamp_top + 2.2}]
 foreach x0 {-3.0 50.0} {
     at [expr {$x0 + 1.5}] [expr {$clamp_top + 0.75}] [expr {$x0 + $clamp_size - 1.5}] [expr {$clamp_top + 2.05}]
@@ -480,7 +496,7 @@ pin LA metal4 40.0 11.1
 pin LB metal4 40.0 -3.7
 pin VOUT metal3 [lindex $span(VOUT) 0] [track_y VOUT]
 pin VDD metal3 [lindex $span(VDD) 0] [track_y VDD]
-pin VSS metal3 [lindex $span(VSS) 0] [track_y VSS]
+pin VSS metal3 [expr {($return_x1 + $return_x2) / 2.0}] [track_y VSS]
 pin ON_P metal3 [lindex $span(sp:on) 0] [track_y sp:on]
 pin ON_N metal3 [lindex $span(sn:on) 0] [track_y sn:on]
 
