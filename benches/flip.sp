@@ -60,11 +60,16 @@ XFE vp_det vn_det la lb vout vdd 0 ib_flip flip_req discharge pol on_p on_n flip
 * A positive shift makes each detector need that much more reversed voltage to trip.
 VSHP vp_det vp {detector_shift}
 VSHN vn_det vn {detector_shift}
-* pad routes to the switch matrix
-RRVP vp vp_sw 0.25
-RRVN vn vn_sw 0.25
-RRLA la_sw la 0.25
-RRLB lb_sw lb 0.25
+* pad routes to the switch matrix, then its drawn wiring
+.include $ROOT/spice/flip_wiring.spice
+RRVP vp vp_route 0.25
+RRVN vn vn_route 0.25
+RRLA la_route la 0.25
+RRLB lb_route lb 0.25
+RWVP vp_route vp_sw {wire_vp}
+RWVN vn_route vn_sw {wire_vn}
+RWLA la_sw la_route {wire_la}
+RWLB lb_sw lb_route {wire_lb}
 CRVP vp_sw 0 150f
 CRVN vn_sw 0 150f
 CRLA la_sw 0 150f

@@ -1,6 +1,7 @@
 * Haivolt macro top
 
 .include ../build/logic/harvest_ctrl.spice
+.include flip_wiring.spice
 
 * ANALOG CORE WITH ITS LOGIC INTERFACE
 * Every logic signal crosses between the sequencer and an analog block through a kit buffer
@@ -31,11 +32,15 @@ xbuf_cond cond_cell VSS VSS VDD VDD cond sky130_fd_sc_hd__buf_2
 xbuf_full full_cell VSS VSS VDD VDD full sky130_fd_sc_hd__buf_2
 
 * wire estimates
-* pad routes to the switch matrix, outside its drawn cell
-rroute_vp VP vp_switch 0.25
-rroute_vn VN vn_switch 0.25
-rroute_la la_switch LA 0.25
-rroute_lb lb_switch LB 0.25
+* pad routes to the switch matrix, outside its drawn cell, then its drawn wiring
+rroute_vp VP vp_route 0.25
+rroute_vn VN vn_route 0.25
+rroute_la la_route LA 0.25
+rroute_lb lb_route LB 0.25
+rwire_vp vp_route vp_switch {wire_vp}
+rwire_vn vn_route vn_switch {wire_vn}
+rwire_la la_switch la_route {wire_la}
+rwire_lb lb_switch lb_route {wire_lb}
 croute_vp vp_switch VSS 150f
 croute_vn vn_switch VSS 150f
 croute_la la_switch VSS 150f
