@@ -20,7 +20,7 @@ module haivolt_model (
   real vcell         = 3.3;       // cell, V
   real eta           = 0.80;      // flip efficiency
   real flip_time     = 7.07e-6;   // half a ring, s
-  real discharge_tau = 45e-6;     // 2L/R of the shorted loop as built (about 10 ohm), s
+  real discharge_tau = 42e-6;     // 2L/R of the shorted loop (switches 3.6, routes 1.0, drawn wiring 1.0, coil 4.9 ohm), s
   real ring_period   = 14.14e-6;  // L-Cp ring, s
   real hysteresis    = 10e-3;     // polarity comparator, V
   real full_high     = 3.60;      // monitor thresholds, V

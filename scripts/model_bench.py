@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """Model bench: block simulations give the model its parameters, then the real-number model harvests.
 
-The flip efficiency of the model comes from the switches' on-resistance, swept on the transistors and
-weighted by the flip current, in eta = exp(-pi R / (2 Z0)). The transistor flip deck runs beside it for
-the comparison. Control power comes from the idle analog blocks and the gate-level logic.
+The model's flip efficiency is eta = exp(-pi R / (2 Z0)). The loop resistance R is the inductor's plus that of
+each switch, swept on the transistors with its pad routes and drawn wiring in series and weighted by the flip
+current. The transistor flip deck runs beside it for the comparison. Control power comes from the idle analog
+blocks and the gate-level logic.
 """
 import math
 import os
@@ -63,16 +64,21 @@ xon on_source 0 0 bench_vdd bench_vdd on sky130_fd_sc_hd__buf_2
 vlevel level 0 0
 
 * SP carries the test current into a pin held at the level, SN likewise in a second copy, each
-* through the pad routes that lie outside the drawn cell
-xp VPp_switch VNp level_p LBp VOUT VDD 0 on on flip_switch
-rp_route_vp VPp VPp_switch {ROUTE_RESISTANCE}
-rp_route_la level_p level {ROUTE_RESISTANCE}
+* through the pad routes outside the drawn cell and the drawn wiring that its extraction leaves out
+.include {ROOT}/spice/flip_wiring.spice
+xp VPp_switch VNp LAp_switch LBp VOUT VDD 0 on on flip_switch
+rp_route_vp VPp VPp_route {ROUTE_RESISTANCE}
+rp_wire_vp VPp_route VPp_switch {{wire_vp}}
+rp_wire_la LAp_switch LAp_route {{wire_la}}
+rp_route_la LAp_route level {ROUTE_RESISTANCE}
 ip 0 VPp {TEST_CURRENT}
 rp_vn VNp 0 1meg
 rp_lb LBp 0 1meg
-xn VPn VNn_switch LAn level_n VOUT VDD 0 on on flip_switch
-rn_route_vn VNn VNn_switch {ROUTE_RESISTANCE}
-rn_route_lb level_n level {ROUTE_RESISTANCE}
+xn VPn VNn_switch LAn LBn_switch VOUT VDD 0 on on flip_switch
+rn_route_vn VNn VNn_route {ROUTE_RESISTANCE}
+rn_wire_vn VNn_route VNn_switch {{wire_vn}}
+rn_wire_lb LBn_switch LBn_route {{wire_lb}}
+rn_route_lb LBn_route level {ROUTE_RESISTANCE}
 in 0 VNn {TEST_CURRENT}
 rn_vp VPn 0 1meg
 rn_la LAn 0 1meg
