@@ -151,13 +151,18 @@ under its left half and SN's under its right half. There a 5 um metal5 riser dro
 the LA or LB band onto the metal3 plate that joins the emitters, without crossing the other bands.
 The bases are joined by a metal1 and metal2 grid over the base rings and leave at the top edge on
 a metal4 bus, which a 6 um metal5 riser between the two PMOS takes up to the VOUT track. The
-collector rings are tied to the NMOS ring's metal1 by short metal1 straps.
+collector rings join the NMOS ring's metal1 through a 3.46 um metal1 plate that fills the gap
+between them, and a 2.65 um metal2 riser at the plate's left end takes the collector current up to
+the VSS track, where the VSS pin sits.
 
-The extraction adds 5.14 pF of wiring capacitance over the whole cell (4.05 pF without the clamps).
+The extraction adds 5.17 pF of wiring capacitance over the whole cell (signoff's pex on commit
+d01da56), 5.14 pF before the plate and 4.05 pF without the clamps.
 
 The drawn series resistance of each wire of the flip path is estimated below from its widths and
 squares, with typical sheet resistances (metal1 and metal2 0.125 ohm/sq, metal3 and metal4 0.047,
-metal5 0.0285). The extraction is capacitance only, so no simulation sees these figures. We assume
+metal5 0.0285). The extraction is capacitance only, so every deck that holds the drawn matrix puts
+these four figures in series at the cell's pins, beside the pad routes (`spice/flip_wiring.spice`,
+read by the macro top, the flip bench and the model bench's switch sweep). We assume
 that the pin connects at one end of its band and that all of the flip current takes the PMOS path,
 which is the longer one. A band or stripe that collects its current evenly along its length counts
 a third of its end-to-end resistance.
@@ -170,15 +175,37 @@ a third of its end-to-end resistance.
 | SN to VN | 0.11 ohm | 0.12 ohm | 0.03 ohm | 0.26 ohm |
 
 Every wire is below the 0.5 ohm budget. The four add about 1.0 ohm to the loop, which takes about
-1.6% off the flip efficiency (1.3 points at 80%). The NMOS path alone (band and stripes) is 0.12 to
-0.15 ohm. The clamp riser to LA is about 0.3 ohm and the one to LB 0.25 ohm. The collector current, nine tenths
-of the clamp current, returns through the NMOS ring's 0.23 um metal1, the 0.3 um metal2 riser at its
-left end and the VSS track, which adds up to about 100 ohm for the SN clamp. A 4 mA pulse of about
-100 ns can therefore lift the ring by up to 0.4 V, less where the substrate shares the current. A wide metal1 plate between the clamps and the
-ring, and a wider VSS riser, would remove most of it. They are not drawn yet, and no run sees the
-figure, because the extraction is capacitance only.
+1.6% off the flip efficiency (1.3 points at 80%). The flip bench in the drawn cell's configuration
+at tt agrees (`signoff sim signoff/flip_switch.toml flip --corner tt`). Without the wiring it read
+80.74% and 82.99% at 3.0 and 3.6 V (commit 8b6227a), and with it 79.46% and 81.68% (commit 2ae86c1).
+The model bench sweeps each switch with the same wiring in series. At tt its loop went from 11.80 to
+12.83 ohm and its efficiency from 82.74% to 81.38%, while its transistor flip at 3.3 V went from
+82.07% to 80.78%, so the two agree within 0.60 points against 0.66 before (commits 8b6227a and
+7f5ef49).
+The NMOS path alone (band and stripes) is 0.12 to 0.15 ohm. The clamp riser to LA is about 0.3 ohm
+and the one to LB 0.25 ohm.
 
-The cell is 458 x 153 um (70,000 um2) with the clamps, and 457 x 99 um (45,200 um2) without them. The control rows and their reservoirs take about two thirds of the
+The collector current, nine tenths of the clamp current, first returned through the NMOS ring's
+0.23 um metal1, a 0.3 um metal2 riser at its left end and the VSS track to the pin at the track's
+far end, about 100 ohm for the SN clamp, so a 4 mA pulse of about 100 ns could lift the ring by up
+to 0.4 V. The plate and the wide riser now carry it, and the pin sits on the riser. Counted the same
+way, for the SN clamp:
+
+| Part | Size | Resistance |
+|---|---|---|
+| Metal1 plate, 3.46 um high | 53 um from the clamp's near edge to the riser, plus a third of its 52 um | 2.6 ohm |
+| Via1 array onto the riser | 50 cuts | 0.1 ohm |
+| Metal2 riser, 1.75 um then 2.65 um wide | 1.4 um and 84 um | 4.1 ohm |
+| Via2 array onto the VSS track at the pin | 24 cuts | 0.15 ohm |
+| Total | | 7.0 ohm |
+
+The SP clamp sits next to the riser and sees about 5 ohm. A 4 mA pulse now lifts the ring by about
+30 mV. The track carries only the control rows' current. No run sees this figure either, because the
+extraction is capacitance only and no bench puts a resistor in the substrate return.
+
+The cell is 458 x 153 um (70,000 um2) with the clamps, and 457 x 99 um (45,200 um2) without them.
+The plate, riser and pin fit in the existing floor plan, so the size and the area (70,002 um2 in
+signoff's LVS on commit d01da56) did not change. The control rows and their reservoirs take about two thirds of the
 width. A first floor plan with the rows above the channel and the reservoirs at their ends took
 565 x 153 um.
 
