@@ -11,6 +11,7 @@ C {ipin.sym} -400 120 0 0 {name=p4 lab=VREF}
 C {iopin.sym} -400 160 0 0 {name=p5 lab=IB}
 C {ipin.sym} -400 200 0 0 {name=p6 lab=SAMPLE}
 C {opin.sym} -400 240 0 0 {name=p7 lab=FULL}
+C {ipin.sym} -400 280 0 0 {name=p8 lab=RST_N}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MP0 W=2 L=4 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
 C {lab_pin.sym} 20 30 0 0 {name=l0_D sig_type=std_logic lab=IB}
 C {lab_pin.sym} -20 0 0 1 {name=l0_G sig_type=std_logic lab=IB}
@@ -311,7 +312,7 @@ T {clocked input inverter} 1230 1850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 1920 0 0 {name=MLN1 W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 1620 1890 0 0 {name=l52_D sig_type=std_logic lab=LB}
 C {lab_pin.sym} 1580 1920 0 1 {name=l52_G sig_type=std_logic lab=CMP}
-C {lab_pin.sym} 1620 1950 0 0 {name=l52_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1620 1950 0 0 {name=l52_S sig_type=std_logic lab=FOOT}
 C {lab_pin.sym} 1620 1920 0 0 {name=l52_B sig_type=std_logic lab=VSS}
 T {clocked input inverter} 1630 1850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 1920 0 0 {name=MQP W=1 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X mult=1}
@@ -347,7 +348,7 @@ T {clocked keeper} 1230 2090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 2160 0 0 {name=MFN1 W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 1620 2130 0 0 {name=l58_D sig_type=std_logic lab=LD}
 C {lab_pin.sym} 1580 2160 0 1 {name=l58_G sig_type=std_logic lab=FULL}
-C {lab_pin.sym} 1620 2190 0 0 {name=l58_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1620 2190 0 0 {name=l58_S sig_type=std_logic lab=FOOT}
 C {lab_pin.sym} 1620 2160 0 0 {name=l58_B sig_type=std_logic lab=VSS}
 T {clocked keeper} 1630 2090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 2160 0 0 {name=MNLS1 W=2 L=0.5 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
@@ -356,57 +357,77 @@ C {lab_pin.sym} 1980 2160 0 1 {name=l59_G sig_type=std_logic lab=SA}
 C {lab_pin.sym} 2020 2190 0 0 {name=l59_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 2160 0 0 {name=l59_B sig_type=std_logic lab=VSS}
 T {must beat the cross-coupled pfets at VDD 1.62 V} 2030 2090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 2400 0 0 {name=MNLS2 W=2 L=0.5 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
-C {lab_pin.sym} 20 2370 0 0 {name=l60_D sig_type=std_logic lab=SH}
-C {lab_pin.sym} -20 2400 0 1 {name=l60_G sig_type=std_logic lab=SAB}
-C {lab_pin.sym} 20 2430 0 0 {name=l60_S sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 2400 0 0 {name=l60_B sig_type=std_logic lab=VSS}
-T {must beat the cross-coupled pfets at VDD 1.62 V} 30 2330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 2400 0 0 {name=MPLS1 W=0.42 L=1 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
-C {lab_pin.sym} 420 2430 0 0 {name=l61_D sig_type=std_logic lab=SHB}
-C {lab_pin.sym} 380 2400 0 1 {name=l61_G sig_type=std_logic lab=SH}
-C {lab_pin.sym} 420 2370 0 0 {name=l61_S sig_type=std_logic lab=VOUT}
-C {lab_pin.sym} 420 2400 0 0 {name=l61_B sig_type=std_logic lab=VOUT}
-T {weak cross-coupled pull-up} 430 2330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 2400 0 0 {name=MPLS2 W=0.42 L=1 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
-C {lab_pin.sym} 820 2430 0 0 {name=l62_D sig_type=std_logic lab=SH}
-C {lab_pin.sym} 780 2400 0 1 {name=l62_G sig_type=std_logic lab=SHB}
-C {lab_pin.sym} 820 2370 0 0 {name=l62_S sig_type=std_logic lab=VOUT}
-C {lab_pin.sym} 820 2400 0 0 {name=l62_B sig_type=std_logic lab=VOUT}
-T {weak cross-coupled pull-up} 830 2330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 2400 0 0 {name=MNLS3 W=2 L=0.5 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
-C {lab_pin.sym} 1220 2370 0 0 {name=l63_D sig_type=std_logic lab=FULLHB}
-C {lab_pin.sym} 1180 2400 0 1 {name=l63_G sig_type=std_logic lab=FULL}
-C {lab_pin.sym} 1220 2430 0 0 {name=l63_S sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1220 2400 0 0 {name=l63_B sig_type=std_logic lab=VSS}
-T {must beat the cross-coupled pfets at VDD 1.62 V} 1230 2330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 2400 0 0 {name=MNLS4 W=2 L=0.5 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
-C {lab_pin.sym} 1620 2370 0 0 {name=l64_D sig_type=std_logic lab=FULLH}
-C {lab_pin.sym} 1580 2400 0 1 {name=l64_G sig_type=std_logic lab=FULLB}
-C {lab_pin.sym} 1620 2430 0 0 {name=l64_S sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1620 2400 0 0 {name=l64_B sig_type=std_logic lab=VSS}
-T {must beat the cross-coupled pfets at VDD 1.62 V} 1630 2330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 2400 0 0 {name=MPLS3 W=0.42 L=1 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
-C {lab_pin.sym} 2020 2430 0 0 {name=l65_D sig_type=std_logic lab=FULLHB}
-C {lab_pin.sym} 1980 2400 0 1 {name=l65_G sig_type=std_logic lab=FULLH}
-C {lab_pin.sym} 2020 2370 0 0 {name=l65_S sig_type=std_logic lab=VOUT}
-C {lab_pin.sym} 2020 2400 0 0 {name=l65_B sig_type=std_logic lab=VOUT}
-T {weak cross-coupled pull-up} 2030 2330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2640 0 0 {name=MPLS4 W=0.42 L=1 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
-C {lab_pin.sym} 20 2670 0 0 {name=l66_D sig_type=std_logic lab=FULLH}
-C {lab_pin.sym} -20 2640 0 1 {name=l66_G sig_type=std_logic lab=FULLHB}
-C {lab_pin.sym} 20 2610 0 0 {name=l66_S sig_type=std_logic lab=VOUT}
-C {lab_pin.sym} 20 2640 0 0 {name=l66_B sig_type=std_logic lab=VOUT}
-T {weak cross-coupled pull-up} 30 2570 0 0 0.2 0.2 {}
-C {capa.sym} 400 2640 0 0 {name=CW1 value=30f}
-C {lab_pin.sym} 400 2610 0 0 {name=l67_p sig_type=std_logic lab=VREF}
-C {lab_pin.sym} 400 2670 0 0 {name=l67_m sig_type=std_logic lab=VSS}
-T {wire estimate, VREF from its pin} 430 2570 0 0 0.2 0.2 {}
-C {capa.sym} 800 2640 0 0 {name=CW2 value=30f}
-C {lab_pin.sym} 800 2610 0 0 {name=l68_p sig_type=std_logic lab=IB}
-C {lab_pin.sym} 800 2670 0 0 {name=l68_m sig_type=std_logic lab=VSS}
-T {wire estimate, IB from the bias cell} 830 2570 0 0 0.2 0.2 {}
-C {capa.sym} 1200 2640 0 0 {name=CW3 value=20f}
-C {lab_pin.sym} 1200 2610 0 0 {name=l69_p sig_type=std_logic lab=FULL}
-C {lab_pin.sym} 1200 2670 0 0 {name=l69_m sig_type=std_logic lab=VSS}
-T {wire estimate, FULL to the logic} 1230 2570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=MRP W=0.84 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 20 2430 0 0 {name=l70_D sig_type=std_logic lab=FULLB}
+C {lab_pin.sym} -20 2400 0 1 {name=l70_G sig_type=std_logic lab=RST_N}
+C {lab_pin.sym} 20 2370 0 0 {name=l70_S sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 2400 0 0 {name=l70_B sig_type=std_logic lab=VDD}
+T {reset, holds FULL low while RST_N is low, so a cell between the thresholds starts not full} 30 2330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2400 0 0 {name=MRN W=0.84 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 420 2370 0 0 {name=l71_D sig_type=std_logic lab=FOOT}
+C {lab_pin.sym} 380 2400 0 1 {name=l71_G sig_type=std_logic lab=RST_N}
+C {lab_pin.sym} 420 2430 0 0 {name=l71_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 2400 0 0 {name=l71_B sig_type=std_logic lab=VSS}
+T {reset, opens both pull-downs of FULLB so that MRP never fights them; twice their width} 430 2330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 2640 0 0 {name=MNLS2 W=2 L=0.5 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 20 2610 0 0 {name=l60_D sig_type=std_logic lab=SH}
+C {lab_pin.sym} -20 2640 0 1 {name=l60_G sig_type=std_logic lab=SAB}
+C {lab_pin.sym} 20 2670 0 0 {name=l60_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 2640 0 0 {name=l60_B sig_type=std_logic lab=VSS}
+T {must beat the cross-coupled pfets at VDD 1.62 V} 30 2570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 2640 0 0 {name=MPLS1 W=0.42 L=1 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 420 2670 0 0 {name=l61_D sig_type=std_logic lab=SHB}
+C {lab_pin.sym} 380 2640 0 1 {name=l61_G sig_type=std_logic lab=SH}
+C {lab_pin.sym} 420 2610 0 0 {name=l61_S sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 420 2640 0 0 {name=l61_B sig_type=std_logic lab=VOUT}
+T {weak cross-coupled pull-up} 430 2570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 2640 0 0 {name=MPLS2 W=0.42 L=1 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 820 2670 0 0 {name=l62_D sig_type=std_logic lab=SH}
+C {lab_pin.sym} 780 2640 0 1 {name=l62_G sig_type=std_logic lab=SHB}
+C {lab_pin.sym} 820 2610 0 0 {name=l62_S sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 820 2640 0 0 {name=l62_B sig_type=std_logic lab=VOUT}
+T {weak cross-coupled pull-up} 830 2570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 2640 0 0 {name=MNLS3 W=2 L=0.5 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 1220 2610 0 0 {name=l63_D sig_type=std_logic lab=FULLHB}
+C {lab_pin.sym} 1180 2640 0 1 {name=l63_G sig_type=std_logic lab=FULL}
+C {lab_pin.sym} 1220 2670 0 0 {name=l63_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 2640 0 0 {name=l63_B sig_type=std_logic lab=VSS}
+T {must beat the cross-coupled pfets at VDD 1.62 V} 1230 2570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 2640 0 0 {name=MNLS4 W=2 L=0.5 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 1620 2610 0 0 {name=l64_D sig_type=std_logic lab=FULLH}
+C {lab_pin.sym} 1580 2640 0 1 {name=l64_G sig_type=std_logic lab=FULLB}
+C {lab_pin.sym} 1620 2670 0 0 {name=l64_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1620 2640 0 0 {name=l64_B sig_type=std_logic lab=VSS}
+T {must beat the cross-coupled pfets at VDD 1.62 V} 1630 2570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 2640 0 0 {name=MPLS3 W=0.42 L=1 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 2020 2670 0 0 {name=l65_D sig_type=std_logic lab=FULLHB}
+C {lab_pin.sym} 1980 2640 0 1 {name=l65_G sig_type=std_logic lab=FULLH}
+C {lab_pin.sym} 2020 2610 0 0 {name=l65_S sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 2020 2640 0 0 {name=l65_B sig_type=std_logic lab=VOUT}
+T {weak cross-coupled pull-up} 2030 2570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2880 0 0 {name=MPLS4 W=0.42 L=1 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 20 2910 0 0 {name=l66_D sig_type=std_logic lab=FULLH}
+C {lab_pin.sym} -20 2880 0 1 {name=l66_G sig_type=std_logic lab=FULLHB}
+C {lab_pin.sym} 20 2850 0 0 {name=l66_S sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 20 2880 0 0 {name=l66_B sig_type=std_logic lab=VOUT}
+T {weak cross-coupled pull-up} 30 2810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 2880 0 0 {name=CFH1 W=4 L=4 model=cap_mim_m3_1 spiceprefix=X MF=1}
+C {lab_pin.sym} 400 2850 0 0 {name=l72_c0 sig_type=std_logic lab=FULLHB}
+C {lab_pin.sym} 400 2910 0 0 {name=l72_c1 sig_type=std_logic lab=VOUT}
+T {with CFH2, the shifter powers up with FULLH low while VDD is absent} 430 2810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 2880 0 0 {name=CFH2 W=4 L=4 model=cap_mim_m3_1 spiceprefix=X MF=1}
+C {lab_pin.sym} 800 2850 0 0 {name=l73_c0 sig_type=std_logic lab=FULLH}
+C {lab_pin.sym} 800 2910 0 0 {name=l73_c1 sig_type=std_logic lab=VSS}
+T {35 fF, outweighs the shifter's own mismatch} 830 2810 0 0 0.2 0.2 {}
+C {capa.sym} 1200 2880 0 0 {name=CW1 value=30f}
+C {lab_pin.sym} 1200 2850 0 0 {name=l67_p sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 1200 2910 0 0 {name=l67_m sig_type=std_logic lab=VSS}
+T {wire estimate, VREF from its pin} 1230 2810 0 0 0.2 0.2 {}
+C {capa.sym} 1600 2880 0 0 {name=CW2 value=30f}
+C {lab_pin.sym} 1600 2850 0 0 {name=l68_p sig_type=std_logic lab=IB}
+C {lab_pin.sym} 1600 2910 0 0 {name=l68_m sig_type=std_logic lab=VSS}
+T {wire estimate, IB from the bias cell} 1630 2810 0 0 0.2 0.2 {}
+C {capa.sym} 2000 2880 0 0 {name=CW3 value=20f}
+C {lab_pin.sym} 2000 2850 0 0 {name=l69_p sig_type=std_logic lab=FULL}
+C {lab_pin.sym} 2000 2910 0 0 {name=l69_m sig_type=std_logic lab=VSS}
+T {wire estimate, FULL to the logic} 2030 2810 0 0 0.2 0.2 {}
