@@ -51,8 +51,11 @@ xflip flip_source 0 0 bench_vdd bench_vdd flip_req sky130_fd_sc_hd__buf_2
 xrect rect_source 0 0 bench_vdd bench_vdd rect_en sky130_fd_sc_hd__buf_2
 xdischarge 0 0 0 bench_vdd bench_vdd discharge sky130_fd_sc_hd__buf_2
 xsample 0 0 0 bench_vdd bench_vdd sample sky130_fd_sc_hd__buf_2
+* the reset clears only the monitor's latch here, since the sequencer is the bench's timer
+vreset reset_source 0 pwl(0 0 1u 0 1.01u {vdd})
+xreset reset_source 0 0 bench_vdd bench_vdd rst_n sky130_fd_sc_hd__buf_2
 
-xanalog VP VN LA LB VOUT VDD 0 VREF flip_req discharge rect_en sample pol cond full haivolt_analog
+xanalog VP VN LA LB VOUT VDD 0 VREF flip_req discharge rect_en sample pol cond full rst_n haivolt_analog
 
 * The kit cells in flip_end switch a few fF, below the default charge tolerance, so the
 * step control could step over the edge that clocks the flip latch.

@@ -36,7 +36,8 @@ WINDOW_PERIODS = 1
 # conducting from VP at 3.315 V, as the run from rest at tt on commit 24d4de0 did 0.3 ms before its
 # current reversed, with the sequencer 110 clock periods after the last flip and the monitor's latch
 # low (from a free operating point it held FULL, and the sequencer discharged the piezo at once). The
-# first flip then goes from the steady voltage, about 0.4 ms in, and the window is the period after it.
+# reset stays released in this start, as in the steady swing, so the latch takes its state from .ic.
+# The first flip then goes from the steady voltage, about 0.4 ms in, and the window is the period after it.
 WARM_VP = 3.315
 WARM_REVERSAL = 0.3e-3
 WARM_WINDOW_START = 0.5e-3
@@ -257,7 +258,7 @@ aclock clock_control CLK clock
 {reset}
 xreset reset_source 0 0 bench_vdd bench_vdd RST_N sky130_fd_sc_hd__buf_2
 
-xanalog VP VN LA LB VOUT VDD 0 VREF flip_req discharge rect_en sample pol cond full haivolt_analog
+xanalog VP VN LA LB VOUT VDD 0 VREF flip_req discharge rect_en sample pol cond full RST_N haivolt_analog
 xlogic VDD 0 CLK RST_N pol cond full 0 0 0 0 0 0 0 0 0 0
 + flip_req discharge rect_en sample q6 q5 q4 q3 q2 q1 q0 harvest_ctrl_cosim
 

@@ -111,7 +111,8 @@ vref_source vref_ideal 0 1.2
 rref vref_ideal VREF 10k
 vlow low 0 0
 vhigh high 0 {vdd}
-xanalog VP VN LA LB VOUT VDD 0 VREF low low high low pol cond full haivolt_analog
+vreset reset 0 pwl(0 0 10u 0 10.01u {vdd})
+xanalog VP VN LA LB VOUT VDD 0 VREF low low high low pol cond full reset haivolt_analog
 .ic v(xanalog.xend.flip)=0 v(xanalog.xend.done)=0
 .tran 1u {IDLE_STOP}
 .control
