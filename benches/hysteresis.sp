@@ -1,4 +1,4 @@
-* vout_monitor thresholds: VOUT swept through both, then sampled as the logic does
+* vout_monitor thresholds: VOUT swept through both, then sampled as the logic does and reset between them
 
 * At the default reltol the solver has flipped the FULL latch at sample edges while
 * its inputs were steady, with either integration method, so reltol is tightened.
