@@ -242,8 +242,8 @@ Failures met while drawing it:
   bench reports the whole window in that case.
 - **FULL undefined between the thresholds.** The FULL latch had no reset, and the tap that it
   selects holds either state from 3.50 to 3.60 V (at 3.55 V the 1/3 tap reads 1.183 V, below VREF,
-  and the 12/35 tap 1.217 V, above it). A start from 0.8 V into a 3.55 V cell came up FULL and made
-  no flip in nine periods (review_start_low at tt on 8b6227a, flips = 0, -1.16 uW). The FULLH shifter
+  and the 12/35 tap 1.217 V, above it). A start from 0.8 V into a 3.55 V cell made no flip in nine
+  periods (review_start_low at tt on 8b6227a, flips = 0, -1.16 uW). The FULLH shifter
   had no power-up capacitors either, and a hand run at tt with VDD absent and VOUT ramped to 3.3 V
   in 2 us left FULLH at 3.30 V, the full tap.
   - RST_N now reaches the monitor through a kit buffer. While it is low, MRP holds FULLB high and MRN
@@ -252,7 +252,8 @@ Failures met while drawing it:
   - The FULLH shifter has 35 fF from FULLHB to VOUT and from FULLH to VSS, as the other shifters
     have. The same ramp now leaves FULLH at 0.12 V, and a 2 ms ramp at 0.17 V.
   - The same start then flipped 13 times and delivered 19.36 uW over periods 5 to 9, with the pins
-    within -0.17 V and VOUT + 0.73 V (review_start_low at tt on 8d60bfc).
+    within -0.17 V and VOUT + 0.73 V (review_start_low at tt on 11b066c, recorded by
+    `make review-runs`).
   - The hysteresis bench resets the monitor with FULL set at 3.55 V and reads FULL low after the
     next sample (reset_not_full). With the reset pulse taken out of the deck, FULL stays high.
 
