@@ -54,7 +54,7 @@ CPOL pol 0 40f
 
 * FLIP PATH
 XSW vp_sw vn_sw la_sw lb_sw vout vdd 0 on_p on_n flip_switch
-XFE vp_det vn_det la lb vout vdd 0 ib_flip flip_req discharge pol on_p on_n flip_end
+XFE vp_det vn_det la lb vout vdd 0 ib_flip flip_req discharge pol on_p on_n discharge_go flip_end
 * DETECTOR SHIFT
 * flip_end's VP and VN feed only the zero-current detectors, which compare them with LA and LB.
 * A positive shift makes each detector need that much more reversed voltage to trip.

@@ -14,6 +14,9 @@ iib_pol ib_pol 0 {ibias}
 ven en_src 0 pwl(0 0 20u 0 20.01u {vdd})
 xenbuf en_src 0 0 vdd vdd rect_en sky130_fd_sc_hd__buf_2
 
+* DISCHARGE HELD LOW THROUGH A KIT BUFFER
+xdisbuf 0 0 0 vdd vdd discharge sky130_fd_sc_hd__buf_2
+
 * PIEZO
 ipz pz_n pz_p sin(0 {ipk} {fvib})
 cpz pz_p pz_n {cp}
@@ -23,7 +26,7 @@ cpad_p vp 0 2p
 cpad_n vn 0 2p
 
 * RECTIFIER WITH ITS LOADS
-xdut vp vn vout vdd 0 ib rect_en cond rectifier
+xdut vp vn vout vdd 0 ib rect_en cond discharge rectifier
 xpol vp vn vout vdd 0 ib_pol pol polarity
 xcondload cond 0 0 vdd vdd cond_load sky130_fd_sc_hd__buf_1
 xpolload pol 0 0 vdd vdd pol_load sky130_fd_sc_hd__buf_1
@@ -35,7 +38,7 @@ iib_q ib_q 0 {ibias}
 cpz_q vp_q vn_q {cp}
 cpad_pq vp_q 0 2p
 cpad_nq vn_q 0 2p
-xidle vp_q vn_q vout_q vdd_q 0 ib_q rect_en cond_q rectifier
+xidle vp_q vn_q vout_q vdd_q 0 ib_q rect_en cond_q discharge rectifier
 xcondload_q cond_q 0 0 vdd vdd cond_load_q sky130_fd_sc_hd__buf_1
 
 * COPY HELD OFF UNTIL ITS PIN PEAKS AT VOUT + 1 V
@@ -50,7 +53,7 @@ cpad_ph vp_h 0 2p
 cpad_nh vn_h 0 2p
 vcell_h vout_h 0 {vcell}
 iib_h ib_h 0 {ibias}
-xhold vp_h vn_h vout_h vdd 0 ib_h rect_en_h cond_h rectifier
+xhold vp_h vn_h vout_h vdd 0 ib_h rect_en_h cond_h discharge rectifier
 xcondload_h cond_h 0 0 vdd vdd cond_load_h sky130_fd_sc_hd__buf_1
 
 .options method=gear

@@ -12,8 +12,8 @@ xbias VOUT VSS ib_flip ib_rect ib_pol ib_mon bias
 
 * power path
 xswitch vp_switch vn_switch la_switch lb_switch VOUT VDD VSS on_p on_n flip_switch
-xend VP VN LA LB VOUT VDD VSS ib_flip flip_req_buf discharge_buf pol on_p on_n flip_end
-xrect VP VN VOUT VDD VSS ib_rect rect_en_buf cond_cell rectifier
+xend VP VN LA LB VOUT VDD VSS ib_flip flip_req_buf discharge_buf pol on_p on_n discharge_go flip_end
+xrect VP VN VOUT VDD VSS ib_rect rect_en_buf cond_cell discharge_go rectifier
 
 * sensing
 xpol VP VN VOUT VDD VSS ib_pol pol_cell polarity
@@ -42,6 +42,7 @@ croute_la la_switch VSS 150f
 croute_lb lb_switch VSS 150f
 cw_flip flip_req_buf VSS 30f
 cw_discharge discharge_buf VSS 30f
+cw_discharge_go discharge_go VSS 20f
 cw_rect rect_en_buf VSS 30f
 cw_sample sample_buf VSS 20f
 cw_pol pol VSS 40f

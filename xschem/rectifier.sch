@@ -12,6 +12,7 @@ C {iopin.sym} -400 160 0 0 {name=p5 lab=VSS}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=IB}
 C {ipin.sym} -400 240 0 0 {name=p7 lab=RECT_EN}
 C {opin.sym} -400 280 0 0 {name=p8 lab=COND}
+C {ipin.sym} -400 320 0 0 {name=p9 lab=DISCHARGE}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MB1 W=2 L=4 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
 C {lab_pin.sym} 20 30 0 0 {name=l0_D sig_type=std_logic lab=IB}
 C {lab_pin.sym} -20 0 0 1 {name=l0_G sig_type=std_logic lab=IB}
@@ -448,3 +449,75 @@ C {capa.sym} 800 2880 0 0 {name=CW3 value=30f}
 C {lab_pin.sym} 800 2850 0 0 {name=l74_p sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 800 2910 0 0 {name=l74_m sig_type=std_logic lab=VSS}
 T {wire estimate} 830 2810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 2880 0 0 {name=MDSI1 W=1 L=0.5 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 1220 2910 0 0 {name=l75_D sig_type=std_logic lab=DSBL}
+C {lab_pin.sym} 1180 2880 0 1 {name=l75_G sig_type=std_logic lab=DISCHARGE}
+C {lab_pin.sym} 1220 2850 0 0 {name=l75_S sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1220 2880 0 0 {name=l75_B sig_type=std_logic lab=VDD}
+T {same as MEI1} 1230 2810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 2880 0 0 {name=MDSI2 W=0.5 L=0.5 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 1620 2850 0 0 {name=l76_D sig_type=std_logic lab=DSBL}
+C {lab_pin.sym} 1580 2880 0 1 {name=l76_G sig_type=std_logic lab=DISCHARGE}
+C {lab_pin.sym} 1620 2910 0 0 {name=l76_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1620 2880 0 0 {name=l76_B sig_type=std_logic lab=VSS}
+T {same as MEI2} 1630 2810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 2880 0 0 {name=MDSL1 W=2 L=0.5 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 2020 2850 0 0 {name=l77_D sig_type=std_logic lab=DSBH}
+C {lab_pin.sym} 1980 2880 0 1 {name=l77_G sig_type=std_logic lab=DISCHARGE}
+C {lab_pin.sym} 2020 2910 0 0 {name=l77_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2020 2880 0 0 {name=l77_B sig_type=std_logic lab=VSS}
+T {overrides MDSL4 from 1.62 V at ss} 2030 2810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 3120 0 0 {name=MDSL2 W=2 L=0.5 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 20 3090 0 0 {name=l78_D sig_type=std_logic lab=DSH}
+C {lab_pin.sym} -20 3120 0 1 {name=l78_G sig_type=std_logic lab=DSBL}
+C {lab_pin.sym} 20 3150 0 0 {name=l78_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 3120 0 0 {name=l78_B sig_type=std_logic lab=VSS}
+T {overrides MDSL3 from 1.62 V at ss} 30 3050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 3120 0 0 {name=MDSL3 W=0.5 L=1 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 420 3150 0 0 {name=l79_D sig_type=std_logic lab=DSH}
+C {lab_pin.sym} 380 3120 0 1 {name=l79_G sig_type=std_logic lab=DSBH}
+C {lab_pin.sym} 420 3090 0 0 {name=l79_S sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 420 3120 0 0 {name=l79_B sig_type=std_logic lab=VOUT}
+T {weak cross-coupled load} 430 3050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 3120 0 0 {name=MDSL4 W=0.5 L=1 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 820 3150 0 0 {name=l80_D sig_type=std_logic lab=DSBH}
+C {lab_pin.sym} 780 3120 0 1 {name=l80_G sig_type=std_logic lab=DSH}
+C {lab_pin.sym} 820 3090 0 0 {name=l80_S sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 820 3120 0 0 {name=l80_B sig_type=std_logic lab=VOUT}
+T {weak cross-coupled load} 830 3050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 3120 0 0 {name=CDSL1 W=4 L=4 model=cap_mim_m3_1 spiceprefix=X MF=1}
+C {lab_pin.sym} 1200 3090 0 0 {name=l81_c0 sig_type=std_logic lab=DSBH}
+C {lab_pin.sym} 1200 3150 0 0 {name=l81_c1 sig_type=std_logic lab=VOUT}
+T {with CDSL2, the shifter powers up off while VDD is absent} 1230 3050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 3120 0 0 {name=CDSL2 W=4 L=4 model=cap_mim_m3_1 spiceprefix=X MF=1}
+C {lab_pin.sym} 1600 3090 0 0 {name=l82_c0 sig_type=std_logic lab=DSH}
+C {lab_pin.sym} 1600 3150 0 0 {name=l82_c1 sig_type=std_logic lab=VSS}
+T {35 fF, outweighs the shifter's own mismatch} 1630 3050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 3120 0 0 {name=MDSG1 W=2 L=0.5 nf=1 model=pfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 2020 3150 0 0 {name=l83_D sig_type=std_logic lab=DSG}
+C {lab_pin.sym} 1980 3120 0 1 {name=l83_G sig_type=std_logic lab=DSBH}
+C {lab_pin.sym} 2020 3090 0 0 {name=l83_S sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 2020 3120 0 0 {name=l83_B sig_type=std_logic lab=VOUT}
+T {drives MDS to VOUT, about 60 fF of gate} 2030 3050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 3360 0 0 {name=MDSG2 W=1 L=0.5 nf=1 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 20 3330 0 0 {name=l84_D sig_type=std_logic lab=DSG}
+C {lab_pin.sym} -20 3360 0 1 {name=l84_G sig_type=std_logic lab=DSBH}
+C {lab_pin.sym} 20 3390 0 0 {name=l84_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 3360 0 0 {name=l84_B sig_type=std_logic lab=VSS}
+T {holds MDS off} 30 3290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 3360 0 0 {name=RDSP W=5.73 L=66 model=res_high_po spiceprefix=X mult=4}
+C {lab_pin.sym} 400 3330 0 0 {name=l85_P sig_type=std_logic lab=VP}
+C {lab_pin.sym} 400 3390 0 0 {name=l85_M sig_type=std_logic lab=DSP}
+C {lab_pin.sym} 380 3360 0 1 {name=l85_B sig_type=std_logic lab=VSS}
+T {half of about 2 kohm, in four 5.73 um legs for under 100 uA/um from a 3.6 V piezo} 430 3290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 3360 0 0 {name=MDS W=40 L=0.5 nf=4 model=nfet_g5v0d10v5 spiceprefix=X mult=1}
+C {lab_pin.sym} 820 3330 0 0 {name=l86_D sig_type=std_logic lab=DSP}
+C {lab_pin.sym} 780 3360 0 1 {name=l86_G sig_type=std_logic lab=DSG}
+C {lab_pin.sym} 820 3390 0 0 {name=l86_S sig_type=std_logic lab=DSN}
+C {lab_pin.sym} 820 3360 0 0 {name=l86_B sig_type=std_logic lab=VSS}
+T {between equal halves of the resistor, so it turns on alike whichever pin is high (50 to 80 ohm)} 830 3290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 3360 0 0 {name=RDSN W=5.73 L=66 model=res_high_po spiceprefix=X mult=4}
+C {lab_pin.sym} 1200 3330 0 0 {name=l87_P sig_type=std_logic lab=DSN}
+C {lab_pin.sym} 1200 3390 0 0 {name=l87_M sig_type=std_logic lab=VN}
+C {lab_pin.sym} 1180 3360 0 1 {name=l87_B sig_type=std_logic lab=VSS}
+T {same as RDSP} 1230 3290 0 0 0.2 0.2 {}
