@@ -47,7 +47,7 @@ RUN_MARGIN = 20e-6              # past the last window, which ends on a rounded 
 LOGIC_START = 0.3e-3
 LOGIC_STOP = LOGIC_START + 32 / CLOCK
 LOGIC_SLOTS = 3
-SWITCH_SIGNALS = ("v(xanalog.on_p)", "v(xanalog.on_n)", "v(flip_req)", "v(discharge)")
+SWITCH_SIGNALS = ("v(xanalog.on_p)", "v(xanalog.on_n)", "v(flip_req)")
 
 
 # MEASUREMENT
@@ -140,12 +140,12 @@ def rise_times(time, values, threshold, after=None):
     return [start for start, _ in high_intervals(time, values, threshold) if start > after]
 
 
-def both_on(time, on_p, on_n, flip_req, discharge, threshold, flip_close=FLIP_CLOSE):
-    """Longest time in s that ON_P and ON_N are both high outside a flip and outside DISCHARGE.
+def both_on(time, on_p, on_n, flip_req, threshold, flip_close=FLIP_CLOSE):
+    """Longest time in s that ON_P and ON_N are both high outside a flip.
 
     The flip is the first stretch of both high that starts within flip_close after a FLIP_REQ rise. A
-    stretch that overlaps DISCHARGE high belongs to the discharge."""
-    signals = (time, on_p, on_n, flip_req, discharge)
+    discharge leaves SP and SN open, so a stretch during DISCHARGE counts like any other."""
+    signals = (time, on_p, on_n, flip_req)
     if len({len(signal) for signal in signals}) != 1:
         raise ValueError("signals of unequal length")
     if len(time) < 2:
@@ -157,7 +157,6 @@ def both_on(time, on_p, on_n, flip_req, discharge, threshold, flip_close=FLIP_CL
 
     closed = high_intervals(time, np.minimum(on_p, on_n), threshold)
     requests = rise_times(time, flip_req, threshold)
-    discharges = high_intervals(time, discharge, threshold)
 
     flips = set()
     for request in requests:
@@ -168,7 +167,7 @@ def both_on(time, on_p, on_n, flip_req, discharge, threshold, flip_close=FLIP_CL
 
     longest = 0.0
     for index, (start, stop) in enumerate(closed):
-        if index in flips or any(start < end and begin < stop for begin, end in discharges):
+        if index in flips:
             continue
         longest = max(longest, stop - start)
     return longest
@@ -371,7 +370,7 @@ def main():
                                "logic": logic_deck(header, vdd)})
 
     run = read_columns(folder / "harvest.data", ["vpiezo", "icell", "ivdd", "flip_req", "rect_en", "cond"])
-    switches = read_columns(folder / "switches.data", ["on_p", "on_n", "flip_req", "discharge"])
+    switches = read_columns(folder / "switches.data", ["on_p", "on_n", "flip_req"])
     logic = read_columns(folder / "logic.data", ["ivdd"])
     cell_current = average(run["time"], run["icell"], start, stop)
     analog_vdd = average(run["time"], run["ivdd"], start, stop)
@@ -380,8 +379,7 @@ def main():
 
     window = run["time"] >= start
     own = own_flips(run["time"][window], run["flip_req"][window], run["cond"][window], vdd / 2, FLIP_LATENCY)
-    overlap = both_on(switches["time"], switches["on_p"], switches["on_n"], switches["flip_req"],
-                      switches["discharge"], vdd / 2)
+    overlap = both_on(switches["time"], switches["on_p"], switches["on_n"], switches["flip_req"], vdd / 2)
     print(f"net_power_uw = {net * 1e6:.4f}")
     print(f"gross_power_uw = {gross * 1e6:.4f}")
     print(f"control_power_uw = {control * 1e6:.4f}")

@@ -138,19 +138,21 @@ def test_high_intervals_interpolates_and_keeps_open_ends():
     assert np.ravel(spans) == pytest.approx([0.0, 0.5, 2.0 + 2 / 3, 4.0])
 
 
-def test_both_on_counts_the_second_closure_only():
-    # Flip at 10 us, 45 ns closure at the FLIP_REQ fall, 20 us of closure during DISCHARGE.
-    assert harvest.both_on(*switch_run("wrdata_switches.txt"), 0.9) == pytest.approx(45e-9, abs=0.1e-9)
+def test_both_on_counts_a_closure_during_discharge():
+    # Flip at 10 us, 45 ns closure at the FLIP_REQ fall, 20 us of closure during DISCHARGE. A
+    # discharge leaves SP and SN open, so its closure is the longest fault.
+    time, on_p, on_n, flip_req, _ = switch_run("wrdata_switches.txt")
+    assert harvest.both_on(time, on_p, on_n, flip_req, 0.9) == pytest.approx(20.01e-6, abs=1e-9)
 
 
 def test_both_on_flip_is_only_the_closure_at_the_request():
-    time, on_p, on_n, flip_req, discharge = switch_run("wrdata_switches.txt")
-    assert harvest.both_on(time, on_p, on_n, flip_req, discharge, 0.9, flip_close=5e-9) == pytest.approx(
-        6.98e-6, abs=1e-9)
-    assert harvest.both_on(time, on_p, on_n, flip_req, np.zeros_like(time), 0.9) == pytest.approx(
-        20.01e-6, abs=1e-9)
-    assert harvest.both_on(time, on_p, on_n, np.zeros_like(time), discharge, 0.9) == pytest.approx(
-        6.98e-6, abs=1e-9)
+    # the same run up to 59 us, before DISCHARGE rises
+    time, on_p, on_n, flip_req, _ = switch_run("wrdata_switches.txt")
+    early = time < 59e-6
+    time, on_p, on_n, flip_req = time[early], on_p[early], on_n[early], flip_req[early]
+    assert harvest.both_on(time, on_p, on_n, flip_req, 0.9) == pytest.approx(45e-9, abs=0.1e-9)
+    assert harvest.both_on(time, on_p, on_n, flip_req, 0.9, flip_close=5e-9) == pytest.approx(6.98e-6, abs=1e-9)
+    assert harvest.both_on(time, on_p, on_n, np.zeros_like(time), 0.9) == pytest.approx(6.98e-6, abs=1e-9)
 
 
 @pytest.mark.parametrize("order", [(30e-9, 60e-9), (60e-9, 30e-9)])
@@ -159,7 +161,7 @@ def test_both_on_picks_the_longest_closure(order):
     first, second = order
     flip_req = closures(time, [(10e-6, 40e-6)])
     on = closures(time, [(10.02e-6, 17e-6), (25e-6, 25e-6 + first), (50e-6, 50e-6 + second)])
-    assert harvest.both_on(time, on, on, flip_req, np.zeros_like(time), 0.9) == pytest.approx(60e-9, abs=2e-9)
+    assert harvest.both_on(time, on, on, flip_req, 0.9) == pytest.approx(60e-9, abs=2e-9)
 
 
 def test_both_on_needs_both_switches():
@@ -167,8 +169,8 @@ def test_both_on_needs_both_switches():
     on_p = closures(time, [(2e-6, 2.2e-6)])
     on_n = closures(time, [(2.1e-6, 2.5e-6)])
     idle = np.zeros_like(time)
-    assert harvest.both_on(time, on_p, on_n, idle, idle, 0.9) == pytest.approx(100e-9, abs=2e-9)
-    assert harvest.both_on(time, on_p, idle, idle, idle, 0.9) == 0.0
+    assert harvest.both_on(time, on_p, on_n, idle, 0.9) == pytest.approx(100e-9, abs=2e-9)
+    assert harvest.both_on(time, on_p, idle, idle, 0.9) == 0.0
 
 
 def test_both_on_missing_signal_fails():
@@ -177,17 +179,17 @@ def test_both_on_missing_signal_fails():
 
 
 def test_both_on_rejects_garbled_signals():
-    time, on_p, on_n, flip_req, discharge = switch_run("wrdata_switches.txt")
+    time, on_p, on_n, flip_req, _ = switch_run("wrdata_switches.txt")
     with pytest.raises(ValueError):
-        harvest.both_on(time, on_p[:-1], on_n, flip_req, discharge, 0.9)
+        harvest.both_on(time, on_p[:-1], on_n, flip_req, 0.9)
     broken = on_n.copy()
     broken[5] = np.nan
     with pytest.raises(ValueError):
-        harvest.both_on(time, on_p, broken, flip_req, discharge, 0.9)
+        harvest.both_on(time, on_p, broken, flip_req, 0.9)
     with pytest.raises(ValueError):
-        harvest.both_on(time[::-1], on_p, on_n, flip_req, discharge, 0.9)
+        harvest.both_on(time[::-1], on_p, on_n, flip_req, 0.9)
     with pytest.raises(ValueError):
-        harvest.both_on(time[:1], on_p[:1], on_n[:1], flip_req[:1], discharge[:1], 0.9)
+        harvest.both_on(time[:1], on_p[:1], on_n[:1], flip_req[:1], 0.9)
 
 
 def test_reset_after_request_takes_the_nth_request():
