@@ -20,8 +20,7 @@ module haivolt_model (
   real vcell         = 3.3;       // cell, V
   real eta           = 0.80;      // flip efficiency
   real flip_time     = 7.07e-6;   // half a ring, s
-  real discharge_tau = 45e-6;     // 2L/R of the shorted loop as built (about 10 ohm), s
-  real ring_period   = 14.14e-6;  // L-Cp ring, s
+  real discharge_res = 2.0e3;     // rectifier's discharge path across the piezo at tt, ohm
   real hysteresis    = 10e-3;     // polarity comparator, V
   real full_high     = 3.60;      // monitor thresholds, V
   real full_low      = 3.50;
@@ -34,7 +33,7 @@ module haivolt_model (
   real now           = 0.0;       // s
   int  flips         = 0;
 
-  real flip_start, flip_from, discharge_start, discharge_from, current;
+  real flip_start, flip_from, current;
   logic flipping = 1'b0, flip_req_last = 1'b0, discharging = 1'b0;
 
   initial begin
@@ -48,27 +47,17 @@ module haivolt_model (
     current = 2.0 * PI * frequency * capacitance * amplitude * $cos(2.0 * PI * frequency * now + phase);
 
     // FLIP
+    // Once started, a flip runs to its end whatever FLIP_REQ and DISCHARGE do.
     if (flip_req && !flip_req_last && !flipping) begin
       flipping   = 1'b1;
       flip_start = now;
       flip_from  = voltage;
       flips      = flips + 1;
     end
-    if (!flip_req) flipping = 1'b0;
     flip_req_last = flip_req;
+    discharging   = discharge && !flipping;
 
-    // DISCHARGE
-    if (discharge && !discharging) begin
-      discharge_start = now;
-      discharge_from  = voltage;
-    end
-    discharging = discharge;
-
-    if (discharging) begin
-      voltage = discharge_from * $exp(-(now - discharge_start) / discharge_tau)
-                * $cos(2.0 * PI * (now - discharge_start) / ring_period);
-      flipping = 1'b0;
-    end else if (flipping) begin
+    if (flipping) begin
       if (now - flip_start >= flip_time) begin
         voltage  = -eta * flip_from;
         flipping = 1'b0;
@@ -76,6 +65,8 @@ module haivolt_model (
         voltage = flip_from * $cos(PI * (now - flip_start) / flip_time)
                   * $pow(eta, (now - flip_start) / flip_time);
       end
+    end else if (discharging) begin
+      voltage = voltage + (current - voltage / discharge_res) * step / capacitance;
     end else begin
       voltage = voltage + current * step / capacitance;
     end

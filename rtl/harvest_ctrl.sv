@@ -87,7 +87,7 @@ module harvest_ctrl (
   assign harvesting   = (state == BUILDUP) | (state == CONDUCT);
 
   // An interval measures the vibration only if no flip timed by this logic lies inside it, and
-  // never from an edge of the ring that ends a discharge.
+  // never from an edge while a discharge loads the piezo or just after it.
   assign interval_good = (~harvesting | cond_flip) & ~((state == ACQUIRE) & (timer < SETTLE_CLOCKS));
 
   // FLIP DECISIONS
@@ -156,7 +156,7 @@ module harvest_ctrl (
       end else if (lost | (harvesting & full_now)
                    | ((state == CONDUCT) & timed_out & ~cond_seen & (pumps == LAST_PUMP))) begin
         // The rectifier is disabled for the whole discharge, because a diode still conducting
-        // when the switches close would return current from the cell through the loop.
+        // when the discharge switch closes would return current from the cell through it.
         state     <= EMPTY;
         timer     <= 9'd0;
         discharge <= 1'b1;
