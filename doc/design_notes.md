@@ -225,6 +225,46 @@ Failures met while drawing it:
   at W=4 L=16 give 2.05 mV.
 - **Polarity hysteresis lost to DIBL.** Cross-coupled loads at L=0.5 kept only 0.15 mV of
   hysteresis. They stay at L=1.
+- **Discharge through the inductor rang into the pins.** DISCHARGE used to close SP and SN for eight
+  clocks and empty the piezo through the inductor. When the switches opened, the 0.1 to 0.25 mA
+  left in the inductor rang into pins that only their pads held, and the discharge bench on commit
+  8b6227a read -0.353 V at ff_hot. The piezo is now emptied across its own terminals by MDS, a
+  40 um nfet_g5v0d10v5 between two halves of about 1 kohm of res_high_po, with SP and SN open.
+  No current is left in the inductor and none crosses VSS, so GP or GN keeps the low pin at VSS.
+  - The resistor is split on either side of MDS, so that its source stays within about 1 V of the
+    low pin and the switch turns on alike for either sign of VP - VN.
+  - Each half has four 5.73 um legs, which keeps the 2.1 mA from a 3.6 V piezo at ff_hot to
+    91 uA/um (2.4 mA, 107 uA/um, from VOUT + 1.0 V), inside the kit's preferred 100 uA/um at the
+    cell voltage.
+  - A sizing deck of the path alone (not kept) measured about 2.0 kohm at tt, 1.8 kohm at ff_hot
+    and 2.3 kohm at ss_hot, so eight clocks are 4.5 to 6.0 time constants of 23 nF.
+  - MDS has its own level shifter from DISCHARGE_GO, with power-up capacitors like flip_end's, so
+    it rests open while VDD is absent.
+  - flip_end raises DISCHARGE_GO only while its one-shot is idle. DISCHARGE no longer closes SP
+    and SN, nor ends the one-shot, so a reset in mid-flip lets the flip end at its current zero
+    and the discharge starts after it. The freewheel switch stays closed whenever the one-shot is
+    idle.
+
+  The discharge bench now runs four copies: at rest, in conduction, in a build-up eight clocks
+  after a flip, and with FLIP_REQ cut and DISCHARGE raised 3 us into a flip. `signoff sim` of the
+  bench on commit c0d319d gave the figures below. The lowest and highest pins come from the flips
+  of the last two copies, while the copies at rest and in conduction stayed between -2 mV and
+  VOUT + 0.05 V. The piezo left is largest in the conducting copy, whose 18 uA of piezo current
+  flows through the discharge resistance.
+
+  | Corner | Lowest pin | Highest pin above VOUT | Piezo left | Build-up growth | Wait after the flip | Mid-flip flip |
+  |---|---|---|---|---|---|---|
+  | tt | -0.116 V | 0.718 V | 52.7 mV | 20.5 mV | 1.2 ns | 83.4% |
+  | ss_cold | -0.121 V | 0.054 V | 66.2 mV | 20.5 mV | 2.5 ns | 84.1% |
+  | ss_hot | -0.125 V | 0.093 V | 82.7 mV | 20.5 mV | 3.4 ns | 81.3% |
+  | ff_hot | -0.110 V | 0.239 V | 41.9 mV | 20.3 mV | 1.7 ns | 82.5% |
+
+  Every copy left under 0.003 uA in its inductor, and the charge out of the cell during conduction
+  stayed within 0.0003 nC. The bench takes 210 to 268 CPU-seconds a corner, against 52 before,
+  most of it in the 5 ns steps of the two flips.
+  Since SP and SN stay open, LA and LB now keep whatever voltage they held when a discharge starts
+  (0.9 to 3.3 V in the copy at rest, from its operating point). No bench shows the first flip after
+  a discharge with LA and LB where leakage leaves them.
 
 ## Monitor and bias
 
@@ -385,7 +425,9 @@ Failures met while drawing it:
   -0.45 to -0.53 V at tt when the switches open, with only 0.15 mA left in the inductor, and the
   lowest pin to -0.41 V at ss_hot and ff_hot and -0.63 V at ss_cold. Both pins
   are then near 0 V, GP and GN are off, and only the pads hold the common mode, so the charge that
-  the switch gates release on turn-off pulls all four pins into the junctions. This is not fixed.
+  the switch gates release on turn-off pulls all four pins into the junctions. The design review
+  traced it to the current left in the inductor (R20), and the discharge now leaves SP and SN
+  open (see the rectifier).
 - **Quiescent bench read 22.4 uA.** With the eight-clock discharge and the extracted matrix, the
   quiescent bench gave 22.4 uA at tt, 18.8 uA of it from VDD, against 0.33 uA before. Its window
   also began inside the discharge that reset now starts, and the deck was the one bench holding
