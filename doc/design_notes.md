@@ -247,24 +247,27 @@ Failures met while drawing it:
 
   The discharge bench now runs four copies: at rest, in conduction, in a build-up eight clocks
   after a flip, and with FLIP_REQ cut and DISCHARGE raised 3 us into a flip. `signoff sim` of the
-  bench on commit c0d319d gave the figures below. The lowest and highest pins come from the flips
+  bench on commit 4996d6c gave the figures below. The lowest and highest pins come from the flips
   of the last two copies, while the copies at rest and in conduction stayed between -2 mV and
   VOUT + 0.05 V. The piezo left is largest in the conducting copy, whose 18 uA of piezo current
   flows through the discharge resistance.
 
-  | Corner | Lowest pin | Highest pin above VOUT | Piezo left | Build-up growth | Wait after the flip | Mid-flip flip |
-  |---|---|---|---|---|---|---|
-  | tt | -0.116 V | 0.718 V | 52.7 mV | 20.5 mV | 1.2 ns | 83.4% |
-  | ss_cold | -0.121 V | 0.054 V | 66.2 mV | 20.5 mV | 2.5 ns | 84.1% |
-  | ss_hot | -0.125 V | 0.093 V | 82.7 mV | 20.5 mV | 3.4 ns | 81.3% |
-  | ff_hot | -0.110 V | 0.239 V | 41.9 mV | 20.3 mV | 1.7 ns | 82.5% |
+  | Corner | Lowest pin | Highest pin above VOUT | Piezo left | Build-up growth | Wait after the flip | Mid-flip flip | CPU time |
+  |---|---|---|---|---|---|---|---|
+  | tt | -0.115 V | 0.716 V | 52.7 mV | 20.5 mV | 1.2 ns | 83.4% | 137 s |
+  | ss_cold | -0.120 V | 0.099 V | 66.2 mV | 20.5 mV | 2.1 ns | 84.1% | 132 s |
+  | ss_hot | -0.118 V | 0.093 V | 82.7 mV | 20.5 mV | 3.3 ns | 81.2% | 99 s |
+  | ff_hot | -0.110 V | 0.239 V | 41.9 mV | 20.3 mV | 1.7 ns | 82.5% | 97 s |
 
   Every copy left under 0.003 uA in its inductor, and the charge out of the cell during conduction
-  stayed within 0.0003 nC. The bench takes 210 to 268 CPU-seconds a corner, against 52 before,
-  most of it in the 5 ns steps of the two flips.
-  Since SP and SN stay open, LA and LB now keep whatever voltage they held when a discharge starts
-  (0.9 to 3.3 V in the copy at rest, from its operating point). No bench shows the first flip after
-  a discharge with LA and LB where leakage leaves them.
+  stayed within 0.0003 nC. The bench took 52 CPU-seconds a corner before. A first version ran all
+  four copies in one run (commit c0d319d) and took 210 to 268 CPU-seconds, most of it in the 5 ns
+  steps of the two flips, which the copies without a flip shared. The bench now runs the copies in
+  two pairs, and only the pair with the flips takes the fine steps.
+- **LA and LB float through a discharge.** Since SP and SN stay open, LA and LB keep whatever voltage
+  they held when a discharge starts. In the first version of the bench, whose copy at rest started
+  them from the operating point, they sat at 0.9 to 3.3 V. No bench shows the first flip after a
+  discharge with LA and LB where leakage leaves them (open).
 
 ## Monitor and bias
 
