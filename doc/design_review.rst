@@ -167,7 +167,8 @@ too.
      - DISCHARGE lasts eight clock periods, which leave 0.15 to 0.17 mA at tt.
      - Logic bench checks every discharge for exactly eight clocks. Bench ``discharge`` empties a
        piezo charged to 3.6 V, rows ``discharge_pin_low`` and ``discharge_pin_high``. The pins
-       still dip to about -0.5 V from the switches' turn-off charge (pending).
+       still dipped to about -0.5 V when the switches opened, and R20 took the discharge off the
+       inductor.
    * - R17
      - A discharge during conduction drove the active diode in reverse, because RECT_EN stayed high.
      - margin
@@ -203,7 +204,41 @@ too.
      - Bench ``flip``, 30 mismatch samples at tt and 3.0 V in CI (row ``flip_mismatch_flips``), and
        at the other corners and 3.6 V by ``make flip-mismatch`` (``doc/flip_mismatch.txt``). The
        harvest bench prints ``both_on_ns``, the longest both-on time of ON_P and ON_N outside a
-       flip or a discharge (row ``harvest_both_on``, zero at every corner).
+       flip, since R20 outside a discharge too (row ``harvest_both_on``, zero at every corner).
+   * - R20
+     - At the end of the eight-clock discharge through the inductor both switches opened with 0.09
+       to 0.25 mA in it, and the lowest pin followed that current. After the freewheel switch of R25
+       the discharge bench still read -0.353 V at ff_hot and -0.297 V at ss_hot (CI on d67c8ca;
+       -0.353 V again by ``signoff sim`` on 8b6227a). The mode-change runs that pass through a
+       discharge read -0.47 and -0.51 V.
+     - blocking
+     - DISCHARGE empties the piezo across its own terminals, with SP and SN open: MDS in the
+       rectifier, a 40 um nfet_g5v0d10v5 between two halves of about 1 kohm of res_high_po from VP
+       to VN (2.0 kohm in all at tt, 1.8 to 2.3 kohm over the corners, so eight clocks are 4.5 to
+       6 time constants), driven through its own level shifter. No current is left in the inductor
+       and none crosses VSS, so GP or GN keeps the low pin at VSS. flip_end passes DISCHARGE on as
+       DISCHARGE_GO only while its one-shot is idle (R26).
+     - Bench ``discharge`` at every corner, from rest, from conduction, from a build-up eight
+       clocks after a flip, and with DISCHARGE raised 3 us into a flip: rows
+       ``discharge_pin_low``, ``discharge_pin_high``, ``discharge_reverse_charge``,
+       ``discharge_residue`` (piezo left at most 0.1 V) and ``discharge_buildup_building``.
+       @R20RUN@ The review runs ``full_while_harvesting`` and ``reset_while_harvesting``
+       (``doc/review_runs.txt``, tt, commit 7444381) held the pins within -0.17 V and VOUT + 0.60 V and
+       -0.14 V and VOUT + 0.29 V, and both resumed harvesting.
+   * - R21
+     - The monitor's FULL latch had no reset, and at 3.55 V both of its states hold themselves (the
+       1/3 tap reads 1.183 V, below VREF, the 12/35 tap 1.217 V, above it). Its FULLH shifter had no
+       power-up capacitors. The review run ``start_low`` (0.8 V into a 3.55 V cell) made no flip in
+       nine periods (tt, commit 8b6227a, -1.16 uW).
+     - blocking
+     - RST_N reaches the monitor through a kit buffer. While it is low, one PMOS holds FULLB high and
+       one NMOS opens the common foot of both pull-down stacks on FULLB, so the reset never fights
+       the latch. The FULLH shifter has 35 fF MIM capacitors that power it up low, as the other
+       shifters do.
+     - Bench ``hysteresis`` at every corner, which now resets the monitor with FULL set and VOUT at
+       3.55 V and reads FULL low after the next sample (row ``monitor_reset_not_full``), beside the
+       two threshold rows. Review run ``start_low`` (tt, commit 7444381): 13 flips and 18.35 uW over periods 5 to 9, with the pins within -0.17 V and
+       VOUT + 0.38 V.
    * - R22
      - A flip that the detector misses (a flip from 0.2 V, whose peak drop across the switch is
        about the detector's 3-sigma spread) was opened by the fall of FLIP_REQ in mid-ring.
@@ -218,13 +253,42 @@ too.
      - Bench ``flip``, flip from 0.2 V at every corner and both cell voltages with its pin extremes
        (rows ``flip_tiny_*``). A run with SP's detector 25 mV late ended the 0.8 V flip at the
        second current zero, 15.0 us after the request (design notes).
+   * - R23
+     - The extraction is capacitance only, so no bench saw the drawn wiring of the flip wires, which
+       the design notes count at 0.22 to 0.29 ohm each, about 1.0 ohm in the loop. The extracted
+       flip figures read 0.2 to 0.3 points above the schematic. The clamps' collector current
+       returned through the NMOS ring's 0.23 um metal1 and a 0.3 um riser, about 100 ohm for the SN
+       clamp, so a 4 mA clamp pulse could lift the ring by up to 0.4 V.
+     - margin
+     - The four hand-counted resistances stand once in ``spice/flip_wiring.spice``, and the macro
+       top, the flip bench and the model bench's switch sweep put them in series at the cell's
+       pins, beside the pad routes. The layout has a 3.46 um metal1 plate between the clamps and
+       the NMOS ring and a 2.65 um metal2 riser with the VSS pin on it, about 7 ohm for the SN
+       clamp counted the same way, in the same 458 x 153 um.
+     - Bench ``flip`` in ``signoff/flip_switch.toml`` at tt read 80.74% and 82.99% (3.0 and 3.6 V)
+       without the wiring (commit 8b6227a) and 79.46% and 81.68% with it (commit 2ae86c1). @R23RUN@
+       DRC (KLayout and Magic) and LVS of the drawn cell in the same CI run. No run sees the
+       collector return, because the extraction has no resistance.
+   * - R24
+     - The fresh-clone CI on 8f3dee8 took 163 CPU-minutes, and the same CI pinned to two cores
+       ended SIGNOFF FAIL after 103.5 minutes, with the quiescent deck and the model bench past
+       signoff's wall-time limits, because nine simulations shared the two cores.
+     - budget
+     - The harvest bench starts from rest only at tt, and at the other corners in the steady swing
+       with the sequencer's registers preset (R19's window rule still holds there). The number of
+       simulations at once follows ``nproc``. ``.ci/run`` prints its wall and CPU time.
+     - ``.ci/run`` on a fresh clone with an empty HOME: 113 CPU-minutes on d67c8ca and @CIRUN@ on
+       8 cores, and pinned to two cores (``taskset -c 0,1 bash .ci/run``) on 8b6227a, 69.6
+       minutes and 133 CPU-minutes with both configurations SIGNOFF OPEN and no time-out, while
+       other runs used the remaining six cores. ``doc/bench_times.md`` holds the CPU time of every
+       bench from @BENCHRUN@.
    * - R25
      - The flip from 0.8 V read LA at -0.34 to -0.41 V at ff_hot, ss_cold and ss_hot, because the
        trip point suits the steeper current of a flip from the cell voltage and about 1.5 mA was
        still flowing forward at the opening.
      - margin
      - A freewheel NMOS across LA and LB closes as the switches open and stays on until the next
-       flip or discharge, so the residue of either sign circulates through it and decays. Both
+       flip, so the residue of either sign circulates through it and decays. Both
        switches now open together at the trip. The detector bias chain runs from larger mirrors
        (16 and 128 um2 on the 25 nA input), which cut the trip point's spread to 1.2 to 1.3 mV
        at 1 sigma.
@@ -239,12 +303,17 @@ too.
      - A reset or the fall of FLIP_REQ in mid-flip would open both switches at up to 34 mA once the
        discharge no longer closes them.
      - margin
-     - The one-shot is cleared by the done latch or by DISCHARGE, and DISCHARGE holds both
-       switches closed itself, so a reset in mid-flip turns the flip into a discharge with the
-       loop closed. The fall of FLIP_REQ releases the done latch, and ends the one-shot only once
-       the backstop has seen both detectors pass the second and third current zeros.
-     - Review run ``reset_in_flip`` (``make review-runs``, ``doc/review_runs.txt``), a reset about
-       3 us into a flip at tt with the pin extremes printed.
+     - The one-shot is ended only by the done latch or by the backstop, and neither FLIP_REQ's fall
+       nor DISCHARGE ends it, so a reset in mid-flip lets the flip run to its current zero. flip_end
+       passes DISCHARGE to the rectifier's discharge switch as DISCHARGE_GO, DISCHARGE and not the
+       one-shot, so the discharge starts once the flip has ended. The fall of FLIP_REQ releases the
+       done latch, and ends the one-shot only once the backstop has seen both detectors pass the
+       second and third current zeros.
+     - Bench ``discharge`` at every corner, with FLIP_REQ cut and DISCHARGE raised 3 us into a flip
+       (rows ``discharge_midflip_wait``, the discharge switch closing after ON_P falls, and
+       ``discharge_midflip_flip``, that flip's efficiency). Review run ``reset_in_flip``
+       (``doc/review_runs.txt``, tt, commit 7444381): the reset came 3.0 us into a flip, harvesting resumed, and the pins
+       stayed within -0.15 V and VOUT + 0.29 V (-0.10 V and VOUT + 0.09 V around the reset).
    * - F1
      - Review of the changed flip end, by reading and hand calculation: a flip from 0.2 V reverses
        to about 4.1 mV across the switch, under the detector's nominal 4.6 mV trip, and each later
@@ -259,9 +328,9 @@ too.
        and a gap of 5 ns at 3 mA would take a pin below -0.3 V; a discharge shortly after a trip
        opened the freewheel before the switches closed.
      - margin
-     - The freewheel turns on through a kit NOR gate and one level-shifter stage, and off at a
-       flip's start through an NMOS on the flip signal itself. A discharge now turns it off only
-       through its level shifter, so that the switches close first. The order of the two edges has
+     - The freewheel turns on through a kit inverter and one level-shifter stage, and off at a
+       flip's start through an NMOS on the flip signal itself. A discharge no longer touches the
+       freewheel switch or the flip switches (R20). The order of the two edges has
        not been measured, only the pins that follow from it.
      - Bench ``flip`` with the detectors shifted by +5 and -5 mV at every corner, and the discharge
        bench. The order is not skewed on purpose in any run.

@@ -96,8 +96,18 @@ they open and stays closed until the next flip, so the current left in the induc
 through it instead of ringing into the pins. From the second zero crossing of the piezo voltage the
 other detector is selected too, so a flip missed at the first current zero ends at the second or the
 third. A ring below both detectors' trip points through three zeros, which happens to flips from
-about 0.2 V, opens at the fall of FLIP_REQ with at most about 2 mA left. A reset in mid-flip clears
-the one-shot, but DISCHARGE holds both switches closed until the ring has died.
+about 0.2 V, opens at the fall of FLIP_REQ with at most about 2 mA left. Neither a reset nor
+DISCHARGE ends the one-shot, so a reset in mid-flip lets the flip end at its current zero.
+
+### Discharge and reset
+
+DISCHARGE empties the piezo across its own terminals through MDS, an nfet_g5v0d10v5 in the rectifier
+between two halves of about 1 kohm of res_high_po from VP to VN (2.0 kohm in all at tt, so the eight
+clocks of DISCHARGE are about five time constants of 23 nF). SP and SN stay open, so no current is
+left in the inductor, and GP or GN holds the low pin at VSS. flip_end passes DISCHARGE on to the
+rectifier only while its one-shot is idle, so a discharge requested during a flip starts once the
+flip has ended. RST_N also clears the monitor's FULL latch, so a part reset with its cell between
+the two thresholds (3.50 and 3.60 V) starts as not full.
 
 ### Drawn switch matrix
 
