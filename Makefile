@@ -202,7 +202,7 @@ sweeps: setup build/tests/tb_model_power.vvp
 
 # FLIP CURVES
 # The flip bench at every corner and cell voltage, schematic and extracted, for the datasheet. It
-# takes about 31 CPU-minutes, so it stays outside CI.
+# takes about 60 CPU-minutes, so it stays outside CI.
 flip-curves: setup all
 	$(PYTHON) scripts/flip_curves.py
 

@@ -44,8 +44,9 @@ too.
        period is never found and the macro is locked out after FULL.
      - blocking
      - DISCHARGE shorts the piezo through the inductor for four clocks at reset, on entering FULL,
-       after a lost period and after eight flips without conduction. A count that spans a discharge
-       or saturates is never loaded.
+       after a lost period and after eight flips without conduction (eight clocks since R16, and
+       across the piezo's terminals since R20). A count that spans a discharge or saturates is never
+       loaded.
      - Logic bench: "charged piezo at reset", "stopped and restarted vibration".
    * - R4
      - At ff_hot the cell is 3.6 V, on the rising FULL threshold, so the harvest bench never flips.
@@ -222,9 +223,12 @@ too.
        clocks after a flip, and with DISCHARGE raised 3 us into a flip: rows
        ``discharge_pin_low``, ``discharge_pin_high``, ``discharge_reverse_charge``,
        ``discharge_residue`` (piezo left at most 0.1 V) and ``discharge_buildup_building``.
-       @R20RUN@ The review runs ``full_while_harvesting`` and ``reset_while_harvesting``
-       (``doc/review_runs.txt``, tt, commit 7444381) held the pins within -0.17 V and VOUT + 0.60 V and
-       -0.14 V and VOUT + 0.29 V, and both resumed harvesting.
+       In the CI run on d293cef the lowest pin was -0.11 to -0.13 V and the highest VOUT + 0.05
+       to 0.31 V at every corner, and the piezo was left at 83 mV at most (ss_hot). The inductor
+       carried under 0.003 uA at the end of every discharge (``signoff sim`` on 4996d6c, design
+       notes). The review runs ``full_while_harvesting`` and ``reset_while_harvesting``
+       (``doc/review_runs.txt``, tt, commit 7444381) held the pins within -0.17 V and VOUT +
+       0.60 V and within -0.14 V and VOUT + 0.29 V, and both resumed harvesting.
    * - R21
      - The monitor's FULL latch had no reset, and at 3.55 V both of its states hold themselves (the
        1/3 tap reads 1.183 V, below VREF, the 12/35 tap 1.217 V, above it). Its FULLH shifter had no
@@ -236,8 +240,8 @@ too.
        the latch. The FULLH shifter has 35 fF MIM capacitors that power it up low, as the other
        shifters do.
      - Bench ``hysteresis`` at every corner, which now resets the monitor with FULL set and VOUT at
-       3.55 V and reads FULL low after the next sample (row ``monitor_reset_not_full``), beside the
-       two threshold rows. Review run ``start_low`` (tt, commit 7444381): 13 flips and 18.35 uW over periods 5 to 9, with the pins within -0.17 V and
+       3.55 V and reads FULL low after the next sample (rows ``monitor_reset_set_before`` and
+       ``monitor_reset_not_full``), beside the two threshold rows. Review run ``start_low`` (tt, commit 7444381): 13 flips and 18.35 uW over periods 5 to 9, with the pins within -0.17 V and
        VOUT + 0.38 V.
    * - R22
      - A flip that the detector misses (a flip from 0.2 V, whose peak drop across the switch is
@@ -266,9 +270,11 @@ too.
        the NMOS ring and a 2.65 um metal2 riser with the VSS pin on it, about 7 ohm for the SN
        clamp counted the same way, in the same 458 x 153 um.
      - Bench ``flip`` in ``signoff/flip_switch.toml`` at tt read 80.74% and 82.99% (3.0 and 3.6 V)
-       without the wiring (commit 8b6227a) and 79.46% and 81.68% with it (commit 2ae86c1). @R23RUN@
-       DRC (KLayout and Magic) and LVS of the drawn cell in the same CI run. No run sees the
-       collector return, because the extraction has no resistance.
+       without the wiring (commit 8b6227a) and 79.46% and 81.68% with it (commit 2ae86c1). The CI
+       run on d293cef read 76.8% to 82.4% over the corners, 1.2 to 1.3 points below the run on
+       d67c8ca, and ``signoff sim`` of the schematic matrix on d293cef 0.2 to 0.3 points below
+       that. DRC (KLayout and Magic) and LVS of the drawn cell pass in the same CI run. No run sees
+       the collector return, because the extraction has no resistance.
    * - R24
      - The fresh-clone CI on 8f3dee8 took 163 CPU-minutes, and the same CI pinned to two cores
        ended SIGNOFF FAIL after 103.5 minutes, with the quiescent deck and the model bench past
@@ -277,11 +283,11 @@ too.
      - The harvest bench starts from rest only at tt, and at the other corners in the steady swing
        with the sequencer's registers preset (R19's window rule still holds there). The number of
        simulations at once follows ``nproc``. ``.ci/run`` prints its wall and CPU time.
-     - ``.ci/run`` on a fresh clone with an empty HOME: 113 CPU-minutes on d67c8ca and @CIRUN@ on
-       8 cores, and pinned to two cores (``taskset -c 0,1 bash .ci/run``) on 8b6227a, 69.6
+     - ``.ci/run`` on a fresh clone with an empty HOME: 113 CPU-minutes on d67c8ca and 135 on
+       d293cef (21 minutes) on 8 cores, and pinned to two cores (``taskset -c 0,1 bash .ci/run``) on 8b6227a, 69.6
        minutes and 133 CPU-minutes with both configurations SIGNOFF OPEN and no time-out, while
        other runs used the remaining six cores. ``doc/bench_times.md`` holds the CPU time of every
-       bench from @BENCHRUN@.
+       bench from the run on d293cef.
    * - R25
      - The flip from 0.8 V read LA at -0.34 to -0.41 V at ff_hot, ss_cold and ss_hot, because the
        trip point suits the steeper current of a flip from the cell voltage and about 1.5 mA was

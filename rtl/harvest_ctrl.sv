@@ -22,7 +22,7 @@ module harvest_ctrl (
   localparam logic [9:0] PEAK_LATENCY = 10'd6;
 
   typedef enum logic [2:0] {
-    EMPTY,      // piezo shorted through the inductor
+    EMPTY,      // piezo emptied across its terminals
     ACQUIRE,    // open swing, waiting for a rising POL edge
     HIGH,       // open swing, VP above VN
     LOW,        // open swing, timing the peak of VN

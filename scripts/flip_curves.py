@@ -3,6 +3,7 @@
 import argparse
 import csv
 import math
+import os
 import re
 import resource
 import subprocess
@@ -55,7 +56,8 @@ def simulate(corner, netlist, folder):
     """One signoff sim of the flip bench over the cell voltages, with the CPU seconds it took."""
     command = ["signoff", "sim", "signoff/haivolt.toml", "flip", "--corner", corner,
                "--at", "vcell=" + ",".join(f"{voltage:.1f}" for voltage in CELL_VOLTAGES),
-               "--samples", "0", "-j", "2", "--out", str(folder / f"{corner}_{netlist}")]
+               "--samples", "0", "-j", str(len(os.sched_getaffinity(0))),
+               "--out", str(folder / f"{corner}_{netlist}")]
     if netlist == "schematic":
         command.append("--schematic")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -37,22 +37,24 @@ inductor choice. The switch matrix flip_switch is drawn, and every bench that ho
 signoff's extraction of the layout. The other analog cells are schematics, so signoff marks these
 figures "schematic". The sequencer is co-simulated from its RTL or simulated as synthesised kit
 cells. Unless a row names another run, each figure below comes from one `bash .ci/run` in a fresh
-clone on commit d67c8ca, which runs `signoff run` on both configurations in `signoff/`. That run
-took 18 minutes of wall time (1089 s) and 113 CPU-minutes (user plus system, as `.ci/run` prints it)
-on 8 cores.
+clone on commit d293cef, which runs `signoff run` on both configurations in `signoff/`. That run
+took 21 minutes of wall time (1265 s) and 135 CPU-minutes (user plus system, as `.ci/run` prints it)
+on 8 cores. Every bench that holds the switch matrix counts the drawn wiring of its four flip wires
+(0.22 to 0.29 ohm each, a hand count in the design notes) in series at its pins, because the
+extraction is capacitance only.
 
 | Row of the specification | Limit | Result | Bench, corners |
 |---|---|---|---|
-| Flip efficiency from the cell voltage | at least 65% | 78.0% worst (ss_hot, 3.0 V), up to 83.7% | flip, all four corners at 3.0 and 3.6 V |
-| Flip efficiency, extracted matrix and kit buffers | at least 65% | 78.0% worst (ss_hot, 3.0 V), up to 83.7% (open, see below) | flip in `signoff/flip_switch.toml`, all four corners |
-| Piezo after one flip and a quarter period, share of the cell | at least 70% | 105.4% worst (ff_hot, 3.6 V), up to 111.8% | buildup, all four corners at 3.0 and 3.6 V |
-| Rising VOUT threshold error, mean +/- 3 sigma | within 60 mV | 20.6 mV worst (ss_cold) | hysteresis, 30 mismatch samples at each corner |
-| Falling VOUT threshold error, mean +/- 3 sigma | within 60 mV | -18.8 mV worst (ss_cold) | hysteresis, 30 mismatch samples at each corner |
-| Control quiescent current, VOUT and VDD | at most 1.5 uA | 0.38 uA | quiescent, tt, synthesised logic as kit cells |
-| Net power into 3.3 V at 1 V amplitude | at least 9.18 uW (tt), 3.06 uW (corners) | 26.71 uW at tt; 24.73 uW worst (ff_hot), up to 27.50 uW | harvest, all four corners |
+| Flip efficiency from the cell voltage | at least 65% | 76.8% worst (ss_hot, 3.0 V), up to 82.4% | flip, all four corners at 3.0 and 3.6 V |
+| Flip efficiency, extracted matrix and kit buffers | at least 65% | 76.8% worst (ss_hot, 3.0 V), up to 82.4% (open, see below) | flip in `signoff/flip_switch.toml`, all four corners |
+| Piezo after one flip and a quarter period, share of the cell | at least 70% | 104.1% worst (ff_hot, 3.6 V), up to 110.6% | buildup, all four corners at 3.0 and 3.6 V |
+| Rising VOUT threshold error, mean +/- 3 sigma | within 60 mV | 16.4 mV worst (ss_cold) | hysteresis, 30 mismatch samples at each corner |
+| Falling VOUT threshold error, mean +/- 3 sigma | within 60 mV | -15.7 mV worst (ss_cold) | hysteresis, 30 mismatch samples at each corner |
+| Control quiescent current, VOUT and VDD | at most 1.5 uA | 0.35 uA | quiescent, tt, synthesised logic as kit cells |
+| Net power into 3.3 V at 1 V amplitude | at least 9.18 uW (tt), 3.06 uW (corners) | 25.85 uW at tt; 23.84 uW worst (ff_hot), up to 26.65 uW | harvest, all four corners |
 | Bias settling after 2 us and 2 ms VOUT ramps | at most 200 us | 2.78 us worst (ss_cold) | bias, all four corners |
-| Model net power over the ideal bridge | at least 3x | 9.12x | model, tt |
-| Model flip efficiency against the transistors | within 3 points | 0.84 points worst (ss_cold) | model, all four corners |
+| Model net power over the ideal bridge | at least 3x | 8.82x | model, tt |
+| Model flip efficiency against the transistors | within 3 points | 0.75 points worst (ss_cold) | model, all four corners |
 | Quarter code against period / 4, normal mode | within 1 LSB | 0.70 LSB | logic, RTL on the real-number model |
 | Quarter code against forced period / 4, test mode | within 1 LSB | 0.50 LSB | logic, RTL on the real-number model |
 | Failed checks of the logic bench | 0 | 0 | logic |
@@ -63,11 +65,14 @@ on 8 cores.
 Rows of the project's own stand beside these in `signoff/haivolt.toml`: the flip's pin range and
 switch closures on nominal parts at every corner, for the flips from the cell voltage, from 0.8 V
 and from 0.2 V, and with both detectors shifted by +5 and -5 mV; the same with 30 mismatch samples
-at tt and 3.0 V, with the spread of each detector's trip point; the discharge bench; and the harvest
-bench's steady window and its time with both switches closed outside a flip. What is not met stands in `signoff/pending`
-with its best figure and reason, and CI prints that list. Only `SIGNOFF PASS` from `signoff run` is
-signed off. In that run both configurations ended `SIGNOFF OPEN`: every row was met or stands on
-the pending list, and all five planted faults were caught.
+at tt and 3.0 V, with the spread of each detector's trip point; the discharge bench from rest, from
+conduction, from a build-up and in mid-flip; the monitor's reset between its thresholds; and the
+harvest bench's steady window and its time with both switches closed outside a flip. What is not
+met stands in `signoff/pending` with its best figure and reason, and CI prints that list. Only
+`SIGNOFF PASS` from `signoff run` is signed off. In that run the macro's configuration,
+`signoff/haivolt.toml`, ended `SIGNOFF PASS`, with the rows of every cell but the switch matrix
+judged on the schematic. The drawn cell's configuration ended `SIGNOFF OPEN`, because its flip row
+needs flip_end, bias and polarity drawn too. All five planted faults were caught.
 
 ![Harvest bench at tt](doc/harvest_tt.png)
 
@@ -120,15 +125,18 @@ in KLayout and Magic and LVS, and its two planted layout faults are caught by LV
 
 | Corner | Extracted, 3.0 V cell | Extracted, 3.6 V cell | Schematic, 3.0 V | Schematic, 3.6 V |
 |---|---|---|---|---|
-| tt | 80.7% | 83.0% | 80.5% | 82.7% |
-| ss_cold | 81.1% | 83.7% | 80.8% | 83.5% |
-| ss_hot | 78.0% | 80.8% | 77.8% | 80.6% |
-| ff_hot | 80.1% | 82.1% | 79.8% | 81.8% |
+| tt | 79.5% | 81.7% | 79.2% | 81.4% |
+| ss_cold | 79.8% | 82.4% | 79.6% | 82.2% |
+| ss_hot | 76.8% | 79.5% | 76.6% | 79.3% |
+| ff_hot | 78.8% | 80.8% | 78.5% | 80.5% |
 
 The extracted figures come from `signoff/flip_switch.toml` in the CI run above, the schematic ones
 from `signoff sim signoff/flip_switch.toml flip --corner CORNER --schematic --samples 0` at each
-corner on commit d67c8ca. The limit is 65%. The row stays open in `signoff/pending` only because
-flip_end, bias and polarity, which the bench holds, are not drawn.
+corner on commit d293cef. Both count the drawn wiring, which took 1.3 points off every figure (at
+tt, 80.7% and 83.0% without it on commit 8b6227a). The limit is 65%. The row stays open in
+`signoff/pending` only because flip_end, bias and polarity, which the bench holds, are not drawn.
+A metal1 plate between the clamps and the NMOS ring and a 2.65 um metal2 riser carry the clamps'
+collector current to the VSS pin, about 7 ohm by hand count where it was about 100.
 
 ![Switch matrix layout](doc/flip_switch_layout.png)
 
@@ -143,26 +151,28 @@ corner that it has.
 | `sp_gates_swapped.patch` | gate straps of SP swapped in the drawn matrix | LVS in `signoff/flip_switch.toml` (the flip bench also gave no value in any of its eight runs, when it was the flip row's fault) |
 | `sn_gate_strap_dropped.patch` | SN gate contacts drawn at the wrong end of the fingers | LVS in `signoff/flip_switch.toml` |
 | `bias_startup_to_vbp.patch` | drain of the bias start-up device on VBP instead of VBN | bias_startup (no current at any corner) |
-| `cond_rise_for_fall.patch` | sequencer flips on the rise of COND instead of its fall | logic_bench (22 failed checks) |
-| `detector_pair_unequal.patch` | SN detector input pair drawn 40 um against 60 um | model_agreement (4.6 to 5.3 points) |
+| `cond_rise_for_fall.patch` | sequencer flips on the rise of COND instead of its fall | logic_bench (23 failed checks) |
+| `detector_pair_unequal.patch` | SN detector input pair drawn 40 um against 60 um | model_agreement (3.4 to 4.1 points) |
 
-The detector fault makes the SN detector trip late (16.4 to 24.1 mV of reversed switch voltage
-against 4.3 to 5.2 mV), so the inductor current has reversed before the switches open. The switch
+The detector fault makes the SN detector trip late (17.3 to 24.8 mV of reversed switch voltage
+against 4.7 to 5.9 mV), so the inductor current has reversed before the switches open. The switch
 resistance sweep that sets the model's efficiency does not see it, and the transistor flip from VN
-falls 4.6 to 5.3 points below the model at every corner. At each corner's own cell voltage it stays
-above the 65% limit of the flip efficiency row.
+falls 3.4 to 4.1 points below the model at every corner. At each corner's own cell voltage it stays
+above the 65% limit of the flip efficiency row. With the drawn wiring counted, the clean flip and
+the model lost about 1.3 points while the faulty flip lost almost none (78.0% at tt before and
+after), so the fault shows by less than the 4.6 to 5.3 points of the CI run on commit d67c8ca.
 
 | Corner | Cell | Model efficiency | Transistor flip from VN, clean / faulty | Error, clean | Error, faulty |
 |---|---|---|---|---|---|
-| tt | 3.3 V | 82.7% | 82.1% / 78.0% | 0.66 pts | 4.71 pts |
-| ss_cold | 3.0 V | 81.9% | 81.1% / 77.1% | 0.84 pts | 4.78 pts |
-| ss_hot | 3.0 V | 78.8% | 78.1% / 73.6% | 0.80 pts | 5.26 pts |
-| ff_hot | 3.6 V | 82.6% | 82.1% / 78.0% | 0.55 pts | 4.65 pts |
+| tt | 3.3 V | 81.4% | 80.8% / 78.0% | 0.60 pts | 3.40 pts |
+| ss_cold | 3.0 V | 80.6% | 79.9% / 77.1% | 0.75 pts | 3.45 pts |
+| ss_hot | 3.0 V | 77.5% | 76.8% / 73.4% | 0.73 pts | 4.11 pts |
+| ff_hot | 3.6 V | 81.2% | 80.8% / 77.8% | 0.50 pts | 3.47 pts |
 
 These come from the model bench in the CI run named above, clean, and from its rerun of the same
 bench on the copy with the patch applied. In that run every planted fault was caught: the bias fault
-at 600 to 2598 us of settling, the logic fault with 22 failed checks, the detector fault at 4.6 to
-5.3 points, and the two layout faults of `signoff/flip_switch.toml` by LVS.
+at 600 to 2598 us of settling, the logic fault with 23 failed checks, the detector fault at 3.4 to
+4.1 points, and the two layout faults of `signoff/flip_switch.toml` by LVS.
 
 ### Runs outside CI
 
@@ -171,13 +181,14 @@ at 600 to 2598 us of settling, the logic fault with 22 failed checks, the detect
   `doc/crossed_corners.txt`. Every row held there. The lowest flip efficiency from the cell voltage
   was 78.2% (ss at 105 C and 1.62 V with low passives, 3.0 V cell), the highest inductor pin
   VOUT + 0.89 V (ff at -40 C and 1.98 V with high passives, 3.6 V cell), and the lowest -0.26 V.
-- `make review-runs` runs four mode changes of the whole macro at tt and records them, failures
-  too, in `doc/review_runs.txt` (on commit 624ce3f, with the LA and LB clamps). The three runs that
-  change mode while harvesting resumed harvesting with the highest pin at VOUT + 0.78 V, but the
-  lowest pin fell to -0.47 to -0.53 V, below the pins' range. A start from 0.8 V into a 3.55 V cell
-  never flipped. Both are on the pending list. A fifth run, on commit 6938066 with the present flip
-  end, resets the macro 3.0 us into a flip of steady harvesting: the loop stayed closed through the
-  discharge, harvesting resumed, and every pin stayed within -0.15 V to VOUT + 0.56 V.
+- `make review-runs` runs five mode changes of the whole macro at tt and records them, failures
+  too, in `doc/review_runs.txt`: a start from 0.8 V into a 3.55 V cell, amplitude steps between 0.8
+  and 1.2 V, FULL while harvesting, a reset while harvesting and a reset 3.0 us into a flip. On
+  commit 7444381 every run resumed harvesting, the start from 0.8 V with 13 flips, and every pin
+  stayed within -0.17 V and VOUT + 0.60 V. Before the discharge went across the piezo and reset
+  cleared the monitor's FULL latch, the runs through a discharge fell to -0.47 to -0.53 V and the
+  start from 0.8 V never flipped. No row judges these runs, because together they take about 100
+  CPU-minutes at one corner, so they stand on the pending list.
 - `make flip-mismatch` runs the flip bench's 30 mismatch samples, with the flip from 0.2 V, at
   ss_cold, ss_hot and ff_hot for 3.0 and 3.6 V cells and at tt for 3.6 V, and in the drawn cell's
   configuration (`signoff/record/flip_switch_mismatch.toml`) at tt for 3.0 V. It records every
@@ -191,7 +202,8 @@ at 600 to 2598 us of settling, the logic fault with 22 failed checks, the detect
   opening, and records them in `doc/flip_mismatch_trip.txt`. On commit 868614d the spread was 1.53
   and 1.33 mV (SP and SN) at ss_cold and 1.22 and 1.07 mV at ff_hot at one sigma, within the 1.67 mV
   that the detector's 5 mV budget at 3 sigma allows.
-- `doc/bench_times.md` gives the CPU time of every bench in the CI run on commit d67c8ca.
+- `doc/bench_times.md` gives the CPU time of every bench in the CI run on commit d293cef, and the
+  same CI pinned to two cores on commit 8b6227a (70 minutes, 133 CPU-minutes).
 - `make sweeps` runs the real-number model with the RTL sequencer over amplitude, cell voltage, flip
   efficiency, vibration period and build-up length (test mode), and writes the tables and plots in
   `doc/curves/`. The harvest bench's net power and the flip bench's efficiencies are placed beside
@@ -204,9 +216,14 @@ at 600 to 2598 us of settling, the logic fault with 22 failed checks, the detect
   ramps and the restart from zero current (`doc/curves/bias_ss_cold.png`).
 - `make flip-curves` runs the flip bench at every corner for 3.0, 3.3 and 3.6 V cells, on the
   extracted and on the schematic matrix, and writes `doc/curves/flip_efficiency.csv` and its plot.
-  It took 31 CPU-minutes. The efficiency ranged from 78.0% (ss_hot, 3.0 V, extracted) to 83.3%
-  (ss_cold, 3.6 V), and the extracted matrix read 0.2 to 0.3 points above the schematic at every
-  point.
+  The committed curve is the run on commit af41e15, before the drawn wiring was counted: 78.0%
+  (ss_hot, 3.0 V, extracted) to 83.3% (ss_cold, 3.6 V), the extracted matrix 0.2 to 0.3 points
+  above the schematic. On commit d293cef the target now runs every setting of the flip bench at the
+  three cell voltages, about 60 CPU-minutes. It read 76.8% (ss_hot, 3.0 V) to 82.4% (ss_cold,
+  3.6 V) on the extracted matrix and 0.2 to 0.3 points less on the schematic, then stopped at
+  ff_hot on the schematic matrix, where the flip with both detectors shifted by +5 mV at 3.0 V
+  opened in mid-ring. That failure comes from the deck's 5 ns step and stands on the pending list
+  (design notes).
 
 The model follows the charge balance 2 f Cp Vcell (2 Voc - (1 - eta) Vcell) within 0.2 to 0.5% over
 every sweep in which it harvests, always below it (26.97 uW against 27.05 uW at 1 V, 3.3 V and

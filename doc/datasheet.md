@@ -30,9 +30,9 @@ optimum of an ideal full bridge.
 |---|---|
 | flip_switch | SP and SN, transmission gates of 5 V devices, with level shifters from VDD to VOUT and clamps from LA and LB to VOUT |
 | flip_end | one-shot set by the rising edge of FLIP_REQ, zero-current detectors across SP and SN with blanking and a backstop, freewheel switch across LA and LB |
-| rectifier | two active diodes (PMOS pass devices driven by common-gate comparators) and the cross-coupled GP/GN pair |
+| rectifier | two active diodes (PMOS pass devices driven by common-gate comparators), the cross-coupled GP/GN pair, and the 2 kohm discharge switch from VP to VN |
 | polarity | comparator VP against VN with about 10 mV of hysteresis |
-| vout_monitor | sampled comparator on a res_high_po divider against VREF, 3.60 V rising and 3.50 V falling |
+| vout_monitor | sampled comparator on a res_high_po divider against VREF, 3.60 V rising and 3.50 V falling, FULL cleared by RST_N |
 | bias | beta multiplier with start-up, mirrored to every block |
 | harvest_ctrl | sequencer on VDD: period counter, flip requests, build-up timer, test mode |
 
@@ -47,7 +47,7 @@ optimum of an ideal full bridge.
 | VSS | ground | | |
 | VREF | analog in | 1.20 V through 10 kohm | threshold reference |
 | CLK | digital in | VDD | 32.768 kHz clock |
-| RST_N | digital in | VDD | asynchronous reset, active low |
+| RST_N | digital in | VDD | asynchronous reset of the sequencer and the monitor's FULL latch, active low |
 | TEST_MODE, TEST_PERIOD[8:0] | digital in | VDD | forced period code |
 | QUARTER[6:0] | digital out | VDD | quarter-period code |
 
@@ -70,37 +70,44 @@ at ss and low at ff.
 ## Electrical characteristics
 
 Unless a row says otherwise, each figure comes from one `bash .ci/run` in a fresh clone on commit
-d67c8ca, which runs `signoff run` on both configurations in `signoff/`. Minimum and maximum are
+d293cef, which runs `signoff run` on both configurations in `signoff/`. Minimum and maximum are
 over the four corners, and typical is tt. Netlist names the source of the figure: the switch matrix
-is drawn and extracted in every bench that holds it, and the other analog cells are schematics.
+is drawn and extracted in every bench that holds it, with the hand-counted resistance of its drawn
+flip wiring (0.22 to 0.29 ohm a wire) in series at its pins, and the other analog cells are
+schematics.
 
 | Parameter | Condition | Minimum | Typical | Maximum | Unit | Limit | Netlist, bench |
 |---|---|---|---|---|---|---|---|
-| Flip efficiency from the cell voltage, worse polarity | cell 3.0 V / 3.6 V | 78.0 (ss_hot, 3.0 V) | 80.7 / 83.0 | 83.7 (ss_cold, 3.6 V) | % | at least 65 | extracted matrix, flip |
-| Flip efficiency, 30 mismatch samples | tt, cell 3.0 V | 80.3 | | 80.9 | % | at least 65 | extracted matrix, flip |
-| Flip efficiency from 0.8 V | cell 3.0 V / 3.6 V | 80.5 (ss_hot, 3.0 V) | 82.7 / 84.0 | 84.3 (ss_cold, 3.6 V) | % | inverted | extracted matrix, flip |
-| Highest LA or LB during a flip, above VOUT | cell 3.0 V / 3.6 V | 0.00 (every corner but tt at 3.6 V) | 0.00 / 0.41 | 0.41 (tt, 3.6 V) | V | at most 1.0 | extracted matrix, flip |
-| Lowest LA or LB during a flip | cell 3.0 V / 3.6 V | -0.17 (ss_hot, 3.6 V) | -0.11 / -0.14 | -0.10 (ss_cold, 3.0 V) | V | at least -0.3 | extracted matrix, flip |
-| Lowest LA or LB, flips from 0.8 V and from the cell voltage, detectors shifted by 5 mV either way | each corner's cell | -0.27 (ff_hot, 0.8 V flip, +5 mV) | | | V | at least -0.3 | extracted matrix, flip |
-| Inductor current when the switches open, into the freewheel switch, larger polarity | cell 3.0 V / 3.6 V | 1.42 (ff_hot, 3.0 V) | 1.89 / 2.14 | 2.77 (ss_cold, 3.6 V) | mA | | extracted matrix, flip |
-| Detector trip point spread, 30 mismatch samples, one sigma, SP / SN | tt, cell 3.0 V | | 1.33 / 1.14 | | mV | at most 1.67 | extracted matrix, flip |
-| Detector trip point spread, 30 mismatch samples, one sigma, SP / SN | ss_cold / ff_hot, cell 3.6 V | 1.22 / 1.07 (ff_hot) | | 1.53 / 1.33 (ss_cold) | mV | at most 1.67 | extracted matrix, flip, `make flip-mismatch-trip` on commit 868614d |
-| Switch closures per flip request, 30 mismatch samples, four flips each | every corner and cell voltage, 240 samples | 1 | 1 | 1 | | 1 | extracted matrix, flip, `make flip-mismatch` on commit 6dc0729 |
-| Lowest and highest LA or LB in those samples | every corner and cell voltage | -0.25 (ff_hot, 3.6 V, flip from 0.8 V) | | VOUT + 0.70 (tt, 3.6 V) | V | -0.3 to VOUT + 1.0 | extracted matrix, flip, `make flip-mismatch` on commit 6dc0729 |
-| Detector blanking | cell 3.0 V / 3.6 V | 1.04 (ff_hot, 3.6 V) | 1.30 / 1.25 | 1.70 (ss_hot, 3.0 V) | us | | extracted matrix, flip |
-| Piezo after one flip and a quarter period, share of the cell | cell 3.0 V / 3.6 V | 105.4 (ff_hot, 3.6 V) | | 111.8 | % | at least 70 | extracted matrix, buildup |
-| Net power into the cell | 1 V amplitude, 3.3 V cell | 24.73 (ff_hot) | 26.71 | 27.50 (ss_cold) | uW | at least 9.18 (tt), 3.06 | extracted matrix, logic as kit cells, harvest |
-| Gross power into the cell | 1 V amplitude, 3.3 V cell | 25.23 (ss_hot) | 26.81 | 27.56 (ss_cold) | uW | | extracted matrix, harvest |
+| Flip efficiency from the cell voltage, worse polarity | cell 3.0 V / 3.6 V | 76.8 (ss_hot, 3.0 V) | 79.5 / 81.7 | 82.4 (ss_cold, 3.6 V) | % | at least 65 | extracted matrix, flip |
+| Flip efficiency, 30 mismatch samples | tt, cell 3.0 V | 79.2 | | 79.6 | % | at least 65 | extracted matrix, flip |
+| Flip efficiency from 0.8 V | cell 3.0 V / 3.6 V | 79.2 (ss_hot, 3.0 V) | 81.4 / 82.7 | 83.0 (ss_cold, 3.6 V) | % | inverted | extracted matrix, flip |
+| Highest LA or LB during a flip, above VOUT | cell 3.0 V / 3.6 V | | -0.005 / -0.005 | 0.00 | V | at most 1.0 | extracted matrix, flip |
+| Lowest LA or LB during a flip | cell 3.0 V / 3.6 V | -0.18 (ss_hot, 3.6 V) | -0.11 / -0.14 | -0.10 (ss_cold, 3.0 V) | V | at least -0.3 | extracted matrix, flip |
+| Lowest LA or LB, flips from 0.8 V and from the cell voltage, detectors shifted by 5 mV either way | each corner's cell | -0.25 (ff_hot, 0.8 V flip, +5 mV) | | | V | at least -0.3 | extracted matrix, flip |
+| Inductor current when the switches open, into the freewheel switch, larger polarity | cell 3.0 V / 3.6 V | 1.33 (ff_hot, 3.0 V) | 1.76 / 1.98 | 2.55 (ss_cold, 3.6 V) | mA | | extracted matrix, flip |
+| Detector trip point spread, 30 mismatch samples, one sigma, SP / SN | tt, cell 3.0 V | | 0.95 / 1.25 | | mV | at most 1.67 | extracted matrix, flip |
+| Detector trip point spread, 30 mismatch samples, one sigma, SP / SN | ss_cold / ff_hot, cell 3.6 V | 1.22 / 1.07 (ff_hot) | | 1.53 / 1.33 (ss_cold) | mV | at most 1.67 | extracted matrix without the drawn wiring, flip, `make flip-mismatch-trip` on commit 868614d |
+| Switch closures per flip request, 30 mismatch samples, four flips each | every corner and cell voltage, 240 samples | 1 | 1 | 1 | | 1 | extracted matrix without the drawn wiring, flip, `make flip-mismatch` on commit 6dc0729 |
+| Lowest and highest LA or LB in those samples | every corner and cell voltage | -0.25 (ff_hot, 3.6 V, flip from 0.8 V) | | VOUT + 0.70 (tt, 3.6 V) | V | -0.3 to VOUT + 1.0 | extracted matrix without the drawn wiring, flip, `make flip-mismatch` on commit 6dc0729 |
+| Detector blanking | cell 3.0 V / 3.6 V | 1.04 (ff_hot, 3.6 V) | 1.31 / 1.25 | 1.71 (ss_hot, 3.0 V) | us | | extracted matrix, flip |
+| Piezo after one flip and a quarter period, share of the cell | cell 3.0 V / 3.6 V | 104.1 (ff_hot, 3.6 V) | 110.3 / 106.7 | 110.6 (ss_cold, 3.0 V) | % | at least 70 | extracted matrix, buildup |
+| Net power into the cell | 1 V amplitude, 3.3 V cell | 23.84 (ff_hot) | 25.85 | 26.65 (ss_cold) | uW | at least 9.18 (tt), 3.06 | extracted matrix, logic as kit cells, harvest |
+| Gross power into the cell | 1 V amplitude, 3.3 V cell | 24.39 (ss_hot) | 25.95 | 26.71 (ss_cold) | uW | | extracted matrix, harvest |
 | Control power while harvesting | 1 V amplitude, 3.3 V cell | 0.058 (ss_cold) | 0.098 | 0.90 (ff_hot) | uW | | logic as kit cells, harvest |
-| Both switches closed outside a flip or a discharge, longest | harvest bench | | 0 | 0 | ns | at most 0 | extracted matrix, harvest |
-| Control quiescent current, VOUT and VDD | 3.3 V, 27 C, no vibration | | 0.38 | | uA | at most 1.5 | logic as kit cells, quiescent |
-| VOUT rising threshold error, mean +/- 3 sigma | 30 mismatch samples a corner | -13.5 | | 20.6 (ss_cold) | mV | within 60 | schematic, hysteresis |
-| VOUT falling threshold error, mean +/- 3 sigma | 30 mismatch samples a corner | -18.8 (ss_cold) | | 15.3 | mV | within 60 | schematic, hysteresis |
+| Both switches closed outside a flip, longest | harvest bench | | 0 | 0 | ns | at most 0 | extracted matrix, harvest |
+| Control quiescent current, VOUT and VDD | 3.3 V, 27 C, no vibration | | 0.35 | | uA | at most 1.5 | logic as kit cells, quiescent |
+| VOUT rising threshold error, mean +/- 3 sigma | 30 mismatch samples a corner | -10.5 (ss_cold) | | 16.4 (ss_cold) | mV | within 60 | schematic, hysteresis |
+| VOUT falling threshold error, mean +/- 3 sigma | 30 mismatch samples a corner | -15.7 (ss_cold) | | 11.4 (ss_cold) | mV | within 60 | schematic, hysteresis |
+| FULL cleared by a reset with the cell at 3.55 V and FULL set, one sample later, 1 - FULL / VDD | nominal parts | 0.9999 (ff_hot) | 1.0 | 1.0 | | at least 0.9 | schematic, hysteresis |
 | Bias settling within 10% after a 2 us VOUT ramp | | 1.65 (tt) | 1.65 | 2.78 (ss_cold) | us | at most 200 | schematic, bias |
-| Lowest pin after a discharge from 3.6 V | cell 3.6 V | -0.35 (ff_hot) | -0.19 | -0.10 (ss_cold) | V | at least -0.3, not met | extracted matrix, discharge |
-| Charge out of the cell, discharge during conduction | first 20 us | -0.003 (ss_cold) | 0.013 | 0.013 (tt) | nC | at most 0.1 | extracted matrix, discharge |
-| Model net power over the ideal bridge | 1 V amplitude, 3.3 V cell | | 9.12 | | x | at least 3 | model, model |
-| Model flip efficiency against the transistors | | 0.55 (ff_hot) | 0.66 | 0.84 (ss_cold) | points | at most 3 | model and extracted matrix, model |
+| Lowest pin in a discharge from 3.6 V, at rest, in conduction, in a build-up and in mid-flip | cell 3.6 V | -0.13 (ss_hot) | -0.11 | -0.11 (ff_hot) | V | at least -0.3 | extracted matrix, discharge |
+| Highest pin above VOUT in the same discharges | cell 3.6 V | 0.05 (ss_cold) | 0.31 | 0.31 (tt) | V | at most 1.0 | extracted matrix, discharge |
+| Piezo voltage left after a discharge, largest of the four | cell 3.6 V | 0.042 (ff_hot) | 0.053 | 0.083 (ss_hot) | V | at most 0.1 | extracted matrix, discharge |
+| Discharge switch closing after the end of a flip, discharge requested 3 us in | cell 3.6 V | 1.0 (ff_hot) | 1.2 | 3.4 (ss_cold) | ns | at least 0 | extracted matrix, discharge |
+| Efficiency of that flip | cell 3.6 V | 80.0 (ss_hot) | 82.1 | 82.8 (ss_cold) | % | at least 65 | extracted matrix, discharge |
+| Charge out of the cell, discharge during conduction | first 20 us | -0.0003 (ss_cold) | -0.0002 | 0.0016 (ss_hot) | nC | at most 0.1 | extracted matrix, discharge |
+| Model net power over the ideal bridge | 1 V amplitude, 3.3 V cell | | 8.82 | | x | at least 3 | model, model |
+| Model flip efficiency against the transistors | | 0.50 (ff_hot) | 0.60 | 0.75 (ss_cold) | points | at most 3 | model and extracted matrix, model |
 | Quarter code against period / 4, 6 to 9 ms | normal / test mode | | 0.70 / 0.50 | | LSB | at most 1 | RTL on the model, logic |
 | Setup and hold slack of the routed sequencer | slow and fast corners, 5% derate | | 18305 / 0.159 | | ns | not negative | gate level, flow |
 
@@ -130,7 +137,8 @@ loses Voc (1 - cos 2 pi f t) of its voltage.
 
 Flip efficiency from the cell voltage rises with the cell voltage, because the switches' gate drive
 rises with it. The extracted matrix reads 0.2 to 0.3 points above the schematic
-(`make flip-curves`, `signoff sim` of the flip bench on commit af41e15).
+(`make flip-curves`, `signoff sim` of the flip bench on commit af41e15). That run did not count the
+drawn wiring, which takes about 1.3 points off every point of the curve (electrical table).
 
 ![Flip efficiency against cell voltage](curves/flip_efficiency.png)
 
@@ -144,9 +152,10 @@ then on every flip follows the end of conduction.
 
 ## Sequence
 
-1. Reset holds DISCHARGE for eight clock periods. SP and SN close and empty the piezo through the
-   inductor, and RECT_EN is low meanwhile. When DISCHARGE falls the switches open, and the freewheel
-   switch across LA and LB takes the current left in the inductor.
+1. Reset holds DISCHARGE for eight clock periods and clears the monitor's FULL latch. DISCHARGE
+   closes the rectifier's discharge switch, about 2 kohm from VP to VN, which empties the piezo
+   across its own terminals in about five time constants while SP and SN stay open, and RECT_EN is
+   low meanwhile. No current is left in the inductor, and GP or GN holds the low pin at VSS.
 2. The sequencer counts the clock periods between rising edges of POL (197 to 295 for 6 to 9 ms).
 3. The first flip is requested at the open piezo's next peak, midway between a rising and a falling
    POL edge.
@@ -157,15 +166,16 @@ then on every flip follows the end of conduction.
    so the current left in the inductor circulates through it and decays instead of ringing into the
    pins. A flip that this detector misses is ended by the other detector at the second current zero,
    or at a later zero. A ring that stays below both detectors' trip points through three zeros (a
-   flip from about 0.2 V) opens at the fall of FLIP_REQ. A reset or a discharge in mid-flip clears
-   the one-shot, but DISCHARGE holds both switches closed itself.
+   flip from about 0.2 V) opens at the fall of FLIP_REQ. Neither a reset nor DISCHARGE ends the
+   one-shot, and a discharge requested during a flip starts once the flip has ended at its current
+   zero.
 5. RECT_EN stays low for a quarter of the measured period, the build-up.
 6. RECT_EN rises, the active diode on the high pin conducts into the cell, and when COND falls the
    next flip is requested.
 7. With no conduction within half a period of a flip, the sequencer flips again, which pumps the
    piezo up at start-up. After eight such flips it returns to step 1.
 8. While FULL is set no flip is requested and RECT_EN stays high. Entering FULL discharges the piezo
-   once.
+   once, across its terminals as in step 1.
 
 The quarter code is the period count shifted right by two after adding two, so it is within half an
 LSB of a quarter of the count. QUARTER reads it back at any time.
@@ -198,8 +208,10 @@ current is within 10% by the end of the ramp at every corner.
 flip_switch is drawn by one Magic script (`layout/flip_switch.tcl`) on the kit's device generators.
 The cell is 458 x 153 um (70,002 um2). The NMOS fingers of SP and SN alternate in one row, each PMOS
 pair sits in its own well and guard ring, the level shifters and drivers are placed beside the
-switches, and 64 vertical PNPs on each of LA and LB clamp the pins to VOUT. DRC (KLayout and Magic)
-and LVS pass in `signoff/flip_switch.toml`.
+switches, and 64 vertical PNPs on each of LA and LB clamp the pins to VOUT. Their collector current
+returns to the VSS pin through a metal1 plate and a 2.65 um metal2 riser, about 7 ohm by hand count.
+The drawn flip wiring adds 0.22 to 0.29 ohm a wire, which every bench that holds the cell puts in
+series at its pins. DRC (KLayout and Magic) and LVS pass in `signoff/flip_switch.toml`.
 
 ![Switch matrix layout](flip_switch_layout.png)
 
@@ -211,8 +223,8 @@ eta = exp(-pi R / (2 Z0)), Z0 = sqrt(L / Cp),
 
 where R is the whole loop: the inductor's series resistance, both switches and the wiring. With 220
 uH and 23 nF, Z0 is 97.8 ohm, the half ring lasts 7.07 us and the peak current is Vcell / Z0, 37 mA
-at 3.6 V. The switches and wiring take about 7 ohm, so the inductor's own resistance sets most of the
-remaining loss. A Q of 20 at 70.8 kHz (4.89 ohm) keeps the extracted flip above 78% at every corner.
+at 3.6 V. The switches and wiring take about 8 ohm, so the inductor's own resistance sets most of the
+remaining loss. A Q of 20 at 70.8 kHz (4.89 ohm) keeps the extracted flip above 76% at every corner.
 
 - Pick an inductor rated well above 37 mA (saturation and heating) with the lowest DCR that fits.
   Every ohm costs about 1.3 points of efficiency at 220 uH and 80%.
@@ -232,8 +244,6 @@ What is not met stands in `signoff/pending` with its best figure. In short:
 
 - Only the switch matrix is drawn. flip_end, the rectifier, the comparators, the monitor and the
   bias cell are simulated as schematics, so the flip row on the extracted matrix stays open.
-- After a discharge from 3.6 V the pins dip to -0.30 V at ss_hot and -0.35 V at ff_hot when the
-  switches open, below the -0.3 V of the pin range at ff_hot.
 - The detector's trip point spreads by 1.1 to 1.5 mV at 1 sigma at tt (3.0 V cell) and at ss_cold
   and ff_hot (3.6 V cell), within the 1.67 mV that its 5 mV budget at 3 sigma allows. At ss_hot and
   at ss_cold and ff_hot with a 3.0 V cell it has been read only at the done latch's edge, which
@@ -242,8 +252,11 @@ What is not met stands in `signoff/pending` with its best figure. In short:
   fall of FLIP_REQ, with up to about 2 mA left for the freewheel switch.
 - With VDD absent the VOUT-domain level shifters keep the state they powered up in.
 - The flip's mismatch rows run at tt and a 3.0 V cell in CI. The other corners and cell voltages
-  run outside CI (`make flip-mismatch`), and were last run on commit 6dc0729: every flip of the 240
-  samples closed once, with the pins within -0.25 V to VOUT + 0.70 V.
-- In the mode-change runs at tt (`make review-runs`), a start from 0.8 V into a 3.55 V cell never
-  flipped, and the pins fell to -0.47 to -0.53 V after amplitude steps, FULL or a reset while
-  harvesting.
+  run outside CI (`make flip-mismatch`), and were last run on commit 6dc0729, before the drawn
+  wiring was counted: every flip of the 240 samples closed once, with the pins within -0.25 V to
+  VOUT + 0.70 V.
+- The mode-change runs (`make review-runs`: a start from 0.8 V into a 3.55 V cell, amplitude steps,
+  FULL or a reset while harvesting, a reset in mid-flip) run at tt only and outside CI. On commit
+  7444381 every run resumed harvesting with the pins within -0.17 V and VOUT + 0.60 V.
+- LA and LB float while SP and SN are open, held only by the clamps, the switches' junctions and
+  the freewheel switch between them. No bench starts a flip with them where leakage leaves them.

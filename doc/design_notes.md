@@ -599,3 +599,19 @@ Failures met while drawing it:
   VP high and 4.68 mV with VN high. The current at the opening is what the trip point sets. Over the
   record it spread by 0.36 to 0.80 mA at one sigma, which by each point's median ratio of trip voltage
   to current is 1.05 to 1.52 mV of trip at one sigma (scripts outside the project, not committed).
+- **Two latches set in one 5 ns step at ff_hot.** `make flip-curves` on commit d293cef runs every
+  setting of the flip bench at 3.0, 3.3 and 3.6 V. At ff_hot with a 3.0 V cell, both detectors
+  shifted by +5 mV and the schematic matrix, the flip from VP opened at 4.49 us with 26.5 mA still
+  flowing. LA fell to -0.68 V and LB rose to VOUT + 0.70 V. A rerun with the inner nodes saved showed
+  flip_end's crossed and backstop latches rising together within one 4.2 ns step while POL and
+  pol_same still held them low, one step before POL fell at the first zero crossing. The backstop
+  then selected SN's detector, which reads a flip from VP as reversed current and tripped at once.
+  - The same deck with 2 ns and 1 ns steps set crossed only after POL fell, kept the backstop low,
+    and opened the flip at its current zero at 7.86 us. The failure therefore belongs to the
+    deck's 5 ns step, the kind of event that R19 met on the done latch.
+  - The point failed on commit 0d29fd4 too, whose flip end is unchanged from 8b6227a. It passed on
+    the commits that added only the drawn wiring or only the discharge switch, and on the extracted
+    matrix. A change that small moves the step sequence, so passing runs prove little here.
+  - CI's shifted runs use each corner's own cell voltage (3.6 V at ff_hot), and all of them passed.
+    Finer steps over the first zero crossing, or latches that a single step cannot set, are still
+    to come (pending list).
