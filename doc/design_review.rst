@@ -320,6 +320,12 @@ too.
        ``discharge_midflip_flip``, that flip's efficiency). Review run ``reset_in_flip``
        (``doc/review_runs.txt``, tt, commit 7444381): the reset came 3.0 us into a flip, harvesting resumed, and the pins
        stayed within -0.15 V and VOUT + 0.29 V (-0.10 V and VOUT + 0.09 V around the reset).
+   * - R27
+     - Without pin capacitance a flip from 0.8 V takes the low pin below -0.3 V, and no document
+       named the benches' 2 pF.
+     - minor
+     - The datasheet and README name it as the pin ranges' condition.
+     - None in the project.
    * - F1
      - Review of the changed flip end, by reading and hand calculation: a flip from 0.2 V reverses
        to about 4.1 mV across the switch, under the detector's nominal 4.6 mV trip, and each later

@@ -247,6 +247,10 @@ period once it is harvesting, and the limits of test mode are in the design note
 | CLK, RST_N, TEST_MODE, TEST_PERIOD[8:0] | digital in | VDD | sequencer inputs |
 | QUARTER[6:0] | digital out | VDD | quarter-period readback |
 
+The ranges of VP, VN, LA and LB hold with 2 pF from each pin to VSS. With less, a flip from
+about 0.8 V, such as a start-up pumping flip, can take the low pin below -0.3 V as the switches
+open.
+
 Test mode forces the period code and is meant for a still piezo or a forced period within 10% of the
 true one, because a much longer forced period lets a pin reach eta Vcell + 2 Voc.
 

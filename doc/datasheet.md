@@ -51,6 +51,10 @@ optimum of an ideal full bridge.
 | TEST_MODE, TEST_PERIOD[8:0] | digital in | VDD | forced period code |
 | QUARTER[6:0] | digital out | VDD | quarter-period code |
 
+The ranges of VP, VN, LA and LB hold with 2 pF from each pin to VSS. With less, a flip from
+about 0.8 V, such as a start-up pumping flip, can take the low pin below -0.3 V as the switches
+open.
+
 ## Operating conditions
 
 | Parameter | Minimum | Typical | Maximum |
@@ -62,6 +66,7 @@ optimum of an ideal full bridge.
 | Vibration period | 6 ms | 7.52 ms (133 Hz) | 9 ms |
 | Open-circuit amplitude | 0.8 V | 1.0 V | 1.2 V |
 | Inductor | | 220 uH, Q of 20 at 70.8 kHz (4.89 ohm) | |
+| Capacitance from each of VP, VN, LA and LB to VSS (pads and board) | | 2 pF | |
 
 The four corners of every bench are tt (1.8 V, 27 C, cell 3.3 V), ss_cold (1.62 V, -40 C, 3.0 V),
 ss_hot (1.62 V, 105 C, 3.0 V) and ff_hot (1.98 V, 105 C, 3.6 V), with high resistors and capacitors
